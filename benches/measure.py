@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Figures that the decks leave to a script: strobe to valid bit, read errors and supply current."""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+
+def load(path, least=2):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(columns["time"]) < least:
+        raise MeasureError(f"{path}: fewer than {least} time points")
+    if any(later <= earlier for earlier, later in zip(columns["time"], columns["time"][1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no column {name}; there are {', '.join(columns)}")
+    return columns[name]
+
+
+# CROSSINGS
+
+def crossings(time, values, level, edge):
+    """Times where values cross level going up (edge 'rise') or down ('fall'), interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (edge == "rise" and before < 0 <= after) or (edge == "fall" and before > 0 >= after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"{moment:g} s is after the end of the run")
+
+
+# STROBE TO VALID
+
+def strobe_to_valid(time, strobe, bit, vdd, edges):
+    """Worst delay from each strobe's rising 50 % point to BIT's 50 % crossing.
+
+    edges gives BIT's expected edge after each strobe ('rise' or 'fall'). Before
+    each strobe BIT must sit within 10 % of the rail it leaves.
+    """
+    half = vdd / 2
+    strobes = crossings(time, strobe, half, "rise")
+    if len(strobes) < len(edges):
+        raise MeasureError(f"{len(strobes)} strobes for {len(edges)} expected edges")
+    worst = 0.0
+    for number, (start, edge) in enumerate(zip(strobes, edges), 1):
+        level = value_at(time, bit, start)
+        rail = 0.0 if edge == "rise" else vdd
+        if abs(level - rail) > 0.1 * vdd:
+            raise MeasureError(f"BIT is {level:.3f} V at strobe {number}, not within 10 % of {rail:g} V")
+        end = strobes[number] if number < len(strobes) else time[-1]
+        after = [moment for moment in crossings(time, bit, half, edge) if start <= moment <= end]
+        if not after:
+            raise MeasureError(f"BIT does not {edge} after strobe {number}")
+        worst = max(worst, after[0] - start)
+    return worst
+
+
+# READ
+
+def read_errors(finals, done, pattern, vdd, bits=16):
+    """Data bits that differ from the pattern, sit between the logic levels, or were never read."""
+    if done < 0.9 * vdd:
+        return bits
+    errors = 0
+    for index in range(bits):
+        level = finals[index]
+        expected = pattern >> index & 1
+        if expected and level < 0.9 * vdd or not expected and level > 0.1 * vdd:
+            errors += 1
+    return errors
+
+
+def average(time, values, start, stop):
+    """Time average of values between start and stop, by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s is not inside the run")
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right > left:
+            total += (right - left) * (value_at(time, values, left) + value_at(time, values, right)) / 2
+    return total / (stop - start)
+
+
+# BENCH POSTS
+
+def post_delay(folder, vdd):
+    wave = load(folder / "delay.txt")
+    delay = strobe_to_valid(column(wave, "time"), column(wave, "v(strobe)"), column(wave, "v(bit)"), vdd, ["rise", "fall"])
+    print(f"t_valid = {delay * 1e9:.4f}")
+
+
+def post_read(folder, vdd, pattern):
+    wave = load(folder / "read_wave.txt")
+    finals = load(folder / "read_final.txt", least=1)
+    time = column(wave, "time")
+    levels = [column(finals, f"v(data{index})")[-1] for index in range(16)]
+    done = column(finals, "v(done)")[-1]
+    print(f"errors = {read_errors(levels, done, pattern, vdd)}")
+    # A read that never finishes is averaged to the end of the run.
+    starts = crossings(time, column(wave, "v(sel0)"), vdd / 2, "rise")
+    stops = crossings(time, column(wave, "v(done)"), vdd / 2, "rise") or [time[-1]]
+    if not starts or stops[0] <= starts[0]:
+        raise MeasureError("no read window from the rise of sel0 to the rise of done")
+    supply = average(time, column(wave, "i(vdd)"), starts[0], stops[0])
+    print(f"idd = {-supply * 1e6:.4f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["delay", "read"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--pattern", type=lambda word: int(word, 0), default=0xAAAA)
+    options = parser.parse_args(arguments)
+    if not math.isfinite(options.vdd) or options.vdd <= 0:
+        raise MeasureError("the supply voltage is not given (--vdd or SIGNOFF_VDD)")
+    folder = pathlib.Path(options.folder)
+    if options.bench == "delay":
+        post_delay(folder, options.vdd)
+    else:
+        post_read(folder, options.vdd, options.pattern)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"measure: {error}")

@@ -1,0 +1,63 @@
+Dulfuse latch input offset at the trip, one mismatch sample
+.include ../circuits/dulfuse_analog.spice
+.include ../circuits/dulfuse_core.spice
+.include ../circuits/dulfuse_column.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vref=0.25
+.param rtest=1k
+.options method=gear reltol=1e-4
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* LOGIC DRIVERS
+* Bit 1 is a blown position of the column, so its link is the swept resistance.
+* The bias runs from the operating point on, so every step starts settled.
+ven en_src 0 {vdd}
+ren en_src en 1k
+vsel1 sel1_src 0 {vdd}
+rsel1 sel1_src sel1 1k
+vpre pre_src 0 pwl 0 0 5n 0 5.2n {vdd} 30n {vdd} 30.2n 0
+rpre pre_src pre 1k
+vstrobe strobe_src 0 pwl 0 0 80n 0 80.2n {vdd} 104n {vdd} 104.2n 0
+rstrobe strobe_src strobe 1k
+
+* READ PATH
+xdut vdd 0 vref en 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={rtest}
+xwbit bit 0 cparasitic c=200f
+xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
+
+.control
+let lo = 100
+let hi = 5000
+let step = 0
+while step < 13
+  let mid = (lo + hi) / 2
+  alterparam rtest = $&mid
+  reset
+  tran 0.1n 103n
+  let last = length(v(bit)) - 1
+  if v(bit)[last] > 0.5 * v(vdd)[last]
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let r_trip = (lo + hi) / 2
+print r_trip
+
+* Offset: the leg difference just before the strobe, with the fuse at the trip.
+alterparam rtest = $&r_trip
+reset
+tran 0.1n 79n
+let last = length(v(bit)) - 1
+let vos = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
+print vos
+.endc
+.end

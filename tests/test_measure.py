@@ -1,0 +1,138 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def pulse_train(edges, stop=200e-9, step=0.1e-9, rise=0.2e-9):
+    """A waveform that ramps between 0 and VDD at each (time, 'rise' or 'fall')."""
+    time, values, level = [], [], 0.0
+    points = round(stop / step)
+    for index in range(points + 1):
+        moment = index * step
+        level = 0.0
+        for start, edge in edges:
+            if moment >= start:
+                share = min(1.0, (moment - start) / rise)
+                level = VDD * share if edge == "rise" else VDD * (1 - share)
+        time.append(moment)
+        values.append(level)
+    return time, values
+
+
+# CROSSINGS
+
+def test_crossing_of_a_ramp_is_exact():
+    time = [0.0, 10e-9]
+    assert measure.crossings(time, [0.0, 1.2], 0.3, "rise") == pytest.approx([2.5e-9])
+
+
+def test_crossing_keeps_the_edge():
+    time = [0.0, 10e-9, 20e-9]
+    values = [0.0, 1.2, 0.0]
+    assert measure.crossings(time, values, 0.6, "rise") == pytest.approx([5e-9])
+    assert measure.crossings(time, values, 0.6, "fall") == pytest.approx([15e-9])
+
+
+# STROBE TO VALID
+
+def test_strobe_to_valid_known_answer():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    _, bit = pulse_train([(26e-9, "rise"), (129e-9, "fall")])
+    assert measure.strobe_to_valid(time, strobe, bit, VDD, ["rise", "fall"]) == pytest.approx(9e-9, rel=0.01)
+
+
+def test_strobe_to_valid_takes_the_worst_in_either_order():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    _, slow_first = pulse_train([(29e-9, "rise"), (126e-9, "fall")])
+    _, slow_last = pulse_train([(26e-9, "rise"), (129e-9, "fall")])
+    assert measure.strobe_to_valid(time, strobe, slow_first, VDD, ["rise", "fall"]) == pytest.approx(9e-9, rel=0.01)
+    assert measure.strobe_to_valid(time, strobe, slow_last, VDD, ["rise", "fall"]) == pytest.approx(9e-9, rel=0.01)
+
+
+def test_strobe_to_valid_refuses_a_bit_off_its_rail():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    bit = [0.5] * len(time)
+    with pytest.raises(measure.MeasureError, match="not within 10 %"):
+        measure.strobe_to_valid(time, strobe, bit, VDD, ["rise", "fall"])
+
+
+def test_strobe_to_valid_refuses_a_missing_edge():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    _, bit = pulse_train([(26e-9, "rise")])
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.strobe_to_valid(time, strobe, bit, VDD, ["rise", "fall"])
+
+
+def test_strobe_to_valid_refuses_a_swapped_edge():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    _, bit = pulse_train([(26e-9, "rise"), (129e-9, "fall")])
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_to_valid(time, strobe, bit, VDD, ["fall", "rise"])
+
+
+# READ
+
+def test_read_errors_counts_each_wrong_bit():
+    pattern = 0xAAAA
+    levels = [VDD * (pattern >> index & 1) for index in range(16)]
+    assert measure.read_errors(levels, VDD, pattern, VDD) == 0
+    levels[3], levels[4] = 0.0, VDD
+    assert measure.read_errors(levels, VDD, pattern, VDD) == 2
+
+
+def test_read_errors_counts_an_unresolved_level_and_a_missing_read():
+    levels = [VDD * (0xAAAA >> index & 1) for index in range(16)]
+    levels[0] = VDD / 2
+    assert measure.read_errors(levels, VDD, 0xAAAA, VDD) == 1
+    assert measure.read_errors(levels, 0.0, 0xAAAA, VDD) == 16
+
+
+def test_average_of_a_ramp_and_its_window():
+    time = [0.0, 1e-6, 2e-6]
+    values = [0.0, 1.0, 2.0]
+    assert measure.average(time, values, 0.0, 2e-6) == pytest.approx(1.0)
+    assert measure.average(time, values, 1e-6, 2e-6) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, values, 1e-6, 3e-6)
+
+
+def test_read_post_prints_supply_current_as_drawn(tmp_path, capsys):
+    names = ["time", "i(vdd)", "v(sel0)", "v(done)"]
+    rows = [[0.0, -100e-6, 0.0, 0.0], [1e-6, -100e-6, 1.2, 0.0], [2e-6, -300e-6, 0.0, 0.0], [3e-6, -300e-6, 0.0, 1.2]]
+    (tmp_path / "read_wave.txt").write_text("\n".join([" ".join(names)] + [" ".join(map(str, row)) for row in rows]) + "\n")
+    finals = ["time", *(f"v(data{index})" for index in range(16)), "v(done)"]
+    levels = [VDD * (0xAAAA >> index & 1) for index in range(16)]
+    (tmp_path / "read_final.txt").write_text(" ".join(finals) + "\n" + " ".join(map(str, [3e-6, *levels, VDD])) + "\n")
+    measure.main(["read", "--folder", str(tmp_path), "--vdd", "1.2"])
+    printed = capsys.readouterr().out.split("\n")
+    assert printed[0] == "errors = 0"
+    # From the rise of sel0 (0.5 us) to the rise of done (2.5 us): 200 uA on average.
+    assert float(printed[1].split("=")[1]) == pytest.approx(200.0, rel=0.01)
+
+
+# GARBLED INPUT
+
+def test_a_garbled_file_fails():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.load(CASES / "wave_garbled.txt")
+    with pytest.raises(measure.MeasureError, match="values for 3 columns"):
+        measure.load(CASES / "wave_short_row.txt")
+
+
+def test_a_missing_file_or_column_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="can't read"):
+        measure.load(tmp_path / "absent.txt")
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.column({"time": [0.0]}, "v(bit)")
+
+
+def test_a_missing_supply_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="supply voltage"):
+        measure.main(["delay", "--folder", str(tmp_path), "--vdd", "nan"])
