@@ -36,7 +36,7 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-tran 0.05n 1.74u
+tran 0.1n 1.74u
 set wr_singlescale
 set wr_vecnames
 wrdata delay.txt v(strobe) v(bit)

@@ -22,9 +22,9 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
-vpre pre_src 0 pwl 0 0 5n 0 5.2n {vdd} 30n {vdd} 30.2n 0
+vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
 rpre pre_src pre 1k
-vstrobe strobe_src 0 pwl 0 0 80n 0 80.2n {vdd} 104n {vdd} 104.2n 0
+vstrobe strobe_src 0 pwl 0 0 40n 0 40.2n {vdd} 64n {vdd} 64.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
@@ -33,14 +33,14 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-let lo = 100
-let hi = 5000
+let lo = 300
+let hi = 3000
 let step = 0
-while step < 13
+while step < 11
   let mid = (lo + hi) / 2
   alterparam rtest = $&mid
   reset
-  tran 0.1n 103n
+  tran 0.2n 63n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let hi = mid
@@ -55,7 +55,7 @@ print r_trip
 * Offset: the leg difference just before the strobe, with the fuse at the trip.
 alterparam rtest = $&r_trip
 reset
-tran 0.1n 79n
+tran 0.2n 39n
 let last = length(v(bit)) - 1
 let vos = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 print vos

@@ -21,9 +21,9 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 vsel sel_src 0 {vdd}
 rsel sel_src sel 1k
-vpre pre_src 0 pwl 0 0 5n 0 5.2n {vdd} 30n {vdd} 30.2n 0
+vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
 rpre pre_src pre 1k
-vstrobe strobe_src 0 pwl 0 0 80n 0 80.2n {vdd} 104n {vdd} 104.2n 0
+vstrobe strobe_src 0 pwl 0 0 40n 0 40.2n {vdd} 64n {vdd} 64.2n 0
 rstrobe strobe_src strobe 1k
 
 * OTHER FIFTEEN OPEN
@@ -79,18 +79,18 @@ xwire_intact fs_intact 0 cparasitic c=20f
 xwbit_intact bit_intact 0 cparasitic c=200f
 
 .control
-let lo_open = 100
-let hi_open = 5000
-let lo_intact = 100
-let hi_intact = 5000
+let lo_open = 300
+let hi_open = 3000
+let lo_intact = 300
+let hi_intact = 3000
 let step = 0
-while step < 13
+while step < 11
   let mid_open = (lo_open + hi_open) / 2
   let mid_intact = (lo_intact + hi_intact) / 2
   alterparam rtest_open = $&mid_open
   alterparam rtest_intact = $&mid_intact
   reset
-  tran 0.1n 103n
+  tran 0.2n 63n
   let last = length(v(bit_open)) - 1
   if v(bit_open)[last] > 0.5 * v(VDD)[last]
     let hi_open = mid_open

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix that the design now carries.
+
+Bias and mirror
+---------------
+
+- **Start-up stuck on.** V(R_B) sat at 0.289 V at tt (15 % high) because the start-up sink
+  (0.15u/10u, 2 uA) outran the sense copy (0.5u/2u), so the kick device kept feeding the OTA
+  output. Fix: sense copy 2u/2u and sink 0.15u/20u. The hand-over is now at 14 to 26 uA of master
+  current.
+- **OTA output margin too small.** 17 mV at sf_hot and 69 mV at ff_hot with the input pair's bulk
+  at its source and a 5u/1u common-source NMOS. Fix: input bulk to VDD, common-source NMOS 10u/1u,
+  OTA load 2u/3u at the same current density, and a half-width tail.
+- **Systematic offset of the bias loop.** V(R_B) was 2.6 % low while the OTA load (8u/2u) did not
+  match the common-source NMOS's current density. Fix: a 2u/3u load.
+- **Mirror tops in strong inversion.** The first 5u/2u units ran with 0.39 V overdrive and left
+  saturation. Fix: 10u/2u units, four to a branch.
+- **Loop gain method.** Plain series voltage injection at IB never crossed 0 dB, because the
+  mirror side of IB is the high impedance. Fix: voltage and current injection at IB, combined by
+  Middlebrook's general method.
+- **Phase margin at ff_cold.** 62.7 deg with a 2.4 pF compensation capacitor at a crossing outside
+  the locked corners. Fix: 2.9 pF, giving 66.7 deg there.
+
+Sequencer and cosimulation
+--------------------------
+
+- **Wrong output bits through ngspice's Verilator shim.** The first cosimulated read gave 0x0AAA,
+  and bias_en copied data[2]. The stock verilator_shim.cpp tests output bits with an int shift
+  (1 << i), so bits 31 and up of the 36-bit output vector read wrongly. Fix: the Makefile builds
+  from a copy of the shim with a 64-bit shift.
+- **Library name.** With only .sv arguments, vlnggen names its library ".so". Fix: the Makefile
+  writes a one-line dulfuse_seq.v that includes both sources.
+- **Silent build failure.** ngspice exits 0 when Verilator fails. Fix: the recipe tests for the
+  library it should have made.
+- **Icarus and $isunknown.** Icarus 13 took the unknown branch of $isunknown on a wide
+  concatenation whose bits all printed 0. The sequencer's own testbench uses a reduction XOR
+  compared with 1'bx instead.
+
+Latch
+-----
+
+- **Flipped StrongARM offset.** The classical PMOS-input StrongARM gave about 7 mV sigma (6 seeds
+  on the block, and 6.8 mV over 40 samples on the whole read path). The input pair leaves
+  saturation, with the tail node near 0.65 V, before the outputs reach the NMOS threshold, so the
+  series PMOS pair makes the decision. A 10 mV shift on a series device moved the trip by 19.5 mV,
+  against 8.9 mV for an input device. Fix: the series PMOS pair is removed and the input pair
+  drains straight into the NMOS regeneration pair (1.77 mV sigma over 40 samples).
+- **A larger series PMOS.** A 4u/0.5u series pair pushed the offset beyond 29 mV, because its
+  gate-source capacitance coupled the input difference into the opposite output with the wrong
+  sign. Fix: dropped, as above.
+- **Cross PMOS between tail and pair.** A 5 mV shift on it moved the trip by 23 mV. Fix: abandoned.
+- **Wells on the tail node.** The tail's rising edge lifted both outputs by about 0.3 V through
+  the drain junctions before the pair conducted, which cost gain. Fix: the pair's wells on VDD.
+- **Intact fuse misread at ff_hot.** Without a full-swing output the winning side stops near the
+  tail node (0.69 V), and a high-threshold skewed inverter never tripped. Fix: equal-width output
+  inverters and a weak cross-coupled PMOS pull-up pair.
