@@ -46,8 +46,9 @@ xbn1 BIT set_b bit_s VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xbn2 bit_s bit_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SR LATCH, CLEAR SIDE
-* EN low forces bit_b high and so BIT low, which gives the latch a defined operating point.
-xcp1 bit_b clr_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the shadow flip-flop and 200 fF
+* EN low forces bit_b high, so BIT is low whenever set_b is high. That gives the latch a
+* defined operating point. A decision taken while EN is low still sets BIT until STROBE falls.
+xcp1 bit_b clr_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as the BIT side
 xcp2 bit_b BIT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp3 bit_b EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn1 bit_b clr_b clr_s1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; three in series

@@ -102,3 +102,42 @@ Second review
        trip_resistance, latch_offset_sigma and strobe_to_valid with their locked limits,
        corners and sample count, on the extracted netlist.
      - Listed in signoff/pending until that run exists.
+
+Review of the latch change
+--------------------------
+
+The latch as built drops the StrongARM's series cross-coupled PMOS pair: the PMOS input pair
+drains straight into the NMOS regeneration pair (see the design failures for why). That change
+of the plan was reviewed by hand calculation, by a reviewer who had only the specification, the
+plan and the changed block. No fault was shown that breaks a row. The minor findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - While STROBE is high the winner stops near the tail node (about 0.7 V at ff_hot), so the
+       PMOS of its output inverter conducts tens of uA.
+     - Minor
+     - None yet. Supply current is met at tt (218 uA against 320 uA); a long, weak inverter
+       PMOS would cut the crowbar and is a candidate for the next latch revision.
+     - supply_current at tt.
+   * - A decision taken while EN is low, or EN falling during a strobe, leaves BIT high until
+       STROBE falls, because set wins over the EN clear.
+     - Minor
+     - None. The sequencer never strobes with EN low and captures before bias_en falls; the
+       behaviour is written beside the SR latch.
+     - read_typical and read_every_corner (bit 15, then done).
+   * - Two comments in the block claimed more than the circuit does.
+     - Minor
+     - Corrected.
+     - Reading.
+   * - The input stage's headroom depends on |Vtp| - Vtn, which is thinnest with slow NMOS, fast
+       PMOS and cold.
+     - Not shown
+     - The read at sf and -40 C is part of read_every_corner. The delay bench was run once at
+       that crossing (4.80 ns, schematic) and is not a row yet.
+     - read_every_corner at sf_hot, temp -40 C; corner crossings in signoff/pending.
