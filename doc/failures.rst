@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and the fix that the design now carries.
+Each failure met while designing, with its cause and the fix that the design now carries. The
+figures are from ngspice runs of the schematic at the time of each failure, through `signoff sim`
+or on the block alone; they describe designs that are gone, so CI does not repeat them.
 
 Bias and mirror
 ---------------

@@ -31,7 +31,8 @@ not the absolute current.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads (the core is not drawn yet),
-made by `signoff run signoff/dulfuse.toml` on 2026-12-24 on the commit that adds this table. Read
+made by `signoff run signoff/dulfuse.toml` inside `.ci/run` on a fresh clone of commit d19db20
+(2026-12-24; verdict SIGNOFF OPEN, every open item on the pending list). Read
 errors count every data bit of the pattern 0xAAAA (odd fuses blown at 3.0 kohm, even fuses intact
 at 200 ohm) that differs or is missing.
 
@@ -43,13 +44,13 @@ at 200 ohm) that differs or is missing.
 | trip_resistance_stretch | 800 to 1250 ohm | 911 to 1081 ohm | every corner |
 | latch_offset_sigma | at most 4 mV | 1.77 mV | tt, 40 mismatch samples |
 | latch_offset_sigma_stretch | at most 2.5 mV | 1.77 mV | tt, 40 mismatch samples |
-| strobe_to_valid | at most 20 ns | 5.26 ns | ss_cold |
+| strobe_to_valid | at most 20 ns | 5.25 ns | ss_cold |
 | supply_current | at most 320 uA | 218 uA | tt, reading at 10 MHz |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 deg | fs_cold to sf_hot |
 | bias_startup | at most 1 us | 0.17 to 0.21 us | ff_hot to ss_cold |
 | trip_others_open (project) | 650 to 1500 ohm | 928 to 1091 ohm | other fifteen fuses open, every corner |
 | trip_others_intact (project) | 650 to 1500 ohm | 910 to 1080 ohm | other fifteen fuses intact, every corner |
-| trip_spread (project) | 650 to 1500 ohm | 795 to 1036 ohm, 985 to 1189 ohm | mean -/+ 3 sigma, 40 samples, ff_hot and ss_cold |
+| trip_spread (project) | 650 to 1500 ohm | 795 to 1035 ohm, 985 to 1189 ohm | mean -/+ 3 sigma, 40 samples, ff_hot and ss_cold |
 | model_trip_agreement | at most 10 % | not built | |
 | logic and flow rows | | not built | |
 
