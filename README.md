@@ -48,7 +48,7 @@ at 200 ohm) that differs or is missing.
 | supply_current | at most 320 uA | 218 uA | tt, reading at 10 MHz |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 deg | fs_cold to sf_hot |
 | bias_startup | at most 1 us | 0.17 to 0.21 us | ff_hot to ss_cold |
-| trip_others_open (project) | 650 to 1500 ohm | 928 to 1091 ohm | other fifteen fuses open, every corner |
+| trip_others_open (project) | 650 to 1500 ohm | 928 to 1092 ohm | other fifteen fuses open, every corner |
 | trip_others_intact (project) | 650 to 1500 ohm | 910 to 1080 ohm | other fifteen fuses intact, every corner |
 | trip_spread (project) | 650 to 1500 ohm | 795 to 1035 ohm, 985 to 1189 ohm | mean -/+ 3 sigma, 40 samples, ff_hot and ss_cold |
 | model_trip_agreement | at most 10 % | not built | |
