@@ -86,7 +86,8 @@ Second review
        kickback moves the trip with the stored data.
      - Moderate
      - A bench reads the trip with the other fifteen fuses open (1 Mohm) and with them intact.
-       See the datasheet for the shift it shows.
+       Open fuses raise the trip by 9 to 18 ohm (sf_hot to ff_hot), not the 200 to 240 ohm of
+       the case, so no circuit change was needed (CI run of commit d19db20, schematic).
      - trip_others_open and trip_others_intact, project rows at every corner, without mismatch.
    * - No bench measures the spread of the trip resistance, and mirror mismatch cancels out of
        the offset figure.
@@ -107,9 +108,9 @@ Review of the latch change
 --------------------------
 
 The latch as built drops the StrongARM's series cross-coupled PMOS pair: the PMOS input pair
-drains straight into the NMOS regeneration pair (see the design failures for why). That change
-of the plan was reviewed by hand calculation, by a reviewer who had only the specification, the
-plan and the changed block. No fault was shown that breaks a row. The minor findings:
+drains straight into the NMOS regeneration pair (see the design failures for why). A review of
+that change, made by reading the specification, the plan and the changed block with hand
+calculation and no new simulation, showed no fault that breaks a row. Its minor findings:
 
 .. list-table::
    :header-rows: 1
