@@ -29,16 +29,16 @@ iinject 0 ib_node dc 0 ac 0
 vprobe ib_node ib 0
 
 * LEG LOADS
-xrref0 iref ref1 0 rppd w=2u l=1.654u
-xrref1 ref1 ref2 0 rppd w=2u l=1.654u
-xrref2 ref2 ref3 0 rppd w=2u l=1.654u
-xrref3 ref3 ref4 0 rppd w=2u l=1.654u
+xrref0 iref ref1 0 rppd w=2u l=1.655u
+xrref1 ref1 ref2 0 rppd w=2u l=1.655u
+xrref2 ref2 ref3 0 rppd w=2u l=1.655u
+xrref3 ref3 ref4 0 rppd w=2u l=1.655u
 xmrefsw ref4 vdd 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcref iref 0 cparasitic c=0.5p
-xrfuse0 ifuse fuse1 0 rppd w=2u l=1.654u
-xrfuse1 fuse1 fuse2 0 rppd w=2u l=1.654u
-xrfuse2 fuse2 fuse3 0 rppd w=2u l=1.654u
-xrfuse3 fuse3 fuse4 0 rppd w=2u l=1.654u
+xrfuse0 ifuse fuse1 0 rppd w=2u l=1.655u
+xrfuse1 fuse1 fuse2 0 rppd w=2u l=1.655u
+xrfuse2 fuse2 fuse3 0 rppd w=2u l=1.655u
+xrfuse3 fuse3 fuse4 0 rppd w=2u l=1.655u
 xmfusesw fuse4 vdd 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcfuse ifuse 0 cparasitic c=0.5p
 

@@ -22,16 +22,16 @@ xbias_a vdd_a 0 vref_a en_a ng_a nc_a ib_a itail_a dulfuse_bias
 xmirror_a vdd_a ng_a nc_a ib_mirror_a iref_a ifuse_a itail_a dulfuse_mirror
 vprobe_a ib_mirror_a ib_a 0
 vsense_a ifuse_a fuse0_a 0
-xrref0_a iref_a ref1_a 0 rppd w=2u l=1.654u
-xrref1_a ref1_a ref2_a 0 rppd w=2u l=1.654u
-xrref2_a ref2_a ref3_a 0 rppd w=2u l=1.654u
-xrref3_a ref3_a ref4_a 0 rppd w=2u l=1.654u
+xrref0_a iref_a ref1_a 0 rppd w=2u l=1.655u
+xrref1_a ref1_a ref2_a 0 rppd w=2u l=1.655u
+xrref2_a ref2_a ref3_a 0 rppd w=2u l=1.655u
+xrref3_a ref3_a ref4_a 0 rppd w=2u l=1.655u
 xmrefsw_a ref4_a vdd_a 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcref_a iref_a 0 cparasitic c=0.5p
-xrfuse0_a fuse0_a fuse1_a 0 rppd w=2u l=1.654u
-xrfuse1_a fuse1_a fuse2_a 0 rppd w=2u l=1.654u
-xrfuse2_a fuse2_a fuse3_a 0 rppd w=2u l=1.654u
-xrfuse3_a fuse3_a fuse4_a 0 rppd w=2u l=1.654u
+xrfuse0_a fuse0_a fuse1_a 0 rppd w=2u l=1.655u
+xrfuse1_a fuse1_a fuse2_a 0 rppd w=2u l=1.655u
+xrfuse2_a fuse2_a fuse3_a 0 rppd w=2u l=1.655u
+xrfuse3_a fuse3_a fuse4_a 0 rppd w=2u l=1.655u
 xmfusesw_a fuse4_a vdd_a 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcfuse_a ifuse_a 0 cparasitic c=0.5p
 
@@ -46,16 +46,16 @@ xbias_b vdd_b 0 vref_b en_b ng_b nc_b ib_b itail_b dulfuse_bias
 xmirror_b vdd_b ng_b nc_b ib_mirror_b iref_b ifuse_b itail_b dulfuse_mirror
 vprobe_b ib_mirror_b ib_b 0
 vsense_b ifuse_b fuse0_b 0
-xrref0_b iref_b ref1_b 0 rppd w=2u l=1.654u
-xrref1_b ref1_b ref2_b 0 rppd w=2u l=1.654u
-xrref2_b ref2_b ref3_b 0 rppd w=2u l=1.654u
-xrref3_b ref3_b ref4_b 0 rppd w=2u l=1.654u
+xrref0_b iref_b ref1_b 0 rppd w=2u l=1.655u
+xrref1_b ref1_b ref2_b 0 rppd w=2u l=1.655u
+xrref2_b ref2_b ref3_b 0 rppd w=2u l=1.655u
+xrref3_b ref3_b ref4_b 0 rppd w=2u l=1.655u
 xmrefsw_b ref4_b vdd_b 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcref_b iref_b 0 cparasitic c=0.5p
-xrfuse0_b fuse0_b fuse1_b 0 rppd w=2u l=1.654u
-xrfuse1_b fuse1_b fuse2_b 0 rppd w=2u l=1.654u
-xrfuse2_b fuse2_b fuse3_b 0 rppd w=2u l=1.654u
-xrfuse3_b fuse3_b fuse4_b 0 rppd w=2u l=1.654u
+xrfuse0_b fuse0_b fuse1_b 0 rppd w=2u l=1.655u
+xrfuse1_b fuse1_b fuse2_b 0 rppd w=2u l=1.655u
+xrfuse2_b fuse2_b fuse3_b 0 rppd w=2u l=1.655u
+xrfuse3_b fuse3_b fuse4_b 0 rppd w=2u l=1.655u
 xmfusesw_b fuse4_b vdd_b 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcfuse_b ifuse_b 0 cparasitic c=0.5p
 

@@ -50,6 +50,7 @@ xother13_open fs_open 0 0 dulfuse_fuse_blown rlink=1Meg
 xother14_open fs_open 0 0 dulfuse_fuse_blown rlink=1Meg
 xpre_open fs_open pre_open 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xwire_open fs_open 0 cparasitic c=20f
+xwdummy_open ref_open 0 cparasitic c=20f
 xwbit_open bit_open 0 cparasitic c=200f
 
 * OTHER FIFTEEN INTACT
@@ -76,6 +77,7 @@ xother13_intact fs_intact 0 0 dulfuse_fuse_bit
 xother14_intact fs_intact 0 0 dulfuse_fuse_bit
 xpre_intact fs_intact pre_intact 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xwire_intact fs_intact 0 cparasitic c=20f
+xwdummy_intact ref_intact 0 cparasitic c=20f
 xwbit_intact bit_intact 0 cparasitic c=200f
 
 .control

@@ -1,17 +1,18 @@
 .subckt dulfuse_refleg REF VSS GATE
 * R_REF
 * Four units of the bias resistor's rppd unit, so the trip follows R_B's material.
-xref1 REF n1 VSS rppd w=2u l=1.654u     ; 250 ohm unit, shared with R_B
-xref2 n1 n2 VSS rppd w=2u l=1.654u
-xref3 n2 n3 VSS rppd w=2u l=1.654u
-xref4 n3 D VSS rppd w=2u l=1.654u
+xref1 REF n1 VSS rppd w=2u l=1.655u     ; 250 ohm unit, shared with R_B
+xref2 n1 n2 VSS rppd w=2u l=1.655u
+xref3 n2 n3 VSS rppd w=2u l=1.655u
+xref4 n3 D VSS rppd w=2u l=1.655u
 
 * REPLICA SWITCH
 xrep D GATE VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; equal to the column's select
 
 * DUMMY LOAD
 * Fifteen unselected bits and an idle precharge device give REF the junction and
-* link capacitance that FS carries, so kickback lands equally on both legs.
+* link capacitance that FS carries, so kickback lands equally on both legs. The
+* dummy line's own estimate sits beside the column line's, outside the core.
 xdlink1 REF d1 VSS rsil w=0.5u l=13.5u
 xdsel1 d1 VSS VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdlink2 REF d2 VSS rsil w=0.5u l=13.5u
@@ -43,5 +44,4 @@ xdsel14 d14 VSS VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd
 xdlink15 REF d15 VSS rsil w=0.5u l=13.5u
 xdsel15 d15 VSS VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xdpre REF VSS VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; idle copy of the precharge device
-xdwire REF VSS cparasitic c=20f    ; dummy line as long as the column line
 .ends dulfuse_refleg

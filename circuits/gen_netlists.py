@@ -39,6 +39,7 @@ def analog():
     lines += [f"xbufsel{k} sel{k} SEL{k} VDD VSS sg13g2_buf_1" for k in range(BITS)]
     lines += ["", "* CORE AND COLUMN", "xcore VDD VSS VREF en strobe FS REF BIT dulfuse_core",
               "xcolumn FS VSS " + " ".join(f"sel{k}" for k in range(BITS)) + " pre dulfuse_column rblown={rblown}",
+              "xwdummy REF VSS cparasitic c=20f    ; reference leg's dummy line, as the column's FS line",
               "", "* WIRE LOADS", "* Estimates for the buffered lines between the logic edge and the core.",
               "xwen en VSS cparasitic c=10f", "xwstrobe strobe VSS cparasitic c=10f", "xwpre pre VSS cparasitic c=10f"]
     lines += [f"xwsel{k} sel{k} VSS cparasitic c=5f" for k in range(BITS)]
