@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that the decks leave to a script: strobe to valid bit, read errors and supply current."""
+"""Figures that the decks leave to a script: strobe to valid bit, decision levels, read errors and supply current."""
 
 import argparse
 import math
@@ -98,6 +98,22 @@ def strobe_to_valid(time, strobe, bit, vdd, edges):
     return worst
 
 
+def decision_levels(time, strobe, nodes, rails, vdd, after=20e-9):
+    """Worst distance, in % of vdd, of a node from the rail it must hold, after each strobe rises.
+
+    nodes maps a name to its values; rails holds one {name: rail voltage} for each strobe.
+    """
+    strobes = crossings(time, strobe, vdd / 2, "rise")
+    if len(strobes) < len(rails):
+        raise MeasureError(f"{len(strobes)} strobes for {len(rails)} expected decisions")
+    worst = 0.0
+    for start, expected in zip(strobes, rails):
+        for name, rail in expected.items():
+            level = value_at(time, nodes[name], start + after)
+            worst = max(worst, 100 * abs(level - rail) / vdd)
+    return worst
+
+
 # READ
 
 def read_errors(finals, done, pattern, vdd, bits=16):
@@ -128,9 +144,18 @@ def average(time, values, start, stop):
 # BENCH POSTS
 
 def post_delay(folder, vdd):
+    # Columns are taken by place, because signoff renames the probes into an extracted core.
     wave = load(folder / "delay.txt")
-    delay = strobe_to_valid(column(wave, "time"), column(wave, "v(strobe)"), column(wave, "v(bit)"), vdd, ["rise", "fall"])
+    names = list(wave)
+    if len(names) != 5:
+        raise MeasureError(f"delay.txt has {len(names)} columns, not time, strobe, BIT, set_b and clr_b")
+    time, strobe, bit, set_b, clr_b = (wave[name] for name in names)
+    delay = strobe_to_valid(time, strobe, bit, vdd, ["rise", "fall"])
+    # A blown fuse pulls set_b low, an intact one clr_b.
+    rails = [{"set_b": 0.0, "clr_b": vdd}, {"set_b": vdd, "clr_b": 0.0}]
+    level = decision_levels(time, strobe, {"set_b": set_b, "clr_b": clr_b}, rails, vdd)
     print(f"t_valid = {delay * 1e9:.4f}")
+    print(f"level_pct = {level:.3f}")
 
 
 def post_read(folder, vdd, pattern):

@@ -4,6 +4,13 @@
 xsbp strobe_b STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives the tail and reset gates
 xsbn strobe_b STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* INPUTS WHILE DISABLED
+* With the mirror off, FS and REF would float. Both get the same device, so the legs stay matched.
+xebp en_b EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xebn en_b EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xoffp INP en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xoffn INN en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * TAIL AND INPUT PAIR
 * The tail is long so the pair runs near weak inversion with a high gm/I, which keeps
 * the regeneration pair's mismatch small when referred to the input.
@@ -24,20 +31,17 @@ xrsp out_p strobe_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xrsn out_n strobe_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xeq out_p strobe_b out_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small, little charge injection
 
-* WEAK PULL-UP
-* The winning output is held near the tail node by the loser's current. These long
-* devices lift it further at the fast corner, where the tail node sits lowest.
-xpt tail_up strobe_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; feeds the weak pull-ups
-xpup out_p out_n tail_up VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak, lifts the winner at ff_hot
-xpun out_n out_p tail_up VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* OUTPUT INVERTERS
-* Both outputs rise together to about 0.3 V before they split, and the winner stops near
-* the tail node (0.7 V at ff_hot). Equal widths put the threshold between the two.
-xicp clr_b out_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; equal widths, threshold between common mode and winner
-xicn clr_b out_p VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xisp set_b out_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; equal widths, as the other side
-xisn set_b out_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* DECISION STAGE
+* The first stage's winner stops near its tail node (0.6 to 0.85 V) and never reaches VDD, so
+* it drives only NMOS gates. Each pull-down discharges a node precharged while STROBE is low, and
+* the cross-coupled keepers then hold the other node at VDD. The threshold is an NMOS Vt, which
+* does not follow the supply, and no device conducts once the decision is taken.
+xdsp set_b out_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; overdrive 0.15 V at ss_cold
+xdsn clr_b out_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdpp set_b STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharge
+xdpn clr_b STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdkp set_b clr_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; keeper, weaker than the pull-down
+xdkn clr_b set_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * SR LATCH, BIT SIDE
 xbp1 BIT set_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the shadow flip-flop and 200 fF

@@ -1,0 +1,158 @@
+Dulfuse off state: operating point with EN low
+.include ../circuits/dulfuse_core.spice
+.include ../circuits/dulfuse_column.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vref=0.25
+.options method=gear reltol=1e-4
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* LOGIC DRIVERS
+* Everything idle: bias disabled, no bit selected, no precharge, no strobe.
+ren en_in 0 1k
+rstrobe strobe_in 0 1k
+rpre pre_in 0 1k
+rsel sel_in 0 1k
+xbufen en en_in vdd 0 sg13g2_buf_2
+xbufstrobe strobe strobe_in vdd 0 sg13g2_buf_2
+xbufpre pre pre_in vdd 0 sg13g2_buf_1
+xbufsel sel sel_in vdd 0 sg13g2_buf_1
+
+* CORE AND COLUMN
+xcore vdd 0 vref en strobe fs ref bit dulfuse_core
+xcolumn fs 0 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel pre dulfuse_column
+xwdummy ref 0 cparasitic c=20f
+xwbit bit 0 cparasitic c=200f
+
+.control
+* NETS OF THE CORE
+* Every net but the inner nodes of series stacks (VDD less an NMOS threshold below an
+* on device) and of the resistor strings (between two defined ends).
+op
+let band = 0.1*v(vdd)
+let undefined = 0
+if v(fs) gt band and v(fs) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(fs)
+end
+if v(ref) gt band and v(ref) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(ref)
+end
+if v(bit) gt band and v(bit) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(bit)
+end
+if v(xcore.ng) gt band and v(xcore.ng) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.ng)
+end
+if v(xcore.nc) gt band and v(xcore.nc) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.nc)
+end
+if v(xcore.ib) gt band and v(xcore.ib) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.ib)
+end
+if v(xcore.itail) gt band and v(xcore.itail) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.itail)
+end
+if v(xcore.xbias.d1) gt band and v(xcore.xbias.d1) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xbias.d1)
+end
+if v(xcore.xbias.enb) gt band and v(xcore.xbias.enb) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xbias.enb)
+end
+if v(xcore.xbias.out) gt band and v(xcore.xbias.out) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xbias.out)
+end
+if v(xcore.xbias.sns) gt band and v(xcore.xbias.sns) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xbias.sns)
+end
+if v(xcore.xmirror.xm) gt band and v(xcore.xmirror.xm) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xmirror.xm)
+end
+if v(xcore.xmirror.xb) gt band and v(xcore.xmirror.xb) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xmirror.xb)
+end
+if v(xcore.xmirror.xr) gt band and v(xcore.xmirror.xr) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xmirror.xr)
+end
+if v(xcore.xmirror.xf) gt band and v(xcore.xmirror.xf) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xmirror.xf)
+end
+if v(xcore.xrefleg.d) gt band and v(xcore.xrefleg.d) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.d)
+end
+if v(xcore.xrefleg.n1) gt band and v(xcore.xrefleg.n1) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.n1)
+end
+if v(xcore.xrefleg.n2) gt band and v(xcore.xrefleg.n2) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.n2)
+end
+if v(xcore.xrefleg.n3) gt band and v(xcore.xrefleg.n3) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.n3)
+end
+if v(xcore.xrefleg.d1) gt band and v(xcore.xrefleg.d1) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.d1)
+end
+if v(xcore.xrefleg.d15) gt band and v(xcore.xrefleg.d15) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.d15)
+end
+if v(xcore.xlatch.strobe_b) gt band and v(xcore.xlatch.strobe_b) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.strobe_b)
+end
+if v(xcore.xlatch.en_b) gt band and v(xcore.xlatch.en_b) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.en_b)
+end
+if v(xcore.xlatch.tail) gt band and v(xcore.xlatch.tail) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.tail)
+end
+if v(xcore.xlatch.out_p) gt band and v(xcore.xlatch.out_p) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.out_p)
+end
+if v(xcore.xlatch.out_n) gt band and v(xcore.xlatch.out_n) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.out_n)
+end
+if v(xcore.xlatch.set_b) gt band and v(xcore.xlatch.set_b) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.set_b)
+end
+if v(xcore.xlatch.clr_b) gt band and v(xcore.xlatch.clr_b) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.clr_b)
+end
+if v(xcore.xlatch.bit_b) gt band and v(xcore.xlatch.bit_b) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xlatch.bit_b)
+end
+print undefined
+.endc
+.end
