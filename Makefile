@@ -1,17 +1,27 @@
 COSIM := build/cosim
 COSIM_SOURCES := rtl/dulfuse_seq.sv rtl/dulfuse_seq_cosim.sv
 NGSPICE_SHIM ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
-PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+GDS := build/gds/dulfuse_core.gds
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/dulfuse.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_lv,fs_hot_hv,ff_wcs_hot_lv,ff_wcs_hot_hv,ss_bcs_cold_lv,ss_bcs_cold_hv
 
-.PHONY: all cosim netlists read test clean
+.PHONY: all netlists cosim gds plots read test crossings clean
 
-all: netlists cosim
+all: netlists cosim gds
+
+# PYTHON PACKAGES
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest klayout
 
 # NETLISTS
 # The column and the top level are typed out by a script; the committed copies
 # must equal what it writes.
-netlists:
+netlists: $(PYTHON)
 	$(PYTHON) circuits/gen_netlists.py
 	git diff --exit-code -- circuits/dulfuse_column.spice circuits/dulfuse_analog.spice
 
@@ -30,12 +40,39 @@ $(COSIM)/dulfuse_seq.so: $(COSIM_SOURCES)
 	cd $(COSIM) && ngspice vlnggen -- --top-module dulfuse_seq_cosim dulfuse_seq.v
 	test -f $@
 
+# LAYOUT
+# Always redrawn: a planted fault patches the script and rebuilds through this target.
+gds:
+	mkdir -p build/gds
+	rm -f $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=$(GDS)
+	test -f $(GDS)
+
+plots: gds $(PYTHON)
+	$(PYTHON) doc/plots/plot_layout.py $(GDS) doc/plots/core_layout.png
+
 # RUNS
-read: cosim
+read: cosim gds
 	signoff sim $(CONFIG) read --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+# Sign-off of every configuration, the unit tests and our own rule checks, then the open items.
+test: all
+	status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== rule checks of our own on $(GDS)"; \
+	$(PYTHON) layout/rules.py $(GDS) || status=1; \
+	echo "== unit tests"; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Once, outside CI, on the schematic; the table is in doc/crossings.rst.
+crossings: cosim
+	signoff sim benches/crossings.toml bias_loop startup offstate delay trip --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
 
 clean:
 	rm -rf build

@@ -1,12 +1,10 @@
-Dulfuse bias start-up from enable and from supply ramp
-
+Dulfuse bias start-up from enable and from supply ramp, on the core
+.include ../circuits/dulfuse_core.spice
+.include ../circuits/dulfuse_column.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/dulfuse_bias.spice
-.include ../circuits/dulfuse_mirror.spice
-
 .param vdd=1.2 vref=0.25
 .options method=gear reltol=1e-4
 
@@ -17,23 +15,16 @@ vreference_a vref_source_a 0 {vref}
 rreference_a vref_source_a vref_a 1k
 venable_a en_source_a 0 pwl(0 0 100n 0 100.2n {vdd})
 renable_a en_source_a en_in_a 1k
-xenbuf_a en_a en_in_a vdd_a 0 sg13g2_buf_1
-xbias_a vdd_a 0 vref_a en_a ng_a nc_a ib_a itail_a dulfuse_bias
-xmirror_a vdd_a ng_a nc_a ib_mirror_a iref_a ifuse_a itail_a dulfuse_mirror
-vprobe_a ib_mirror_a ib_a 0
-vsense_a ifuse_a fuse0_a 0
-xrref0_a iref_a ref1_a 0 rppd w=2u l=1.655u
-xrref1_a ref1_a ref2_a 0 rppd w=2u l=1.655u
-xrref2_a ref2_a ref3_a 0 rppd w=2u l=1.655u
-xrref3_a ref3_a ref4_a 0 rppd w=2u l=1.655u
-xmrefsw_a ref4_a vdd_a 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcref_a iref_a 0 cparasitic c=0.5p
-xrfuse0_a fuse0_a fuse1_a 0 rppd w=2u l=1.655u
-xrfuse1_a fuse1_a fuse2_a 0 rppd w=2u l=1.655u
-xrfuse2_a fuse2_a fuse3_a 0 rppd w=2u l=1.655u
-xrfuse3_a fuse3_a fuse4_a 0 rppd w=2u l=1.655u
-xmfusesw_a fuse4_a vdd_a 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcfuse_a ifuse_a 0 cparasitic c=0.5p
+rstrobe_a strobe_in_a 0 1k
+rsel_a sel_in_a vdd_a 1k
+xbufen_a en_a en_in_a vdd_a 0 sg13g2_buf_2
+xbufstrobe_a strobe_a strobe_in_a vdd_a 0 sg13g2_buf_2
+xbufsel_a sel_a sel_in_a vdd_a 0 sg13g2_buf_1
+xcore_a vdd_a 0 vref_a en_a strobe_a fs_a ref_a bit_a dulfuse_core
+vsense_a fs_a column_a 0
+xcolumn_a column_a 0 sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
+xwdummy_a ref_a 0 cparasitic c=20f
+xwbit_a bit_a 0 cparasitic c=200f
 
 * COPY B, ENABLE HIGH WHILE THE SUPPLY RAMPS
 vsupply_b vdd_source_b 0 pwl(0 0 50n 0 250n {vdd})
@@ -41,37 +32,33 @@ rsupply_b vdd_source_b vdd_b 1
 vreference_b vref_source_b 0 {vref}
 rreference_b vref_source_b vref_b 1k
 renable_b vdd_b en_in_b 1k
-xenbuf_b en_b en_in_b vdd_b 0 sg13g2_buf_1
-xbias_b vdd_b 0 vref_b en_b ng_b nc_b ib_b itail_b dulfuse_bias
-xmirror_b vdd_b ng_b nc_b ib_mirror_b iref_b ifuse_b itail_b dulfuse_mirror
-vprobe_b ib_mirror_b ib_b 0
-vsense_b ifuse_b fuse0_b 0
-xrref0_b iref_b ref1_b 0 rppd w=2u l=1.655u
-xrref1_b ref1_b ref2_b 0 rppd w=2u l=1.655u
-xrref2_b ref2_b ref3_b 0 rppd w=2u l=1.655u
-xrref3_b ref3_b ref4_b 0 rppd w=2u l=1.655u
-xmrefsw_b ref4_b vdd_b 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcref_b iref_b 0 cparasitic c=0.5p
-xrfuse0_b fuse0_b fuse1_b 0 rppd w=2u l=1.655u
-xrfuse1_b fuse1_b fuse2_b 0 rppd w=2u l=1.655u
-xrfuse2_b fuse2_b fuse3_b 0 rppd w=2u l=1.655u
-xrfuse3_b fuse3_b fuse4_b 0 rppd w=2u l=1.655u
-xmfusesw_b fuse4_b vdd_b 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcfuse_b ifuse_b 0 cparasitic c=0.5p
+rstrobe_b strobe_in_b 0 1k
+rsel_b sel_in_b vdd_b 1k
+xbufen_b en_b en_in_b vdd_b 0 sg13g2_buf_2
+xbufstrobe_b strobe_b strobe_in_b vdd_b 0 sg13g2_buf_2
+xbufsel_b sel_b sel_in_b vdd_b 0 sg13g2_buf_1
+xcore_b vdd_b 0 vref_b en_b strobe_b fs_b ref_b bit_b dulfuse_core
+vsense_b fs_b column_b 0
+xcolumn_b column_b 0 sel_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
+xwdummy_b ref_b 0 cparasitic c=20f
+xwbit_b bit_b 0 cparasitic c=200f
+
+* UNIT RESISTOR
+* One rppd unit of R_B, at this corner, gives the leg current to expect.
+vunit unit_top 0 0.25
+xunit unit_top 0 0 rppd w=2u l=1.655u
 
 .control
-save v(en_a) v(vdd_b) v(ib_a) v(ib_b) v(vref_source_a) i(vsense_a) i(vsense_b) i(vprobe_a) i(vprobe_b)
+save v(en_a) v(vdd_b) v(vref_source_a) i(vsense_a) i(vsense_b) i(vunit)
 tran 1n 2u
 
 * FINAL VALUES
 meas tran i_final_a avg i(vsense_a) from=1.8u to=2u
 meas tran i_final_b avg i(vsense_b) from=1.8u to=2u
-meas tran i_rb_a avg i(vprobe_a) from=1.8u to=2u
-meas tran i_rb_b avg i(vprobe_b) from=1.8u to=2u
-meas tran v_rb_a avg v(ib_a) from=1.8u to=2u
-meas tran v_rb_b avg v(ib_b) from=1.8u to=2u
 let vref_value = v(vref_source_a)[0]
 let vdd_value = v(vdd_b)[length(time) - 1]
+let r_b = 20*0.25/abs(i(vunit)[0])
+let i_expected = vref_value/r_b
 
 * START EVENTS
 let en_high = v(en_a) gt 0.5*vdd_value
@@ -89,21 +76,13 @@ if t_settle_b gt t_settle_a
   let t_start = 1e6*t_settle_b
 end
 
-* The expected leg current uses R_B as measured (V(IB)/I(IB)), because the resistor corners move
-* R_B by 10 % and VREF/5k would fail those corners on a healthy bias.
+* A dead or runaway bias fails the row: each final leg current must lie within 10 % of
+* VREF/R_B, with R_B as twenty units at this corner.
 let ok = 1
-let r_b_a = v_rb_a/max(abs(i_rb_a), 1e-12)
-let r_b_b = v_rb_b/max(abs(i_rb_b), 1e-12)
-if v_rb_a lt 0.5*vref_value
+if abs(i_final_a/i_expected - 1) gt 0.1
   let ok = 0
 end
-if v_rb_b lt 0.5*vref_value
-  let ok = 0
-end
-if abs(i_final_a*r_b_a/vref_value - 1) gt 0.1
-  let ok = 0
-end
-if abs(i_final_b*r_b_b/vref_value - 1) gt 0.1
+if abs(i_final_b/i_expected - 1) gt 0.1
   let ok = 0
 end
 if ok eq 0
@@ -112,11 +91,11 @@ end
 
 let i_leg_ua = 1e6*i_final_a
 let i_leg_b_ua = 1e6*i_final_b
+let i_expected_ua = 1e6*i_expected
 let t_start_a = 1e6*t_settle_a
 let t_start_b = 1e6*t_settle_b
-print t_start_a t_start_b r_b_a r_b_b
-print i_leg_ua
-print i_leg_b_ua
+print t_start_a t_start_b r_b
+print i_leg_ua i_leg_b_ua i_expected_ua
 print t_start
 .endc
 .end

@@ -10,6 +10,7 @@ xebp en_b EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xebn en_b EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoffp INP en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoffn INN en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xofft tail en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; tail too, left by leakage at 0.15 V
 
 * TAIL AND INPUT PAIR
 * The tail is long so the pair runs near weak inversion with a high gm/I, which keeps
@@ -36,12 +37,12 @@ xeq out_p strobe_b out_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * it drives only NMOS gates. Each pull-down discharges a node precharged while STROBE is low, and
 * the cross-coupled keepers then hold the other node at VDD. The threshold is an NMOS Vt, which
 * does not follow the supply, and no device conducts once the decision is taken.
-xdsp set_b out_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; overdrive 0.15 V at ss_cold
-xdsn clr_b out_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdsp set_b out_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; wide, to overturn a wrong keeper state
+xdsn clr_b out_p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdpp set_b STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharge
 xdpn clr_b STROBE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdkp set_b clr_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; keeper, weaker than the pull-down
-xdkn clr_b set_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdkp set_b clr_b VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak, so a winner level of 0.51 V overturns it at ss_cold
+xdkn clr_b set_b VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SR LATCH, BIT SIDE
 xbp1 BIT set_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the shadow flip-flop and 200 fF

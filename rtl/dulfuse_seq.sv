@@ -23,6 +23,7 @@ module dulfuse_seq (
 
     logic [6:0] count;
     logic       start_last;
+    logic       closing;     // last bit captured, bias still on
     logic       launch;
     logic       reading;
 
@@ -34,6 +35,7 @@ module dulfuse_seq (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_last <= 1'b0;
+            closing    <= 1'b0;
             count      <= '0;
             bias_en    <= 1'b0;
             sel        <= '0;
@@ -48,6 +50,12 @@ module dulfuse_seq (
                 bias_en <= 1'b1;
                 done    <= 1'b0;
                 count   <= '0;
+            end else if (closing) begin
+                // EN clears the SR latch, so it falls one cycle after the last capture
+                // to give that capture its hold time.
+                closing <= 1'b0;
+                bias_en <= 1'b0;
+                done    <= 1'b1;
             end else if (bias_en) begin
                 count <= count + 7'd1;
 
@@ -69,10 +77,7 @@ module dulfuse_seq (
                             data   <= {bit_in, data[15:1]};
                             sel    <= sel << 1;
                             pre    <= !sel[15];
-                            if (sel[15]) begin
-                                bias_en <= 1'b0;
-                                done    <= 1'b1;
-                            end
+                            closing <= sel[15];
                         end
                         default: ;
                     endcase
