@@ -704,7 +704,9 @@ def latch(layout):
         via1(vdd_x, (y1 + y2) / 2, (2, 2))
     vline(METAL2, vdd_x, bottom, top, 1.0)
     vline(METAL2, vss_x, bottom, top, 1.0)
-    box(NWELL, -8.2, -9.6, 8.2, -1.66)
+    # The corner under the left tail half is left out of the well for xofft.
+    box(NWELL, -8.2, -7.76, 8.2, -1.66)
+    box(NWELL, -4.8, -9.6, 8.2, -7.76)
     box(NWELL, -7.2, -26.45, 7.2, -22.46)
 
     # INPUT PULL-DOWNS
@@ -765,6 +767,23 @@ def latch(layout):
         via1(x, tail_y)
     hline(METAL1, strobe_b_top, -6.6, strobe_b_x + 0.15, 0.2)
     via1(strobe_b_x, strobe_b_top)
+
+    # TAIL PULL-DOWN
+    # xofft sits below the left half, drain on the left. The drain steps over to the half's
+    # tail strip on Metal1, and the source drops on Metal2 past the strobe_b line to VSS.
+    tail_off = mos("nmos", -5.82, -8.35, 0.3, 0.13)
+    drain_x, source_x = tail_off["strips"]
+    vline(METAL1, drain_x, -8.35, -7.6)
+    hline(METAL1, -7.6, drain_x - 0.08, -5.165, 0.2)
+    box(METAL1, -5.455, -7.6, -5.165, -7.2)
+    via1(source_x, -8.5)
+    box(METAL1, source_x - 0.145, -8.645, -5.05, -8.355)
+    vline(METAL2, source_x, -11.1, -8.5, 0.2)
+    via1(source_x, -11.1)
+    gx, gy = gate_contact(tail_off, 0, -1)
+    hline(METAL1, gy, -6.05, gx, 0.26)
+    via1(-6.05, gy)
+    hline(METAL2, gy, en_b_x, -6.05)
 
     # OUTPUT TRACKS
     # out_n on the upper track leaves to the right and out_p on the lower one to the left,
@@ -833,34 +852,47 @@ def latch(layout):
     via1(strobe_b_x, strobe_b_mid)
 
     # DECISION STAGE
-    # xdsn on the left (clr_b outside), xdsp mirrored on the right (set_b outside).
+    # xdsn on the left (drain on clr_b), xdsp mirrored on the right (drain on set_b). Two
+    # fingers each, sources outside.
     clr_b_y, set_b_y, strobe_y, bit_y, bit_b_y = -26.0, -26.6, -27.2, -27.8, -28.4
-    for x, drain, track in ((-2.45, 0, clr_b_y), (1.94, 1, set_b_y)):
-        pull = mos("nmos", x, -18.54, 2.0, 0.13)
-        gx, gy = gate_contact(pull, 0, +1)
-        via1(gx, gy)
-        box(METAL1, gx - 0.145, gy - 0.145, gx + 0.145, gy + 0.3)
-        source_x, drain_x = pull["strips"][1 - drain], pull["strips"][drain]
-        via1(source_x, -20.2)
-        vline(METAL2, source_x, -20.2, -21.75, 0.2)
-        via1(source_x, -21.75)
+    for x, track in ((-2.805, clr_b_y), (1.785, set_b_y)):
+        pull = mos("nmos", x, -18.54, 4.0, 0.13, ng=2)
+        drain_x = pull["strips"][1]
+        gy = gate_bar(pull, +1, drain_x)
+        via1(drain_x, gy)
+        box(METAL1, drain_x - 0.145, gy - 0.145, drain_x + 0.145, gy + 0.3)
+        for source_x in pull["strips"][::2]:
+            via1(source_x, -20.2)
+            vline(METAL2, source_x, -20.2, -21.75, 0.2)
+            via1(source_x, -21.75)
         via1(drain_x, -20.2)
         vline(METAL2, drain_x, -20.2, track, 0.2)
 
     # PRECHARGE AND KEEPERS
-    # VDD, clr_b, VDD, set_b, VDD on one diffusion. The outer fingers precharge and the
-    # inner ones keep.
-    keeper = mos("pmos", -1.02, -24.1, 2.0, 0.13, ng=4)
-    for k in (0, 2, 4):
-        strip(keeper, k, -23.7)
-    for x in (-0.51, 0.51):
-        via1(x, -24.35)
-    hline(METAL2, -24.35, -2.595, -0.365)
-    hline(METAL2, -24.35, 0.365, 2.595)
-    for k, track in enumerate((strobe_y, set_b_y, clr_b_y, strobe_y)):
+    # Keepers in the middle (clr_b, VDD, set_b, each gate on the far node), one precharge
+    # device at each end with its VDD strip inside.
+    keeper = mos("pmos", -1.38, -24.1, 0.6, 1.0, ng=2)
+    strip(keeper, 1, -23.7)
+    for k, track in ((0, set_b_y), (1, clr_b_y)):
         x, y = gate_contact(keeper, k, -1)
         vline(METAL1, x, track, y)
         via1(x, track)
+    for side in (-1, 1):
+        outer, inner = side * 2.4, side * 1.89
+        precharge = mos("pmos", min(outer, inner), -24.1, 0.5, 0.13)
+        # pSD is bridged to the NAND next door to avoid a 0.24 um gap (pSD.b).
+        box(PSD, side * 2.98, -24.9, side * 2.72, -23.8)
+        vline(METAL1, inner, -24.1, -23.7)
+        x, y = gate_contact(precharge, 0, -1)
+        vline(METAL1, x, strobe_y, y)
+        via1(x, strobe_y)
+
+        # keeper strip, precharge strip and pull-down drain on one Metal2 line
+        node_x = side * 1.38
+        via1(node_x, -24.25)
+        box(METAL1, node_x - 0.145, -24.395, node_x + 0.145, -23.95)
+        via1(outer, -24.25)
+        hline(METAL2, -24.25, outer - side * 0.145, node_x + side * 0.145)
 
     # LOGIC
     # Each gate is a PMOS row above an NMOS row, joined by Metal1 stubs across the tracks.
@@ -937,9 +969,9 @@ def latch(layout):
     vline(METAL2, 6.9, bottom + 1.0, strobe_y, 0.2)
 
     # LOGIC TRACKS
-    hline(METAL2, clr_b_y, clear_gates[2] - 0.145, 0.4)
-    hline(METAL2, set_b_y, -0.4, 4.21)
-    hline(METAL2, strobe_y, -0.91, 7.0)
+    hline(METAL2, clr_b_y, clear_gates[2] - 0.145, 0.835)
+    hline(METAL2, set_b_y, -0.835, 4.21)
+    hline(METAL2, strobe_y, -2.29, 7.0)
     hline(METAL2, bit_y, clear_gates[1] - 0.145, 4.895)
     hline(METAL2, bit_b_y, -3.245, 3.7)
 
@@ -966,7 +998,117 @@ def latch(layout):
 # TOP CELL
 
 def core(layout):
+    """Blocks placed and joined on Metal3 (vertical) and Metal4 (horizontal), ports labelled."""
     top = layout.create_cell("dulfuse_core")
+
+    # FLOORPLAN
+    # Resistor array and reference leg at the origin, latch to its right, bias and mirror
+    # above both. FS and REF run as a pair in the channel between the rows.
+    at = {"resistors_refleg": (0.0, 0.0), "dulfuse_latch": (60.0, 0.0), "bias_mirror": (0.0, 40.0)}
+    pins = {}
+    for name, (x, y) in at.items():
+        cell, block_pins = BLOCKS[name](layout)
+        place(top, cell, x, y)
+        pins[name] = {net: (metal, box.moved(x, y)) for net, (metal, box) in block_pins.items()}
+    refleg, latch_pins, bias = pins["resistors_refleg"], pins["dulfuse_latch"], pins["bias_mirror"]
+
+    def centre(pin):
+        return pin[1].center()
+
+    def vertical(layer, x, y1, y2, width=0.4):
+        rect(top, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def horizontal(layer, y, x1, x2, width=0.4):
+        rect(top, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def drop(pin, x=None, cuts=(1, 1)):
+        """Metal3 down onto a Metal2 pin, at the pin's centre or at x along it."""
+        point = centre(pin)
+        x = point.x if x is None else x
+        via(top, METAL2, x, point.y, cuts)
+        return x, point.y
+
+    def port(layer, name, x, y, size=0.4):
+        label(top, layer, name, db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+    # LEFT CHANNEL
+    # R_B and R_C ends, and the two legs, leave both blocks on their left edge.
+    channel = {"IB": -1.5, "NG": -2.3, "NC": -3.1, "IREF": -3.9, "IFUSE": -4.7}
+    for net in ("IB", "NG", "NC"):
+        x = channel[net]
+        for pin in (bias[net], refleg[net]):
+            y = centre(pin).y
+            horizontal(METAL2, y, x, pin[1].right - 0.2, width=0.5)
+            via(top, METAL2, x, y)
+        vertical(METAL3, x, centre(refleg[net]).y, centre(bias[net]).y)
+
+    # FS AND REF
+    # A matched pair: the same layers and lengths from the mirror to the latch inputs.
+    pair = {"IREF": (35.0, "INN", "REF"), "IFUSE": (36.0, "INP", "FS")}
+    for net, (y, latch_net, name) in pair.items():
+        x = channel[net]
+        start = centre(bias[net]).y
+        horizontal(METAL2, start, x, bias[net][1].right - 0.2, width=0.5)
+        via(top, METAL2, x, start)
+        vertical(METAL3, x, start, y)
+        via(top, METAL3, x, y)
+        end = centre(latch_pins[latch_net])
+        horizontal(METAL4, y, x, end.x)
+        via(top, METAL3, end.x, y)
+        vertical(METAL3, end.x, y, end.y)
+        drop(latch_pins[latch_net])
+        port(METAL4, name, x + 2.0, y)
+    ref_pin = centre(refleg["REF"])
+    via(top, METAL3, ref_pin.x, 35.0)
+    vertical(METAL3, ref_pin.x, 35.0, ref_pin.y)
+    drop(refleg["REF"])
+
+    # ENABLE
+    enable_y, enable_x = -3.0, 82.0
+    for pin in (refleg["EN"], latch_pins["EN"]):
+        x, y = drop(pin)
+        vertical(METAL3, x, y, enable_y)
+        via(top, METAL3, x, enable_y)
+    horizontal(METAL4, enable_y, centre(refleg["EN"]).x, enable_x)
+    via(top, METAL3, enable_x, enable_y)
+    bias_enable = centre(bias["EN"])
+    vertical(METAL3, enable_x, enable_y, bias_enable.y)
+    horizontal(METAL2, bias_enable.y, bias["EN"][1].left + 0.2, enable_x, width=0.5)
+    via(top, METAL2, enable_x, bias_enable.y)
+    port(METAL4, "EN", enable_x - 2.0, enable_y)
+
+    # STROBE, BIT AND VREF
+    for net in ("STROBE", "BIT"):
+        x, y = drop(latch_pins[net])
+        vertical(METAL3, x, y, -7.0)
+        port(METAL3, net, x, -7.0)
+    reference = centre(bias["VREF"])
+    horizontal(METAL2, reference.y, bias["VREF"][1].left + 0.2, bias["VREF"][1].right + 2.0, width=0.5)
+    port(METAL2, "VREF", bias["VREF"][1].right + 1.5, reference.y)
+
+    # SUPPLIES
+    # VSS on a wide Metal4 line under the blocks, VDD on a wide Metal3 line over the
+    # latch's strap up to the bias rail.
+    ground_y = -5.0
+    horizontal(METAL4, ground_y, centre(refleg["VSS"]).x, centre(latch_pins["VSS"]).x, width=1.5)
+    for pin in (refleg["VSS"], latch_pins["VSS"]):
+        x, y = drop(pin, cuts=(2, 2))
+        vertical(METAL3, x, y, ground_y, width=1.0)
+        via(top, METAL3, x, ground_y, (2, 2))
+    bias_ground = centre(bias["VSS"])
+    ground_x = 72.0
+    via(top, METAL2, ground_x, bias_ground.y, (2, 2))
+    vertical(METAL3, ground_x, bias_ground.y, ground_y, width=1.0)
+    via(top, METAL3, ground_x, ground_y, (2, 2))
+    port(METAL4, "VSS", 40.0, ground_y, size=1.0)
+
+    supply_x = centre(latch_pins["VDD"]).x
+    supply_low = centre(latch_pins["VDD"]).y
+    supply_high = bias["VDD"][1].center().y
+    via(top, METAL2, supply_x, supply_low, (1, 2))
+    via(top, METAL2, supply_x, supply_high, (1, 2))
+    vertical(METAL3, supply_x, supply_low, supply_high, width=1.0)
+    port(METAL3, "VDD", supply_x, 20.0, size=0.8)
     return top
 
 
