@@ -1,6 +1,5 @@
 Dulfuse off state: operating point with EN low
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -24,16 +23,21 @@ xbufstrobe strobe strobe_in vdd 0 sg13g2_buf_2
 xbufpre pre pre_in vdd 0 sg13g2_buf_1
 xbufsel sel sel_in vdd 0 sg13g2_buf_1
 
-* CORE AND COLUMN
+* CORE AND ITS LOAD
+* FS carries one unselected fuse bit, the precharge device and the column line, drawn from
+* kit devices here, so the bench holds no cell but the core.
 xcore vdd 0 vref en strobe fs ref bit dulfuse_core
-xcolumn fs 0 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel pre dulfuse_column
+xlink fs link 0 rsil w=0.5u l=13.5u
+xselect link sel 0 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xprecharge fs pre 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwire fs 0 cparasitic c=20f
 xwdummy ref 0 cparasitic c=20f
 xwbit bit 0 cparasitic c=200f
 
 .control
 * NETS OF THE CORE
 * Every net but the inner nodes of series stacks (VDD less an NMOS threshold below an
-* on device) and of the resistor strings (between two defined ends).
+* on device) and of the resistor strings and dummy links (between two defined ends).
 op
 let band = 0.1*v(vdd)
 let undefined = 0
@@ -100,26 +104,6 @@ end
 if v(xcore.xrefleg.d) gt band and v(xcore.xrefleg.d) lt v(vdd) - band
   let undefined = undefined + 1
   print v(xcore.xrefleg.d)
-end
-if v(xcore.xrefleg.n1) gt band and v(xcore.xrefleg.n1) lt v(vdd) - band
-  let undefined = undefined + 1
-  print v(xcore.xrefleg.n1)
-end
-if v(xcore.xrefleg.n2) gt band and v(xcore.xrefleg.n2) lt v(vdd) - band
-  let undefined = undefined + 1
-  print v(xcore.xrefleg.n2)
-end
-if v(xcore.xrefleg.n3) gt band and v(xcore.xrefleg.n3) lt v(vdd) - band
-  let undefined = undefined + 1
-  print v(xcore.xrefleg.n3)
-end
-if v(xcore.xrefleg.d1) gt band and v(xcore.xrefleg.d1) lt v(vdd) - band
-  let undefined = undefined + 1
-  print v(xcore.xrefleg.d1)
-end
-if v(xcore.xrefleg.d15) gt band and v(xcore.xrefleg.d15) lt v(vdd) - band
-  let undefined = undefined + 1
-  print v(xcore.xrefleg.d15)
 end
 if v(xcore.xlatch.strobe_b) gt band and v(xcore.xlatch.strobe_b) lt v(vdd) - band
   let undefined = undefined + 1
