@@ -72,7 +72,7 @@ test: all
 
 # Once, outside CI, on the schematic; the table is in doc/crossings.rst.
 crossings: cosim
-	signoff sim benches/crossings.toml bias_loop startup offstate delay trip --corner $(CROSSINGS) --schematic -j 2 --out build/crossings
+	signoff sim benches/crossings.toml bias_loop startup offstate delay trip --corner $(CROSSINGS) --schematic -j 4 --out build/crossings
 
 clean:
 	rm -rf build

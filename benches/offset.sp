@@ -24,7 +24,7 @@ vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
 vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
 rpre pre_src pre 1k
-vstrobe strobe_src 0 pwl 0 0 40n 0 40.2n {vdd} 64n {vdd} 64.2n 0
+vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
@@ -33,14 +33,14 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-let lo = 300
-let hi = 3000
+let lo = 500
+let hi = 2000
 let step = 0
-while step < 11
+while step < 10
   let mid = (lo + hi) / 2
   alterparam rtest = $&mid
   reset
-  tran 0.2n 63n
+  tran 0.2n 38n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let hi = mid
@@ -55,7 +55,7 @@ print r_trip
 * Offset: the leg difference just before the strobe, with the fuse at the trip.
 alterparam rtest = $&r_trip
 reset
-tran 0.2n 39n
+tran 0.2n 24n
 let last = length(v(bit)) - 1
 let vos = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 print vos

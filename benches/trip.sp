@@ -24,7 +24,7 @@ vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
 vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
 rpre pre_src pre 1k
-vstrobe strobe_src 0 pwl 0 0 40n 0 40.2n {vdd} 64n {vdd} 64.2n 0
+vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
@@ -40,7 +40,7 @@ while step < 11
   let mid = (lo + hi) / 2
   alterparam rtest = $&mid
   reset
-  tran 0.2n 63n
+  tran 0.2n 38n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let hi = mid

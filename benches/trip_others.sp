@@ -23,7 +23,7 @@ vsel sel_src 0 {vdd}
 rsel sel_src sel 1k
 vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
 rpre pre_src pre 1k
-vstrobe strobe_src 0 pwl 0 0 40n 0 40.2n {vdd} 64n {vdd} 64.2n 0
+vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * OTHER FIFTEEN OPEN
@@ -92,7 +92,7 @@ while step < 11
   alterparam rtest_open = $&mid_open
   alterparam rtest_intact = $&mid_intact
   reset
-  tran 0.2n 63n
+  tran 0.2n 38n
   let last = length(v(bit_open)) - 1
   if v(bit_open)[last] > 0.5 * v(VDD)[last]
     let hi_open = mid_open

@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed once before any circuit existed, by reviewers who had only the
 specification and the plan, and a second set of cases was raised later against the same plan.
+The first cut, the plan of the drawn core and the changed latch were reviewed in turn.
 Each case that held is listed with the fix that the design carries and the row or run that
 covers it. Rows named here are in signoff/dulfuse.toml and its included limits.
 
@@ -29,7 +30,7 @@ First review
      - Serious
      - The offset bench simulates the whole analog path (core, column and buffers), bisects the
        fuse resistance and takes Vos = V(FS) - V(REF) at the trip.
-     - latch_offset_sigma, on the schematic until the core is drawn (listed in signoff/pending).
+     - latch_offset_sigma, on the extracted core.
    * - Blown fuse and trip resistance defined two ways, which eased the read rows.
      - Serious
      - A blown bit is a 3.0 kohm resistor in place of the rsil link (dulfuse_fuse_blown). The
@@ -99,10 +100,12 @@ Second review
      - trip_spread (project row, 40 samples at ff_hot and ss_cold).
    * - Three binding rows require the extracted core, and only one was planned on it.
      - Serious
-     - Not built yet. When the core is drawn, its configuration of kind analog carries
-       trip_resistance, latch_offset_sigma and strobe_to_valid with their locked limits,
-       corners and sample count, on the extracted netlist.
-     - Listed in signoff/pending until that run exists.
+     - The core is drawn. signoff/dulfuse.toml lists it with its layout, so every bench that
+       instantiates it (trip, offset, delay, read, startup, offstate) simulates its extraction
+       with the locked limits, corners and sample count. signoff/core.toml holds its DRC, LVS
+       and extraction.
+     - trip_resistance, latch_offset_sigma and strobe_to_valid on the extracted core; drc and
+       lvs in signoff/core.toml.
 
 Review of the latch change
 --------------------------
@@ -123,8 +126,8 @@ calculation and no new simulation, showed no fault that breaks a row. Its minor 
    * - While STROBE is high the winner stops near the tail node (about 0.7 V at ff_hot), so the
        PMOS of its output inverter conducts tens of uA.
      - Minor
-     - None yet. Supply current is met at tt (218 uA against 320 uA); a long, weak inverter
-       PMOS would cut the crowbar and is a candidate for the next latch revision.
+     - Fixed later: the output inverters gave way to the decision stage (review of the first
+       cut, below), which conducts nothing once it has decided.
      - supply_current at tt.
    * - A decision taken while EN is low, or EN falling during a strobe, leaves BIT high until
        STROBE falls, because set wins over the EN clear.
@@ -139,6 +142,125 @@ calculation and no new simulation, showed no fault that breaks a row. Its minor 
    * - The input stage's headroom depends on |Vtp| - Vtn, which is thinnest with slow NMOS, fast
        PMOS and cold.
      - Not shown
-     - The read at sf and -40 C is part of read_every_corner. The delay bench was run once at
-       that crossing (4.80 ns, schematic) and is not a row yet.
-     - read_every_corner at sf_hot, temp -40 C; corner crossings in signoff/pending.
+     - The read at sf and -40 C is part of read_every_corner. The delay bench ran at sf with
+       -40 C at both supply ends among the crossings.
+     - read_every_corner at sf_hot, temp -40 C; the crossings table (doc/crossings.rst).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists and benches, rerunning its CI on a
+clean clone, and probing the latch's inner nodes at the locked corners and at crossings outside
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The latch's winner stops near its tail node (0.63 to 0.84 V) while the output
+       inverters' threshold follows VDD. At sf, 1.32 V and 85 C an intact read left clr_b at
+       0.38 V, 3.4 sigma from the clear NAND's threshold, with 47 to 76 uA of crowbar.
+     - Serious
+     - The inverters are replaced by a decision stage: the first stage's outputs drive only the
+       gates of two NMOS pull-downs on nodes precharged while STROBE is low, with weak
+       cross-coupled PMOS keepers. Its threshold is an NMOS Vt, and it draws no current once
+       decided.
+     - decision_level (delay.level_pct at most 10 % at every corner at 1.08 V and 1.32 V);
+       latch_offset_sigma and trip_spread; the crossings table.
+   * - The latch is not the specification's StrongARM, and the README did not say so.
+     - Moderate
+     - The README and this table say it: the StrongARM's cross-coupled PMOS pair in series with
+       the input pair is left out, because at a 50 mV input common mode that pair made the
+       decision (6.8 mV sigma over 40 samples on the whole read path). The datasheet, once
+       written, repeats it.
+     - README; the datasheet is in signoff/pending.
+   * - With EN low, FS, REF, ITAIL and the OTA's D1 floated, and ngspice's operating point at
+       ss_cold fell back to a transient one.
+     - Moderate
+     - EN low now pulls ITAIL and D1 (bias) and FS, REF and the latch's tail (latch) to
+       ground. The tail was found at 0.15 V by the off-state bench at ss with 1.32 V, a crossing.
+     - off_state_defined (every corner, both supply ends); core_off_state_defined in
+       signoff/core.toml.
+   * - `make test` failed on a fresh clone with "No module named pytest".
+     - Moderate
+     - `make test` makes build/venv itself, builds everything, runs `signoff run` on every
+       configuration, our rule script and the unit tests, and prints signoff/pending. .ci/run
+       installs the apt packages and calls it.
+     - .ci/run on a fresh clone.
+
+Review of the next work
+-----------------------
+
+One reviewer read the plan for the drawn core, the faults, the model and the logic against the
+built netlists and the sign-off manual.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A model whose bit follows the fuse directly lets the capture-edge logic fault pass.
+     - Serious
+     - Not built yet: the model and the logic bench are listed in signoff/pending.
+     - signoff/pending.
+   * - A probe through dulfuse_analog into the extracted core is left as written.
+     - Serious
+     - The delay, startup and offstate benches instantiate dulfuse_core at their top, with the
+       kit buffers and the column load beside it.
+     - delay prints t_valid and level_pct with and without --schematic (doc/crossings.rst).
+   * - LVS of the core fails with a wire-load estimate inside it, and without its children.
+     - Serious
+     - The dummy-line estimate of REF moved to dulfuse_analog and the benches, beside the FS
+       line's, and the core's own estimates were removed. The move keeps the capacitor on the
+       same net, so the schematic's figures are unchanged by it. signoff/core.toml gives LVS the
+       core's five schematic files.
+     - lvs in signoff/core.toml.
+   * - level_pct sampled 5 ns after strobe judges a latch that has not decided yet.
+     - Serious
+     - It is sampled 20 ns after each strobe rises.
+     - decision_level.
+   * - CI time grows with extraction, and an offset taken at a transistor trip makes the model
+       agree by algebra.
+     - Moderate
+     - CI time is in the README. The model is not built yet.
+     - .ci/run wall time; signoff/pending.
+
+Review of the changed latch
+---------------------------
+
+One reviewer, with only the requirements and the changed block, simulated the decision stage
+at all five processes, both supply ends and both temperatures, 40 mismatch samples at tt and
+20 at sf and fs, near-balance bisections and wrongly latched starts. No read failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The keepers were not weaker than the pull-downs when cold. A decision stage latched the
+       wrong way needed a winner of 0.655 V to overturn it at sf, 1.08 V and -40 C, and the
+       first stage gives 0.614 V there.
+     - Minor
+     - Keepers 0.3u/1u and pull-downs 4u/0.13u. The winner level needed to overturn a wrong
+       state is then 0.482 V at sf and 0.506 V at ss, both at 1.08 V and -40 C (132 and 157 mV
+       of margin; the decision stage alone in ngspice).
+     - decision_level; the crossings table.
+   * - BIT rises to 0.31 V for a few ns in a near-balance 0 read at sf, 1.08 V and 85 C.
+     - Minor
+     - None beyond the keeper fix. It settles well before capture.
+     - read_every_corner.
+   * - A stored 1 falls 1.3 ns after STROBE falls when EN falls on the same edge, which left
+       the last capture about 0.6 ns of hold at ss, 1.08 V and -40 C.
+     - Minor
+     - The sequencer drops bias_en one cycle after the last capture.
+     - read_typical and read_every_corner (bit 15).

@@ -55,6 +55,35 @@ Latch
 - **Cross PMOS between tail and pair.** A 5 mV shift on it moved the trip by 23 mV. Fix: abandoned.
 - **Wells on the tail node.** The tail's rising edge lifted both outputs by about 0.3 V through
   the drain junctions before the pair conducted, which cost gain. Fix: the pair's wells on VDD.
+- **Decision level followed the supply.** The output inverters' threshold sat near VDD/2 while
+  the first stage's winner stopped at 0.63 to 0.84 V, so at sf, 1.32 V and 85 C an intact read
+  left clr_b at 0.38 V with 47 to 76 uA of crowbar. Fix: a decision stage of NMOS pull-downs on
+  precharged nodes with PMOS keepers, whose threshold is an NMOS Vt (level_pct 0.07 % at worst
+  on the schematic, delay bench at ff_hot, ss_cold and sf_hot at 1.08 V and 1.32 V).
+- **Keepers as strong as the pull-downs.** With 0.5u/0.13u keepers and 2u pull-downs, a decision
+  stage latched the wrong way needed a winner of 0.655 V to overturn it at sf, 1.08 V and -40 C,
+  above the 0.614 V that the first stage gives. Fix: keepers 0.3u/1u and pull-downs 4u, which
+  overturn from 0.482 V there (the decision stage alone in ngspice).
+- **Latch tail left by leakage.** With EN low the first stage's tail sat at 0.12 to 0.15 V at
+  ss and fs with 1.32 V (the off-state bench among the crossings). Fix: a 0.3u NMOS pulls it to
+  ground while EN is low, as for FS and REF.
 - **Intact fuse misread at ff_hot.** Without a full-swing output the winning side stops near the
   tail node (0.69 V), and a high-threshold skewed inverter never tripped. Fix: equal-width output
   inverters and a weak cross-coupled PMOS pull-up pair.
+
+Layout
+------
+
+- **Unit resistor off the grid.** The first rppd unit was 1.654 um long, so its PCell put the
+  heads and every shape above them off the 5 nm grid (the kit deck's Offgrid rules). Fix: 1.655
+  um, 250.1 ohm a unit.
+- **Bench nets missing from the extraction.** The off-state bench probed the inner nodes of the
+  R_REF string and of two dummy links, which the extraction merges or renames, so the run gave no
+  value. Fix: those nodes lie between two defined ends and are left out of the list.
+- **A bench cell with no layout.** In signoff/core.toml the off-state bench loaded FS with the
+  schematic column, and a row of kind analog refuses a bench with an undrawn cell. Fix: FS is
+  loaded with one fuse link, its select device, the precharge device and the line estimate,
+  written as kit devices in the deck.
+- **A narrower R_REF segment opened its stubs.** Drawn 1u wide, a segment's heads missed the
+  stubs placed for a 2u unit, so the layout no longer matched and the trip could not be judged.
+  Fix: the R_REF heads are strapped in Metal1 over the whole column.

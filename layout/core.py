@@ -385,6 +385,7 @@ def bias_mirror(layout):
 def resistors_refleg(layout):
     cell = layout.create_cell("resistors_refleg")
     unit = pcell(layout, "rppd", w="2u", l="1.655u")
+    segment = pcell(layout, "rppd", w="2u", l="1.655u")   # R_REF
     link = pcell(layout, "rsil", w="0.5u", l="13.5u")
     select = pcell(layout, "nmos", w="8u", l="0.13u", ng="1")
     select_pair = pcell(layout, "nmos", w="16u", l="0.13u", ng="2")   # two 8 um fingers, shared source
@@ -494,7 +495,15 @@ def resistors_refleg(layout):
     # Dummy heads sit on VSS, so LVS drops them.
     for line in range(len(rows) + 2):
         for column in range(columns):
-            place(cell, unit, column_x0 + column * pitch_x, row_y[line])
+            active = 0 < line <= len(rows) and 0 < column <= len(rows[0])
+            kind = rows[line - 1][column - 1] if active else "dummy"
+            x, y = column_x0 + column * pitch_x, row_y[line]
+            place(cell, segment if kind == "R" else unit, x, y)
+            # R_REF heads are strapped over the whole column, so a segment of another
+            # width still meets its stubs.
+            if kind == "R":
+                rect(cell, METAL1, x + 0.02, y + head_low, x + 1.98, y - 0.13)
+                rect(cell, METAL1, x + 0.02, y + 1.785, x + 1.98, y + head_high)
 
     inside_left, inside_right = 0.03 + ring_width - 0.2, separator + 0.2
     for row in range(len(rows)):
