@@ -77,6 +77,50 @@ def test_strobe_to_valid_refuses_a_swapped_edge():
         measure.strobe_to_valid(time, strobe, bit, VDD, ["fall", "rise"])
 
 
+# DECISION LEVELS
+
+def test_decision_levels_known_answer():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    _, falling = pulse_train([(25e-9, "fall"), (45e-9, "rise")])
+    high = [VDD] * len(time)
+    # set_b falls after the first strobe, clr_b stays high; 20 ns later set_b sits at 0 V.
+    rails = [{"set_b": 0.0, "clr_b": VDD}]
+    assert measure.decision_levels(time, strobe, {"set_b": falling, "clr_b": high}, rails, VDD) == pytest.approx(0.0)
+    sagging = [VDD - 0.12 if 30e-9 < moment < 50e-9 else VDD for moment in time]
+    assert measure.decision_levels(time, strobe, {"set_b": falling, "clr_b": sagging}, rails, VDD) == pytest.approx(10.0)
+
+
+def test_decision_levels_takes_the_worst_in_either_order():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall"), (120e-9, "rise"), (145e-9, "fall")])
+    low = [0.0] * len(time)
+    early = [0.24 if moment < 100e-9 else 0.06 for moment in time]
+    late = [0.06 if moment < 100e-9 else 0.24 for moment in time]
+    rails = [{"node": 0.0}, {"node": 0.0}]
+    assert measure.decision_levels(time, strobe, {"node": early}, rails, VDD) == pytest.approx(20.0)
+    assert measure.decision_levels(time, strobe, {"node": late}, rails, VDD) == pytest.approx(20.0)
+    assert measure.decision_levels(time, strobe, {"node": low}, rails, VDD) == pytest.approx(0.0)
+
+
+def test_decision_levels_judges_the_expected_rail():
+    # A wrong decision, a node at the other rail, counts as 100 %.
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall")])
+    high = [VDD] * len(time)
+    assert measure.decision_levels(time, strobe, {"set_b": high}, [{"set_b": 0.0}], VDD) == pytest.approx(100.0)
+
+
+def test_decision_levels_refuses_a_missing_strobe():
+    time, strobe = pulse_train([(20e-9, "rise"), (45e-9, "fall")])
+    low = [0.0] * len(time)
+    with pytest.raises(measure.MeasureError, match="1 strobes for 2"):
+        measure.decision_levels(time, strobe, {"node": low}, [{"node": 0.0}, {"node": 0.0}], VDD)
+
+
+def test_delay_post_needs_five_columns(tmp_path):
+    (tmp_path / "delay.txt").write_text("time v(strobe) v(bit)\n0 0 0\n1e-9 0 0\n")
+    with pytest.raises(measure.MeasureError, match="3 columns"):
+        measure.main(["delay", "--folder", str(tmp_path), "--vdd", "1.2"])
+
+
 # READ
 
 def test_read_errors_counts_each_wrong_bit():
