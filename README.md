@@ -23,39 +23,123 @@ not the absolute current.
    replica select NMOS,                                                              |
    dummy column load ]                                                               |
     | REF                          | FS                                              |
-    +---> [ dulfuse_latch: PMOS-input regenerative latch, NAND SR latch cleared by EN ] -> BIT
-                                    (200 fF of wire and the shadow flip-flop as load)
- dulfuse_core = bias + mirror + reference leg + latch; dulfuse_analog = core + column + buffers
+    +---> [ dulfuse_latch: PMOS input pair into NMOS regeneration, decision stage,
+            NAND SR latch cleared by EN ] -> BIT (200 fF of wire and the shadow flip-flop)
+ dulfuse_core = bias + mirror + reference leg + latch, drawn by layout/core.py
+ dulfuse_analog = core + column + buffers
 ```
+
+While EN is low, NG and NC sit at VDD and the OTA's tail and D1, FS, REF and the latch's tail
+are pulled to ground, so every net of the core has a defined level.
+
+## Departures from the planned architecture
+
+- **The latch is not the specification's StrongARM.** The PMOS-input StrongARM stacks a
+  cross-coupled PMOS pair in series with its input pair. With the legs at about 50 mV, the input
+  pair leaves saturation before the outputs reach the NMOS threshold, so the series pair made
+  the decision, and the classical StrongARM gave 6.8 mV offset sigma over 40 samples on the
+  whole read path against the 4 mV limit. The input pair therefore drains straight into the
+  NMOS regeneration pair, with equalise and reset switches as planned (1.4 mV sigma on the
+  extracted core).
+- **The decision reaches the SR latch through a decision stage, not inverters.** The first
+  stage's winner stops at 0.6 to 0.85 V, so it drives only the gates of two NMOS pull-downs on
+  nodes precharged while STROBE is low, held by weak cross-coupled PMOS keepers. The threshold
+  is an NMOS Vt, which does not follow VDD. The inverters it replaced left an intact read 3.4
+  sigma from the clear NAND's threshold at sf, 1.32 V and 85 C; the decision stage's nodes sit
+  within 0.07 % of VDD of their rails 20 ns after each strobe (decision_level).
+- **The bias loop's stability is shown on the schematic blocks.** The loop can't be broken
+  inside an extracted netlist, so bias_loop keeps the bias and the mirror as schematics.
+  Start-up runs on the drawn core.
+- **The sequencer drops bias_en one cycle after the last capture**, not on the capture edge,
+  because EN clears the SR latch and left that capture about 0.6 ns of hold at ss, 1.08 V and
+  -40 C. A whole read takes 3.225 us.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the core is not drawn yet),
-made by `signoff run signoff/dulfuse.toml` inside `.ci/run` on a fresh clone of commit d19db20
-(2026-12-24; verdict SIGNOFF OPEN, every open item on the pending list). Read
-errors count every data bit of the pattern 0xAAAA (odd fuses blown at 3.0 kohm, even fuses intact
-at 200 ohm) that differs or is missing.
+All figures below come from one run of `.ci/run` on a fresh clone of commit 37c526f, with an
+empty HOME, on 8 cores: 26 minutes in all (`signoff run signoff/dulfuse.toml`: spec 1453 s,
+faults 102 s; `signoff run signoff/core.toml`: under 30 s). The last lines were SIGNOFF PASS for
+core and SIGNOFF OPEN for dulfuse, whose open rows are all in signoff/pending (the model, the
+logic benches and the flow).
 
-| row | limit | figure | where |
-|---|---|---|---|
-| read_typical | 0 bits | 0 | tt |
-| read_every_corner | 0 bits | 0 | all five corners at -40 C and 85 C |
-| trip_resistance | 650 to 1500 ohm | 911 to 1081 ohm | ff_hot to ss_cold (tt 996) |
-| trip_resistance_stretch | 800 to 1250 ohm | 911 to 1081 ohm | every corner |
-| latch_offset_sigma | at most 4 mV | 1.77 mV | tt, 40 mismatch samples |
-| latch_offset_sigma_stretch | at most 2.5 mV | 1.77 mV | tt, 40 mismatch samples |
-| strobe_to_valid | at most 20 ns | 5.25 ns | ss_cold |
-| supply_current | at most 320 uA | 218 uA | tt, reading at 10 MHz |
-| bias_phase_margin | at least 60 deg | 70.4 to 76.9 deg | fs_cold to sf_hot |
-| bias_startup | at most 1 us | 0.17 to 0.21 us | ff_hot to ss_cold |
-| trip_others_open (project) | 650 to 1500 ohm | 928 to 1092 ohm | other fifteen fuses open, every corner |
-| trip_others_intact (project) | 650 to 1500 ohm | 910 to 1080 ohm | other fifteen fuses intact, every corner |
-| trip_spread (project) | 650 to 1500 ohm | 795 to 1035 ohm, 985 to 1189 ohm | mean -/+ 3 sigma, 40 samples, ff_hot and ss_cold |
-| model_trip_agreement | at most 10 % | not built | |
-| logic and flow rows | | not built | |
+The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
+build/gds/dulfuse_core.gds with its wire capacitances, beside the schematic column (fuse cells,
+select and precharge devices, line estimates) and the kit's buffers and flip-flop, which have no
+layout here. Because those cells are schematic, signoff's own table marks these rows "met on
+the schematic".
 
-The rows that are not built, the drawn core and the planted faults still to come are listed in
-signoff/pending, which CI prints.
+| row | limit | figure | where | netlist |
+|---|---|---|---|---|
+| read_typical | 0 bits | 0 | tt | extracted core |
+| read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core |
+| trip_resistance | 650 to 1500 ohm | 921.6 to 1093 | ff_hot to ss_cold (tt 1006) | extracted core |
+| trip_resistance_stretch | 800 to 1250 ohm | 921.6 to 1093 | ff_hot to ss_cold | extracted core |
+| latch_offset_sigma | at most 4 mV | 1.40 | tt, 40 samples | extracted core |
+| latch_offset_sigma_stretch | at most 2.5 mV | 1.40 | tt, 40 samples | extracted core |
+| strobe_to_valid | at most 20 ns | 5.66 | ss_cold | extracted core |
+| supply_current | at most 320 uA | 214.7 | tt | extracted core |
+| bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
+| bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
+| trip_others_open (project) | 650 to 1500 ohm | 932.2 to 1098.3 | ff_hot to ss_cold | extracted core |
+| trip_others_intact (project) | 650 to 1500 ohm | 922.9 to 1091.7 | ff_hot to ss_cold | extracted core |
+| decision_level (project) | at most 10 % | 0.061 worst | ff_hot, 1.08 V; every corner at 1.08 and 1.32 V | extracted core |
+| off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
+| trip_spread (project) | 650 to 1500 ohm | 844.5 to 1184.5 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
+| model_trip_agreement, logic_*, flow_* | | not built | | pending |
+
+| check | result |
+|---|---|
+| DRC of the core (core.toml) | 0 errors |
+| LVS of the core (core.toml) | match |
+| area of the core | 10534 um2, reported and not bound |
+| fault select_tenth_width | caught by trip_resistance |
+| fault ref_half_width | caught by trip_resistance |
+| fault ref_missing_contact (core.toml) | caught by LVS |
+| layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
+| unit tests | 32 passed |
+
+Time per ngspice run in that CI run, from the times of each run folder's deck and log (one
+thread a run, 8 at once):
+
+| bench | runs | median | longest | sum |
+|---|---|---|---|---|
+| read (extracted, 16 bits) | 11 | 295 s | 314 s | 3192 s |
+| offset (one sample; latch_offset_sigma and trip_spread) | 120 | 43 s | 89 s | 5157 s |
+| delay (decision_level and strobe_to_valid) | 11 | 141 s | 182 s | 1539 s |
+| trip_others | 5 | 164 s | 172 s | 784 s |
+| trip | 5 | 41 s | 44 s | 200 s |
+| startup | 5 | 22 s | 30 s | 117 s |
+| offstate, bias_loop | 15 | 1 s | 16 s | 26 s |
+
+The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
+
+## Layout
+
+![core layout](doc/plots/core_layout.png)
+
+The core is drawn by one klayout.db script, layout/core.py, with IHP's PCells and plain shapes.
+`make gds` writes build/gds/dulfuse_core.gds, and `make plots` redraws the picture above
+(doc/plots/core_layout.png, made by doc/plots/plot_layout.py from that GDS).
+
+- The resistor array holds the 20 units of R_B, the 16 of R_C and the 4 of R_REF in four rows of
+  ten, with dummy units at the row ends and a dummy row above and below. R_REF sits at the
+  centre with R_B on all four sides, so the three centroids coincide. The replica switch and the
+  reference leg's dummy load (fifteen rsil links with their off select devices, and an idle
+  precharge device) sit beside the array.
+- The mirror is one row of sixteen 10u/2u units in the order M B F R R F B M M B F R R F B M,
+  with dummies at both ends and each unit's cascode quarter under it. The OTA pair is a
+  common-centroid ABBA with dummies.
+- In the latch the input pair and the regeneration pair are ABBA over three diffusions, with
+  dummies, and the reset, equalise and decision devices are mirrored about the same axis.
+- FS and REF leave the mirror side by side and run as a pair on Metal4 to the latch inputs.
+  There is one ground, with substrate ties and guard rings in every block.
+
+Besides the kit's DRC, layout/rules.py measures two of the kit's rules on the GDS in `make
+test`: LU.b (every N+ area outside an NWell within 20 um of a substrate tie) and the wide-metal
+spacings (0.22 um beside a Metal1 line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside
+lines wider than 0.39 um, over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on
+TopMetal2). On the core the worst N+ lies 11.35 um from a tie and no spacing is violated.
 
 ## Sign-off
 
@@ -63,14 +147,21 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 Until every item of signoff/pending is closed, a run ends in SIGNOFF OPEN or SIGNOFF FAIL.
 
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows and the R_REF and select-width faults; the core is listed with its layout, so its benches simulate the extraction |
+| signoff/core.toml | analog | the core alone: DRC, LVS, extraction, the off-state row and the missing-contact fault |
+
 ## Building and running
 
 | command | what it does |
 |---|---|
-| `make all` | types out the column and top-level netlists and checks them against the committed copies, and builds the d_cosim library of the sequencer (build/cosim) |
-| `make read` | the whole read at typical: `signoff sim signoff/dulfuse.toml read --corner tt` |
-| `make test` | the unit tests of the measurement script benches/measure.py (pytest) |
-| `bash .ci/run` | installs what it uses, builds, runs `signoff run` on every configuration in signoff/, the tests, and prints signoff/pending |
+| `make all` | makes build/venv, types out the column and top-level netlists and checks them against the committed copies, builds the d_cosim library of the sequencer (build/cosim) and draws the core (build/gds/dulfuse_core.gds) |
+| `make read` | the whole read at typical, on the extracted core: `signoff sim signoff/dulfuse.toml read --corner tt` |
+| `make test` | `make all`, then `signoff run` on every configuration in signoff/, our rule checks on the core's GDS, the unit tests (pytest), and signoff/pending |
+| `make crossings` | the shortest bench of each block at twelve corner crossings, on the schematic, outside CI (doc/crossings.rst) |
+| `make plots` | the layout picture in doc/plots/ |
+| `bash .ci/run` | installs the apt packages it uses and runs `make test` |
 
 One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 
@@ -79,8 +170,9 @@ One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 | folder | contents |
 |---|---|
 | circuits/ | one block a file. dulfuse_column.spice and dulfuse_analog.spice are typed out by gen_netlists.py; the other blocks are written by hand |
-| benches/ | ngspice decks, one a bench, and measure.py for the figures that a deck writes to a file |
+| layout/ | core.py, the layout script of the core, and rules.py, our own measure of two kit rules |
+| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, and crossings.toml |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| signoff/ | dulfuse.toml, the locked limits it includes, and the open items |
+| signoff/ | dulfuse.toml, core.toml, the locked limits, and the open items |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, the corner crossings and plots |
