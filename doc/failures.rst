@@ -36,6 +36,12 @@ Sequencer and cosimulation
   writes a one-line dulfuse_seq.v that includes both sources.
 - **Silent build failure.** ngspice exits 0 when Verilator fails. Fix: the recipe tests for the
   library it should have made.
+- **No hold on the last capture.** The sequencer dropped bias_en on the edge that captured bit
+  15, and EN clears the SR latch, so a stored 1 fell 1.3 ns after STROBE fell: about 0.6 ns of
+  hold at ss, 1.08 V and -40 C (schematic, the latch's review). Fix: bias_en and done fall one
+  cycle after the last capture.
+- **Tests on a fresh clone.** `make test` stopped with "No module named pytest" unless .ci/run
+  had made build/venv first. Fix: `make test` makes build/venv itself.
 - **Icarus and $isunknown.** Icarus 13 took the unknown branch of $isunknown on a wide
   concatenation whose bits all printed 0. The sequencer's own testbench uses a reduction XOR
   compared with 1'bx instead.
@@ -69,7 +75,13 @@ Latch
   ground while EN is low, as for FS and REF.
 - **Intact fuse misread at ff_hot.** Without a full-swing output the winning side stops near the
   tail node (0.69 V), and a high-threshold skewed inverter never tripped. Fix: equal-width output
-  inverters and a weak cross-coupled PMOS pull-up pair.
+  inverters and a weak cross-coupled PMOS pull-up pair. Both went later with the decision
+  stage above, which needs neither.
+- **Nets left floating with EN low.** FS, REF, ITAIL and the OTA's D1 sat at 0.23 V, 0.23 V,
+  0.27 V and 15 mV with EN low, and ngspice's operating point at ss_cold failed gmin and source
+  stepping and fell back to a transient one. Fix: EN low pulls FS, REF, ITAIL and D1 to ground
+  (0.3u NMOS each); the off-state bench (op, EN low) holds every core net within 10 % of a
+  rail.
 
 Layout
 ------

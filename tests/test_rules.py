@@ -110,7 +110,7 @@ def test_missing_layout_fails(tmp_path):
 
 def test_garbled_layout_fails():
     with pytest.raises(rules.RuleError, match="can't read"):
-        rules.read(CASES / "layout_garbled.gds")
+        rules.read(CASES / "layout_garbled.txt")
 
 
 def test_layout_without_active_fails(tmp_path):

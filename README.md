@@ -38,21 +38,22 @@ are pulled to ground, so every net of the core has a defined level.
   cross-coupled PMOS pair in series with its input pair. With the legs at about 50 mV, the input
   pair leaves saturation before the outputs reach the NMOS threshold, so the series pair made
   the decision, and the classical StrongARM gave 6.8 mV offset sigma over 40 samples on the
-  whole read path against the 4 mV limit. The input pair therefore drains straight into the
-  NMOS regeneration pair, with equalise and reset switches as planned (1.4 mV sigma on the
-  extracted core).
-- **The decision reaches the SR latch through a decision stage, not inverters.** The first
-  stage's winner stops at 0.6 to 0.85 V, so it drives only the gates of two NMOS pull-downs on
-  nodes precharged while STROBE is low, held by weak cross-coupled PMOS keepers. The threshold
-  is an NMOS Vt, which does not follow VDD. The inverters it replaced left an intact read 3.4
-  sigma from the clear NAND's threshold at sf, 1.32 V and 85 C; the decision stage's nodes sit
-  within 0.07 % of VDD of their rails 20 ns after each strobe (decision_level).
+  whole read path against the 4 mV limit (offset bench, schematic, the first cut's latch). The
+  input pair therefore drains straight into the NMOS regeneration pair, with equalise and reset
+  switches as planned (1.40 mV sigma on the extracted core, the CI run of the results below).
+- **The decision reaches the SR latch through a decision stage, not inverters.** The first stage's
+  winner stops at 0.6 to 0.85 V (schematic), so it drives only the gates of two NMOS pull-downs on
+  nodes precharged while STROBE is low, held by weak cross-coupled PMOS keepers. The threshold is
+  an NMOS Vt, which does not follow VDD. The inverters it replaced left an intact read 3.4 sigma
+  from the clear NAND's threshold at sf, 1.32 V and 85 C (40 mismatch samples of the delay
+  stimulus, schematic); the decision stage's nodes sit within 0.061 % of VDD of their rails 20 ns
+  after each strobe (decision_level, extracted core, the CI run below).
 - **The bias loop's stability is shown on the schematic blocks.** The loop can't be broken
   inside an extracted netlist, so bias_loop keeps the bias and the mirror as schematics.
   Start-up runs on the drawn core.
 - **The sequencer drops bias_en one cycle after the last capture**, not on the capture edge,
   because EN clears the SR latch and left that capture about 0.6 ns of hold at ss, 1.08 V and
-  -40 C. A whole read takes 3.225 us.
+  -40 C (the latch's review, schematic). A whole read takes 129 cycles of 25 ns, 3.225 us.
 
 ## Results
 
@@ -139,7 +140,8 @@ Besides the kit's DRC, layout/rules.py measures two of the kit's rules on the GD
 test`: LU.b (every N+ area outside an NWell within 20 um of a substrate tie) and the wide-metal
 spacings (0.22 um beside a Metal1 line wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside
 lines wider than 0.39 um, over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on
-TopMetal2). On the core the worst N+ lies 11.35 um from a tie and no spacing is violated.
+TopMetal2). On the core the worst N+ lies 11.35 um from a tie and no spacing is violated
+(the CI run of the results).
 
 ## Sign-off
 
