@@ -33,21 +33,38 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-let lo = 500
-let hi = 2000
-let step = 0
-while step < 10
-  let mid = (lo + hi) / 2
-  alterparam rtest = $&mid
-  reset
-  tran 0.2n 38n
-  let last = length(v(bit)) - 1
-  if v(bit)[last] > 0.5 * v(vdd)[last]
-    let hi = mid
-  else
-    let lo = mid
+* Nine steps across the trip window, and the whole range again only for a sample whose
+* trip lies outside it, so no sample is held at an edge of the search.
+let lo = 650
+let hi = 1500
+let steps = 9
+let pass = 0
+while pass < 2
+  let step = 0
+  while step < steps
+    let mid = (lo + hi) / 2
+    alterparam rtest = $&mid
+    reset
+    tran 0.2n 38n
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > 0.5 * v(vdd)[last]
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let pass = pass + 1
+  if lo > 650
+    if hi < 1500
+      let pass = 2
+    end
+  end
+  if pass < 2
+    let lo = 200
+    let hi = 4000
+    let steps = 12
+  end
 end
 let r_trip = (lo + hi) / 2
 print r_trip

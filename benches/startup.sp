@@ -51,6 +51,9 @@ xunit unit_top 0 0 rppd w=2u l=1.655u
 .control
 save v(en_a) v(vdd_b) v(vref_source_a) i(vsense_a) i(vsense_b) i(vunit)
 tran 1n 2u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(en_a) v(vdd_b) i(vsense_a) i(vsense_b)
 
 * FINAL VALUES
 meas tran i_final_a avg i(vsense_a) from=1.8u to=2u

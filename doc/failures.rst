@@ -46,6 +46,24 @@ Sequencer and cosimulation
   concatenation whose bits all printed 0. The sequencer's own testbench uses a reduction XOR
   compared with 1'bx instead.
 
+Model
+-----
+
+- **Offset fixture at half impedance.** The model bench first drove REF from a second source
+  through the leg's impedance, beside REF's own leg, so REF saw half the impedance that FS saw and
+  kickback settled unequally. The latch's systematic offset came out at -0.55 mV, against a
+  mean of +0.50 mV for the offset taken in place at the trip (tt, 40 samples of the offset
+  bench), and the model's trip read 984.5 ohm against the transistors' 1006.1 ohm (2.1 %, model
+  bench at tt, extracted core). Fix: REF stays on its own leg, a Norton source of the same
+  impedance as the source that drives FS. The offset is then +0.57 mV and the error 0.07 %.
+
+Sequencer layout
+----------------
+
+- **Flow figures not read.** A command bench that printed ``flow.route_violations = 0`` gave no
+  figure, because signoff names each printed figure after its bench itself. Fix: flow/run.sh
+  prints ``route_violations``, ``setup_slack_ns`` and ``hold_slack_ns`` without the bench name.
+
 Latch
 -----
 

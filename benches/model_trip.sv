@@ -1,0 +1,69 @@
+// Trip search of the real-number model: bisection on the fuse resistance, one strobe a step.
+
+`timescale 1ns / 1ps
+
+// The model's parameters come from a second root module of defparams that the model
+// bench writes for its corner.
+module model_trip #(
+    parameter real VDD     = 1.20,
+    parameter real TEMP    = 27.0,
+    parameter real R_BLOWN = 3000.0
+);
+
+    real  r_fuse, vdd, temp, t_read;
+    logic strobe, en, bit_out;
+
+    dulfuse_model dut (
+        .r_fuse(r_fuse), .vdd(vdd), .temp(temp), .strobe(strobe), .en(en),
+        .bit_out(bit_out), .t_read(t_read)
+    );
+
+    // One read: clear, strobe for one 25 ns cycle, and the bit at its end.
+    task automatic read_once(input real resistance, output logic result);
+        r_fuse = resistance;
+        en = 1'b0;
+        #10 en = 1'b1;
+        #10 strobe = 1'b1;
+        #24.9 result = bit_out;
+        strobe = 1'b0;
+        #5;
+    endtask
+
+    real  low, high, middle;
+    logic result;
+    integer step;
+
+    initial begin
+        vdd    = VDD;
+        temp   = TEMP;
+        strobe = 1'b0;
+        en     = 1'b0;
+
+        // SEARCH
+        low  = 100.0;
+        high = 10000.0;
+        for (step = 0; step < 30; step = step + 1) begin
+            middle = 0.5 * (low + high);
+            read_once(middle, result);
+            if (result === 1'b1)
+                high = middle;
+            else if (result === 1'b0)
+                low = middle;
+            else begin
+                $display("model_trip: unknown bit at %0.3f ohm", middle);
+                $fatal(1);
+            end
+        end
+        $display("r_trip = %0.3f", 0.5 * (low + high));
+
+        // DELAY OF A BLOWN FUSE
+        read_once(R_BLOWN, result);
+        if (result !== 1'b1) begin
+            $display("model_trip: a %0.0f ohm fuse reads %b", R_BLOWN, result);
+            $fatal(1);
+        end
+        $display("t_read_blown_ns = %0.4f", t_read);
+        $finish;
+    end
+
+endmodule

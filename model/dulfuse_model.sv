@@ -1,0 +1,98 @@
+// Real-number model of the eFuse read path: fuse resistance, supply and temperature in, bit and read delay out.
+
+`timescale 1ns / 1ps
+
+module dulfuse_model #(
+    // PARAMETER SET
+    // Every parameter holds at T_SET and VDD_SET. The defaults are the typical corner's,
+    // typed in from the model bench at tt on the extracted core.
+    parameter real T_SET      = 27.0,         // C
+    parameter real VDD_SET    = 1.20,         // V
+    parameter real VREF       = 0.250,        // V
+    parameter real R_B        = 4977.34,      // ohm, bias resistor
+    parameter real TC_R       = 1.58719e-5,   // 1/K, rppd units of R_B and R_REF, heads included
+    parameter real K_FUSE     = 0.999193,     // I_FUSE / (VREF / R_B)
+    parameter real K_REF      = 0.999202,     // I_REF / (VREF / R_B)
+    parameter real R_REF      = 995.467,      // ohm, four rppd units
+    parameter real R_ON_SEL   = 75.7005,      // ohm, column select switch
+    parameter real R_ON_REP   = 75.663,       // ohm, replica switch in the reference leg
+    parameter real V_TH_ON    = 0.33456,      // V, switch threshold in the R_on law
+    parameter real TC_ON      = 1.95124e-3,   // 1/K, R_on
+    parameter real V_OS       = 0.569679e-3,  // V, latch systematic offset, V(FS) - V(REF)
+    parameter real T_DV       = 4.91922,      // ns, strobe to BIT at |dv| = DV_DELAY
+    parameter real TAU        = 0.558755,     // ns, regeneration time constant
+    parameter real DV_DELAY   = 10.0e-3       // V
+) (
+    input  real  r_fuse,                   // ohm, selected fuse link
+    input  real  vdd,                      // V
+    input  real  temp,                     // C
+    input  logic strobe,
+    input  logic en,
+    output logic bit_out,                  // 1 for a blown fuse
+    output real  t_read                    // ns, last strobe to bit
+);
+
+    // LEG VOLTAGES
+    // One mirrored current I = VREF / R_B feeds both legs, so the trip follows
+    // R_REF / R_B and the absolute current drops out.
+    real dt, overdrive, i_bias, i_fuse, i_ref, r_on_sel, r_on_rep, v_fs, v_ref, dv;
+
+    always @* begin
+        dt        = temp - T_SET;
+        overdrive = (VDD_SET - V_TH_ON) / (vdd - V_TH_ON);
+        i_bias    = VREF / (R_B * (1.0 + TC_R * dt));
+        i_fuse    = K_FUSE * i_bias;
+        i_ref     = K_REF * i_bias;
+        r_on_sel  = R_ON_SEL * overdrive * (1.0 + TC_ON * dt);
+        r_on_rep  = R_ON_REP * overdrive * (1.0 + TC_ON * dt);
+        v_fs      = i_fuse * (r_fuse + r_on_sel);
+        v_ref     = i_ref * (R_REF * (1.0 + TC_R * dt) + r_on_rep);
+        dv        = v_fs - v_ref - V_OS;
+    end
+
+    // REGENERATION
+    // t = T_DV + TAU ln(DV_DELAY / |dv|), with both terms scaled by the gate overdrive
+    // away from VDD_SET (first order: the latch's gm follows the overdrive).
+    function automatic real read_delay(input real difference, input real scale);
+        real magnitude;
+        magnitude = (difference < 0.0) ? -difference : difference;
+        if (magnitude < 1.0e-9)
+            magnitude = 1.0e-9;
+        return scale * (T_DV + TAU * $ln(DV_DELAY / magnitude));
+    endfunction
+
+    // SR LATCH
+    // The bit lands a read delay after strobe rises, holds between strobes whatever the
+    // fuse does, and clears while EN is low. A decision that outlasts the strobe is lost,
+    // so the bit goes unknown.
+    integer clears = 0;
+
+    initial begin
+        bit_out = 1'b0;
+        t_read  = 0.0;
+    end
+
+    always @(en) begin
+        if (en === 1'b0) begin
+            clears  = clears + 1;
+            bit_out = 1'b0;
+        end else if (en !== 1'b1) begin
+            clears  = clears + 1;
+            bit_out = 1'bx;
+        end
+    end
+
+    always @(posedge strobe) begin : decide
+        logic   decision;
+        integer clears_at_strobe;
+        if (en === 1'b1) begin
+            decision         = (dv > 0.0);
+            t_read           = read_delay(dv, overdrive);
+            clears_at_strobe = clears;
+            #(t_read);
+            if (clears == clears_at_strobe && en === 1'b1)
+                bit_out = (strobe === 1'b1) ? decision : 1'bx;
+        end
+    end
+
+endmodule

@@ -1,0 +1,82 @@
+`timescale 1ns / 1ps
+
+module dulfuse_seq_reset_tb;
+
+    localparam real PERIOD = 25.0;         // ns, 40 MHz
+    localparam integer AFTER_RELEASE = 20; // cycles
+    localparam integer READ_CYCLES = 129;
+
+    logic        clk = 1'b0;
+    logic        running = 1'b0;
+    logic        rst_n;
+    logic        start = 1'b0;
+    logic        bit_in = 1'b1;
+    logic        bias_en;
+    logic [15:0] sel;
+    logic        pre;
+    logic        strobe;
+    logic [15:0] data;
+    logic        done;
+
+    integer unknowns = 0;
+    integer samples = 0;
+
+    always #(PERIOD / 2.0) if (running) clk = !clk;
+
+    dulfuse_seq dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .bit_in(bit_in),
+        .bias_en(bias_en), .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done)
+    );
+
+    // Each bit alone, so z counts as well as x
+    task automatic sample(input string phase);
+        logic [35:0] outputs;
+        integer found;
+        outputs = {bias_en, sel, pre, strobe, data, done};
+        found = 0;
+        for (int i = 0; i < 36; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                found = found + 1;
+        if (found > 0)
+            $display("UNKNOWN at %0.3f ns, %s: %0d output bits (%b)", $realtime, phase, found, outputs);
+        unknowns = unknowns + found;
+        samples = samples + 1;
+    endtask
+
+    task automatic release_with(input logic start_level, input integer cycles, input string phase);
+        @(negedge clk);
+        rst_n = 1'b0;
+        #1 sample({phase, ", reset asserted"});
+        start = start_level;
+        repeat (3) @(negedge clk) sample({phase, ", in reset"});
+        rst_n = 1'b1;
+        repeat (cycles) @(negedge clk) sample({phase, ", released"});
+    endtask
+
+    initial begin
+        // Asynchronous: clock stopped at power-up
+        #5 rst_n = 1'b0;
+        #1 sample("power-up, clock stopped");
+        #10 sample("power-up, clock stopped");
+
+        running = 1'b1;
+        repeat (3) @(negedge clk) sample("power-up, clock running");
+        rst_n = 1'b1;
+        repeat (AFTER_RELEASE) @(negedge clk) sample("power-up, released");
+
+        release_with(1'b0, AFTER_RELEASE, "start low");
+        release_with(1'b1, READ_CYCLES + AFTER_RELEASE, "start high");
+        start = 1'b0;
+
+        // Reset in the middle of a read
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (90) @(negedge clk);
+        release_with(1'b0, AFTER_RELEASE, "during a read");
+
+        $display("samples = %0d", samples);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
