@@ -9,7 +9,7 @@ CONFIG := signoff/dulfuse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_lv,fs_hot_hv,ff_wcs_hot_lv,ff_wcs_hot_hv,ss_bcs_cold_lv,ss_bcs_cold_hv
 
-.PHONY: all netlists cosim gds plots read test crossings clean
+.PHONY: all netlists cosim gds plots read test crossings noise clean
 
 all: netlists cosim gds
 
@@ -48,8 +48,14 @@ gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=$(GDS)
 	test -f $(GDS)
 
+# PLOTS
+# The curves come from the spec folder of a whole `signoff run` (RUN), the layout from the GDS.
+RUN ?= build/signoff/dulfuse/spec
+
 plots: gds $(PYTHON)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/plot_layout.py $(GDS) doc/plots/core_layout.png
+	$(PYTHON) doc/plots/plot_results.py $(RUN)
 
 # RUNS
 read: cosim gds
@@ -73,6 +79,10 @@ test: all
 # Once, outside CI, on the schematic; the table is in doc/crossings.rst.
 crossings: cosim
 	signoff sim benches/crossings.toml bias_loop startup offstate delay trip --corner $(CROSSINGS) --schematic -j 4 --out build/crossings
+
+# The latch's input-referred noise, an estimate from .noise, at tt on the extracted core.
+noise: gds
+	signoff sim benches/noise.toml noise --corner tt
 
 clean:
 	rm -rf build

@@ -14,17 +14,18 @@ vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
 * LOGIC DRIVERS
-* EN starts low so the SR latch starts cleared, then the bias gets 1.5 us.
+* EN starts low so the SR latch starts cleared, then the bias gets 0.6 us, more than
+* twice its slowest start-up to 1 %.
 * Bit 1 is blown (3.0 kohm) and bit 0 intact, read in that order.
 ven en_src 0 pwl 0 0 20n 0 20.2n {vdd}
 ren en_src en_in 1k
-vsel1 sel1_src 0 pwl 0 0 1.52u 0 1.5202u {vdd} 1.62u {vdd} 1.6202u 0
+vsel1 sel1_src 0 pwl 0 0 0.62u 0 0.6202u {vdd} 0.72u {vdd} 0.7202u 0
 rsel1 sel1_src sel1_in 1k
-vsel0 sel0_src 0 pwl 0 0 1.62u 0 1.6202u {vdd} 1.72u {vdd} 1.7202u 0
+vsel0 sel0_src 0 pwl 0 0 0.72u 0 0.7202u {vdd} 0.82u {vdd} 0.8202u 0
 rsel0 sel0_src sel0_in 1k
-vpre pre_src 0 pwl 0 0 1.52u 0 1.5202u {vdd} 1.545u {vdd} 1.5452u 0 1.62u 0 1.6202u {vdd} 1.645u {vdd} 1.6452u 0
+vpre pre_src 0 pwl 0 0 0.62u 0 0.6202u {vdd} 0.645u {vdd} 0.6452u 0 0.72u 0 0.7202u {vdd} 0.745u {vdd} 0.7452u 0
 rpre pre_src pre_in 1k
-vstrobe strobe_src 0 pwl 0 0 1.595u 0 1.5952u {vdd} 1.62u {vdd} 1.6202u 0 1.695u 0 1.6952u {vdd} 1.72u {vdd} 1.7202u 0
+vstrobe strobe_src 0 pwl 0 0 0.695u 0 0.6952u {vdd} 0.72u {vdd} 0.7202u 0 0.795u 0 0.7952u {vdd} 0.82u {vdd} 0.8202u 0
 rstrobe strobe_src strobe_in 1k
 vclk clk_src 0 pulse 0 {vdd} 0 0.2n 0.2n 12.3n 25n
 rclk clk_src clk 1k
@@ -52,7 +53,7 @@ xshadow q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 save v(strobe) v(bit) v(xcore.xlatch.set_b) v(xcore.xlatch.clr_b)
-tran 0.1n 1.74u
+tran 0.1n 0.84u
 set wr_singlescale
 set wr_vecnames
 wrdata delay.txt v(strobe) v(bit) v(xcore.xlatch.set_b) v(xcore.xlatch.clr_b)

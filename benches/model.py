@@ -299,6 +299,8 @@ echo "result t_2mv $&t_2mv"
 
 # TRANSISTOR TRIP
 # As the trip bench: the whole analog block, fuse 1 swept, bisection from a settled start.
+# The blown link is a plain resistor, so the search runs below zero too: a select switch
+# larger than R_REF's leg puts the trip there, and every fuse then reads blown.
 
 def transistor_trip(folder, vdd):
     body = f"""
@@ -319,10 +321,10 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 .control
 save v(bit) v(vdd)
-let low = 100
+let low = -900
 let high = 2100
 let step = 0
-while step < 10
+while step < 11
   let middle = (low + high) / 2
   alterparam rtest = $&middle
   reset
@@ -339,7 +341,7 @@ let r_trip = (low + high) / 2
 echo "result r_trip $&r_trip"
 .endc"""
     (r_trip,) = need(run_deck(folder, "trip", body), "r_trip")
-    if not 100 < r_trip < 2100:
+    if not -895 < r_trip < 2095:
         raise BenchError(f"trip: {r_trip} ohm lies at the edge of the search")
     return r_trip
 
@@ -368,7 +370,10 @@ def model_trip(folder, parameters, vdd, temp):
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             results[match.group(1)] = float(match.group(2))
-    return need(results, "r_trip", "t_read_blown_ns")
+    r_trip, t_read_blown = need(results, "r_trip", "t_read_blown_ns")
+    if not -4999 < r_trip < 9999:
+        raise BenchError(f"model trip: {r_trip} ohm lies at the edge of the search")
+    return r_trip, t_read_blown
 
 
 def main():
@@ -413,7 +418,7 @@ def main():
     print(f"t_read_blown_ns = {t_read_blown:.4f}")
     print(f"r_trip_transistors = {r_transistors:.2f}")
     print(f"r_trip = {r_model:.2f}")
-    print(f"trip_error_pct = {100 * abs(r_model - r_transistors) / r_transistors:.3f}")
+    print(f"trip_error_pct = {100 * abs(r_model - r_transistors) / abs(r_transistors):.3f}")
 
 
 if __name__ == "__main__":

@@ -40,7 +40,8 @@ module model_trip #(
         en     = 1'b0;
 
         // SEARCH
-        low  = 100.0;
+        // Below zero too, where a wide select switch would put the trip.
+        low  = -5000.0;
         high = 10000.0;
         for (step = 0; step < 30; step = step + 1) begin
             middle = 0.5 * (low + high);
