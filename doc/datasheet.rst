@@ -1,0 +1,729 @@
+Dulfuse datasheet
+=================
+
+Dulfuse is the 16-bit eFuse read path of an IHP SG13G2 image-sensor chip. At wake-up it reads
+the sixteen fuses that hold the pixel columns' offset and gain trim into a shadow register. A
+fuse reads as blown (BIT = 1) when its resistance lies above the trip resistance, which stays
+between 650 ohm and 1.5 kohm at every corner without trimming.
+
+Design
+------
+
+Both legs carry one mirrored current, I = VREF/R_B, about 50 uA. The fuse leg sits at
+I(R_fuse + R_on,sel) and the reference leg at I(R_REF + R_on,rep), so BIT flips where the fuse
+equals R_REF plus the difference of the two switches. R_B (20 units) and R_REF (4 units) are
+one rppd unit resistor of one common-centroid array, and the replica switch is the column's
+select device, so the trip follows R_REF/R_B and neither the absolute current nor VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Main devices
+   * - dulfuse_bias
+     - sets I = VREF/R_B; static start-up; EN low turns it off
+     - PMOS-input 5T OTA (8u/2u pair), 10u/1u common-source NMOS, R_B of 20 rppd units (4977 ohm at tt), 2.9 pF compensation
+   * - dulfuse_mirror
+     - copies I into the reference leg, the fuse leg and the latch tail
+     - low-voltage PMOS cascode, 10u/2u units four to a branch, interdigitated with dummies
+   * - dulfuse_refleg
+     - R_REF and the replica switch; dummy load equal to the column's
+     - 4 rppd units (995 ohm at tt), 8u/0.13u NMOS, fifteen rsil links with off switches
+   * - dulfuse_latch
+     - compares FS with REF on STROBE; holds BIT in a NAND SR latch cleared by EN
+     - 8u/0.5u PMOS input pair, 4u/1u NMOS regeneration pair, NMOS decision stage with weak keepers
+   * - dulfuse_column (outside the core)
+     - sixteen fuse bits and the precharge device on FS
+     - rsil link (200 ohm) and 8u/0.13u select NMOS per bit
+   * - dulfuse_seq
+     - steps the sixteen addresses, strobes the latch, shifts BIT into the shadow register
+     - SystemVerilog, sg13g2_stdcell, 40 MHz
+
+The core (bias, mirror, reference leg and latch) is drawn by layout/core.py with IHP's PCells:
+10534 um2, DRC clean and LVS matched. The column, the kit buffers on the logic inputs and the
+sequencer are not drawn here.
+
+Departures from the specification's architecture
+------------------------------------------------
+
+- **Latch.** The specification names a StrongARM with a large PMOS input pair. Its stacked
+  cross-coupled PMOS pair takes the decision when both inputs sit near 50 mV, because the input
+  pair leaves saturation first. The classical StrongARM gave 6.8 mV offset sigma over 40 samples
+  on the whole read path (offset bench, schematic, the first cut), against the 4 mV limit. The
+  input pair now drains straight into the NMOS regeneration pair, with the equalise and reset
+  switches kept: 1.40 mV sigma on the extracted core.
+- **Decision stage.** The first stage's winner stops at 0.6 to 0.85 V, so it drives the gates of
+  two NMOS pull-downs on nodes precharged while STROBE is low, held by weak PMOS keepers, in place
+  of inverters whose threshold followed VDD. The inverters left an intact read 3.4 sigma from the
+  clear NAND's threshold at sf, 1.32 V and 85 C (schematic).
+- **Bias loop stability** is shown on the schematic bias and mirror, because the loop can't be
+  broken inside an extracted netlist. Every other row runs on the extracted core.
+- **The model's latch offset is taken with REF on its own leg.** The plan drives both FS and REF
+  from sources through the legs' impedance. A second source at REF halves REF's impedance beside
+  its own leg, and the offset then came out at -0.55 mV against +0.51 mV taken in place at the
+  trip, with the model's trip 2.1 % from the transistors' at tt. FS is driven from a source
+  through the leg's impedance and REF stays on its own leg, a Norton source of that same
+  impedance: +0.57 mV and 0.175 %.
+- **bias_en falls one cycle after the last capture**, because EN clears the SR latch and the
+  capture edge would otherwise have about 0.6 ns of hold at ss, 1.08 V and -40 C.
+
+Ports
+-----
+
+The analog block (dulfuse_analog: core, column and input buffers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - VREF
+     - input
+     - 0.25 V +-2 % from the chip's reference; drives a PMOS gate
+   * - BIAS_EN
+     - input
+     - turns the bias on; low clears BIT and pulls every core net to a rail (sg13g2_buf_2)
+   * - SEL0 to SEL15
+     - input
+     - one-hot fuse select (sg13g2_buf_1 each)
+   * - PRE
+     - input
+     - grounds FS for one cycle before a fuse settles (sg13g2_buf_1)
+   * - STROBE
+     - input
+     - latch decides on its rising edge and resets while it is low (sg13g2_buf_2)
+   * - BIT
+     - output
+     - 1 for a blown fuse; drives 200 fF of wire and the shadow flip-flop
+
+The sequencer (dulfuse_seq):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 40 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a read; ignored while bias_en is high
+   * - bit_in
+     - input
+     - BIT of the analog block
+   * - bias_en, sel[15:0], pre, strobe
+     - output
+     - to the analog block's BIAS_EN, SEL, PRE and STROBE
+   * - data[15:0]
+     - output
+     - shadow register, bit k from fuse k
+   * - done
+     - output
+     - high from the end of a read to the next start
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors, capacitors
+     - VDD (V)
+     - Temperature (C)
+     - VREF (V)
+   * - tt
+     - tt
+     - typical
+     - 1.20
+     - 27
+     - 0.250
+   * - ss_cold
+     - ss
+     - wcs
+     - 1.08
+     - -40
+     - 0.245
+   * - ff_hot
+     - ff
+     - bcs
+     - 1.32
+     - 85
+     - 0.255
+   * - sf_hot
+     - sf
+     - typical
+     - 1.08
+     - 85
+     - 0.250
+   * - fs_cold
+     - fs
+     - typical
+     - 1.08
+     - -40
+     - 0.250
+
+A blown fuse is taken as 3 kohm or more and an intact link as 200 ohm.
+
+Read sequence
+-------------
+
+A rising edge on start raises bias_en. After 64 cycles (1.6 us) of bias settling, each bit takes
+four 25 ns cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - sel
+     - pre
+     - strobe
+     - What happens
+   * - c0
+     - sel[k] rises
+     - high
+     - low
+     - FS is grounded
+   * - c1, c2
+     - sel[k]
+     - low
+     - low
+     - FS settles to I(R_fuse + R_on,sel) within 50 ns
+   * - c3
+     - sel[k]
+     - low
+     - high
+     - the latch decides; BIT is valid 5.7 ns after the edge at worst
+   * - next c0
+     - sel[k+1] rises
+     - high
+     - falls
+     - the same edge shifts BIT into data
+
+The shadow register captures BIT on the edge that ends the strobe cycle, 25 ns after strobe
+rose. Strobe's own rising edge would store the previous bit, because the SR latch holds its last
+decision until the new one lands. One cycle after bit 15 is captured, bias_en falls, which clears
+BIT, and done rises. A whole read takes 129 cycles, 3.225 us, from bias_en rising.
+
+Results
+-------
+
+Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
+460ae38, with an empty HOME, on 8 cores (29 minutes; SIGNOFF PASS for both configurations),
+unless a line says otherwise. The plots below are drawn from that run's spec folder by
+doc/plots/plot_results.py (`make plots RUN=...`).
+
+The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
+core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
+are schematic or the kit's own netlists, because they are not drawn here. signoff's own table
+marks these rows "met on the schematic" for that reason. "Model" is model/dulfuse_model.sv in
+Icarus, and "logic" the sequencer's RTL or its routed netlist.
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Netlist
+   * - read_typical
+     - 0 bits
+     - 0
+     - tt
+     - extracted core, sequencer in d_cosim
+   * - read_every_corner
+     - 0 bits
+     - 0 in all 10 runs
+     - 5 corners at -40 C and 85 C
+     - extracted core, sequencer in d_cosim
+   * - trip_resistance
+     - 650 to 1500 ohm
+     - 921.6 to 1093.0
+     - ff_hot to ss_cold
+     - extracted core
+   * - trip_resistance_stretch
+     - 800 to 1250 ohm
+     - 921.6 to 1093.0
+     - ff_hot to ss_cold
+     - extracted core
+   * - latch_offset_sigma
+     - at most 4 mV
+     - 1.40
+     - tt, 40 samples
+     - extracted core
+   * - latch_offset_sigma_stretch
+     - at most 2.5 mV
+     - 1.40
+     - tt, 40 samples
+     - extracted core
+   * - strobe_to_valid
+     - at most 20 ns
+     - 5.66
+     - ss_cold
+     - extracted core
+   * - supply_current
+     - at most 320 uA
+     - 214.7
+     - tt
+     - extracted core
+   * - bias_phase_margin
+     - at least 60 deg
+     - 70.4 to 76.9
+     - worst fs_cold
+     - schematic bias and mirror
+   * - bias_startup
+     - at most 1 us
+     - 0.18 to 0.26
+     - worst sf_hot
+     - extracted core
+   * - model_trip_agreement
+     - at most 10 %
+     - 0.055 to 0.494
+     - worst ff_hot
+     - model against extracted core
+   * - logic_bench_failures
+     - 0 checks
+     - 0
+     - 65 reads, Icarus
+     - logic (RTL) and model
+   * - logic_reset_unknowns
+     - 0 outputs
+     - 0
+     - Icarus
+     - logic (RTL)
+   * - flow_route_violations
+     - 0
+     - 0
+     - ORFS, ihp-sg13g2
+     - logic (routed)
+   * - flow_setup_slack
+     - at least 0 ns
+     - 3.39
+     - slow corner, 5 % derate
+     - logic (routed, extracted)
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.114
+     - fast corner, 5 % derate
+     - logic (routed, extracted)
+
+Figures at each corner (extracted core, model for the last two lines):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - trip resistance (ohm)
+     - 1006.0
+     - 1093.0
+     - 921.6
+     - 1007.3
+     - 1006.0
+   * - trip, other fifteen fuses open (ohm)
+     - 1015.2
+     - 1098.3
+     - 932.2
+     - 1015.2
+     - 1012.6
+   * - trip, other fifteen fuses intact (ohm)
+     - 1006.0
+     - 1091.7
+     - 922.9
+     - 1008.6
+     - 1004.7
+   * - bias phase margin (deg, schematic)
+     - 73.9
+     - 72.4
+     - 74.3
+     - 76.9
+     - 70.4
+   * - bias start-up to 1 % (us)
+     - 0.206
+     - 0.244
+     - 0.183
+     - 0.260
+     - 0.193
+   * - decision level, worst of 1.08 and 1.32 V (% of VDD)
+     - 0.001
+     - 0
+     - 0.061
+     - 0.005
+     - 0
+   * - nets undefined with EN low, 1.08 and 1.32 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model trip (ohm)
+     - 1006.8
+     - 1093.5
+     - 917.0
+     - 1009.1
+     - 1007.0
+   * - model against transistors (%)
+     - 0.175
+     - 0.055
+     - 0.494
+     - 0.108
+     - 0.194
+
+The trip follows R_REF, whose rppd sheet is 10 % low at ff_hot (bcs) and 10 % high at ss_cold
+(wcs); sf_hot and fs_cold use typical resistors and stay within 2 ohm of tt. The other fifteen
+fuses move the trip by at most 9 ohm.
+
+.. image:: plots/trip_corners.png
+
+Trip spread with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset bench searches the trip of each of 40 fixed-seed mismatch samples and takes the input
+offset V(FS) - V(REF) at it. The spread covers the latch, the mirror, R_REF against R_B and the
+replica switch against the column's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip mean (ohm)
+     - Trip sigma (ohm)
+     - Mean - 3 sigma to mean + 3 sigma (ohm)
+     - Offset mean (mV)
+     - Offset sigma (mV)
+   * - tt
+     - 1011.3
+     - 27.2
+     - 929.8 to 1092.8
+     - +0.51
+     - 1.40
+   * - ff_hot
+     - 925.2
+     - 27.0
+     - 844.3 to 1006.0
+     - +0.51
+     - 1.55
+   * - ss_cold
+     - 1097.5
+     - 29.0
+     - 1010.5 to 1184.5
+     - +0.49
+     - 1.35
+
+The project row trip_spread holds mean -/+ 3 sigma within 650 to 1500 ohm at ff_hot and ss_cold.
+The tt and the offset columns of ff_hot and ss_cold were computed from the run logs of the same
+samples.
+
+.. image:: plots/offset_histogram.png
+
+Strobe to valid
+~~~~~~~~~~~~~~~
+
+BIT is valid 5.66 ns after STROBE at ss_cold with the shadow flip-flop and 200 fF as load,
+against 20 ns, and the capture edge comes 25 ns after STROBE. The nodes driving the SR latch sit
+within 0.061 % of VDD of their rails 20 ns after each strobe, at every corner and at both
+supply ends.
+
+.. image:: plots/strobe_to_valid.png
+
+Bias start-up and supply current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leg current is within 1 % of its final value 0.26 us after EN at worst (sf_hot), and from
+power-up with EN high alike. The sequencer waits 1.6 us. Reading continuously at 10 MHz, the
+analog block draws 214.7 uA at tt (four 50 uA branches, the OTA and the switching), against
+320 uA. With EN low every core net sits within 10 % of a rail.
+
+.. image:: plots/bias_startup.png
+
+Input-referred noise (estimate)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
+an estimate from .noise, not a figure of a transient run. It comes from `make noise` (benches/noise.sp at
+tt on the extracted core, run on commit 460ae38 outside CI). A one-off deck, not kept, first
+checked that the kit's poly resistors make thermal noise in .noise: four rppd units (995.5 ohm)
+gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil link (199.7 ohm) 1.820 against 1.820.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Estimate (uV rms)
+     - Method
+   * - legs, V(FS) - V(REF), 1 kHz to 100 GHz
+     - 284
+     - .noise at the trip, STROBE low; essentially kT/C of FS and REF
+   * - legs, seen by the latch
+     - 135
+     - the same, weighted by the latch's integration window of 1.31 ns
+   * - latch, input-referred
+     - 493
+     - .noise of the latch balanced with STROBE high on ideal inputs, referred to its input, weighted by the same window
+   * - total at the latch input
+     - 511
+     - root-sum-square of the two lines above
+
+The window is the time the input pair takes to charge the outputs from ground to the balanced
+level. The latch line errs high, by up to the square root of 2, because the regeneration pair is
+counted at its balanced bias during the whole window. 511 uV rms is 10 ohm rms of trip
+resistance at 50 uA, against the 27 ohm sigma of mismatch.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - select_tenth_width
+     - the column's select NMOS at a tenth of its width (SPICE)
+     - trip_resistance: 300.7 ohm at the edge of the trip bench's search at every corner
+   * - select_tenth_width_model
+     - the same patch
+     - model_trip: -213.1 to 156.2 ohm; R_on,sel from the fuse bit's own run rises to 904 to 1327 ohm
+   * - ref_half_width
+     - the R_REF segments at half width (SPICE and core.py, GDS rebuilt)
+     - trip_resistance: 1822 to 2162 ohm
+   * - ref_missing_contact
+     - one R_REF segment's contact left out of core.py
+     - LVS in core.toml
+   * - capture_on_strobe
+     - the shadow register captures BIT on strobe's own rising edge
+     - logic_bench_failures: 7796 failed checks
+
+A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
+drops more than R_REF's whole leg. The model's own trip search and the transistors' both run
+below zero to find it.
+
+The real-number model
+---------------------
+
+model/dulfuse_model.sv takes the fuse resistance, the supply and the temperature as reals and
+gives the bit and the read delay. It is written as the circuit's equations:
+
+- I_B = VREF / (R_B (1 + TC_R dT)), I_FUSE = K_FUSE I_B and I_REF = K_REF I_B
+- R_on = R_ON (VDD_SET - V_TH_ON) / (VDD - V_TH_ON) (1 + TC_ON dT) for either switch
+- V(FS) = I_FUSE (R_fuse + R_on,sel) and V(REF) = I_REF (R_REF (1 + TC_R dT) + R_on,rep)
+- BIT = 1 where V(FS) - V(REF) > V_OS
+- t_read = T_DV + TAU ln(10 mV / abs(V(FS) - V(REF) - V_OS)), scaled by the same overdrive
+
+Like the SR latch, the bit changes only t_read after strobe rises, holds between strobes
+whatever the fuse does, and clears while EN is low. A decision that outlasts the strobe leaves
+the bit unknown.
+
+The model bench (benches/model.py, a command bench of signoff/dulfuse.toml) takes every
+parameter from block runs at the same corner, driven and read at ports only:
+
+- I_FUSE from a source holding FS at REF's level, and R_REF + R_on,rep and I_REF from REF held
+  5 mV above and below its own level (the extracted core).
+- R_B and R_REF from strings of 20 and 4 kit rppd units at their operating voltage and current,
+  at the corner's temperature and 10 K above it. R_on,rep is the REF leg less R_REF.
+- R_on,sel from the fuse bit's own netlist carrying I_FUSE through a 1 kohm link, at VDD, at
+  VDD - 0.1 V and 10 K higher.
+- V_OS from the latch with FS driven by a source through the leg's impedance and REF on its own
+  leg, by bisection on the source; never from a fuse trip.
+- T_DV and TAU from strobe to BIT at 20 mV and 2 mV beyond the threshold.
+
+It then runs the model's own trip search in Icarus and the transistors' trip search on the whole
+analog block, and prints model.trip_error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - R_B (ohm)
+     - 4977.3
+     - 5404.5
+     - 4554.2
+     - 4986.7
+     - 4980.9
+   * - TC_R (ppm/K)
+     - 15.9
+     - -18.1
+     - 40.4
+     - 55.7
+     - -30.1
+   * - K_FUSE
+     - 0.9992
+     - 0.9980
+     - 1.0004
+     - 0.9989
+     - 0.9983
+   * - K_REF
+     - 0.9992
+     - 0.9979
+     - 0.9997
+     - 0.9987
+     - 0.9982
+   * - R_REF (ohm)
+     - 995.5
+     - 1080.9
+     - 910.8
+     - 997.3
+     - 996.2
+   * - R_on,sel (ohm)
+     - 75.70
+     - 85.81
+     - 78.44
+     - 100.89
+     - 79.08
+   * - R_on,rep (ohm)
+     - 75.66
+     - 86.01
+     - 77.67
+     - 100.97
+     - 79.17
+   * - V_TH_ON (V)
+     - 0.335
+     - 0.584
+     - -0.126
+     - 0.427
+     - 0.452
+   * - TC_ON (1/K)
+     - 1.95e-3
+     - 0.83e-3
+     - 2.16e-3
+     - 2.01e-3
+     - 0.99e-3
+   * - V_OS (mV)
+     - 0.570
+     - 0.571
+     - 0.426
+     - 0.593
+     - 0.542
+   * - T_DV (ns)
+     - 4.92
+     - 6.63
+     - 3.82
+     - 6.25
+     - 5.65
+   * - TAU (ns)
+     - 0.559
+     - 0.603
+     - 0.470
+     - 0.771
+     - 0.556
+   * - t_read, 3 kohm fuse (ns)
+     - 3.63
+     - 5.33
+     - 2.67
+     - 4.47
+     - 4.38
+   * - transistors' trip (ohm)
+     - 1005.0
+     - 1092.9
+     - 921.5
+     - 1008.0
+     - 1005.0
+   * - model's trip (ohm)
+     - 1006.8
+     - 1093.5
+     - 917.0
+     - 1009.1
+     - 1007.0
+
+- The model's default parameters are the tt column, typed in from the model bench at tt
+  (`signoff sim signoff/dulfuse.toml model --corner tt` on the extracted core, run on the tree
+  that became commit 8d637e4); the CI run above gave the same values. The sequencer's
+  testbench runs the model on these defaults.
+- V_TH_ON is the fit of the R_on law at two gate voltages, not the device's threshold. At ff_hot,
+  85 C, R_on hardly changes with overdrive, so the fit comes out negative. It only scales R_on
+  and the delay away from VDD_SET.
+- The model's V_OS (+0.57 mV at tt) agrees with the mean offset taken in place at the trip
+  (+0.51 mV over 40 samples), though it is measured without a fuse.
+- The model's t_read (3.6 ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
+  specification's strobe_to_valid (5.66 ns at ss_cold) is the transistors' own figure.
+
+The sequencer
+-------------
+
+rtl/dulfuse_seq.sv runs at 40 MHz. Its self-checking testbench (tb/dulfuse_seq_tb.sv, Icarus, a
+fixed seed) puts the model in place of the analog block and runs 65 reads: random fuse patterns
+on both sides of the trip (150 to 800 ohm and 1.3 to 5 kohm, a quarter within 2 % of those
+bounds), reads back to back, start raised again during a read, reset in the middle of a read,
+and fuses changed between strobes, which must not change the stored bits. A reference
+computes every output at every cycle. The reset test (tb/dulfuse_seq_reset_tb.sv) counts output
+bits that are unknown or floating after reset, with start low and high at its release and with a
+reset in the middle of a read.
+
+flow/run.sh runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, then times each corner alone on the
+routed netlist with its extracted parasitics and a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route violations
+     - 0
+   * - setup slack, slow / fast
+     - 3.39 / 4.33 ns
+   * - hold slack, slow / fast
+     - 0.348 / 0.114 ns
+   * - standard-cell area (no fillers)
+     - 3891.9 um2, 219 cells (45 flip-flops)
+   * - die / core
+     - 142.6 x 142.6 um / 107.0 x 105.8 um
+
+The setup figure is the release of rst_n, bounded to 5 ns; the worst path within the clock
+domain has 13.8 ns. The worst hold path is the done output at the fast corner. Both corners are
+timed on one RC extraction, with no separate worst and best RC corners.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - core (bias, mirror, reference leg, latch)
+     - 10534 um2
+     - layout/core.py, DRC clean, LVS matched (core.toml)
+   * - sequencer
+     - 3892 um2 of cells in a 142.6 x 142.6 um die
+     - ORFS, ihp-sg13g2
+
+The column, the input buffers and the program path are not drawn here. Area is reported and
+binds nothing.
+
+.. image:: plots/core_layout.png
+
+Corner crossings
+----------------
+
+The specification's ranges allow corners beyond the locked five (slow and cold at 1.32 V, fast
+and hot at 1.08 V, sf and fs at both supply ends and both temperatures, and the passives' worst
+case against the transistors' best). Each block's shortest bench ran once at twelve of them, on
+the schematic of commit 2d632e4 and outside CI (`make crossings`). Every figure held its limit
+there: phase margin 69.0 deg at worst (sf, -40 C, 1.32 V), trip 912 to 1096 ohm, strobe to valid
+5.38 ns at worst. The off state first found the latch tail floating at ss and fs with 1.32 V,
+which was fixed. The note "Corner crossings" holds the table.

@@ -32,6 +32,11 @@ not the absolute current.
 While EN is low, NG and NC sit at VDD and the OTA's tail and D1, FS, REF and the latch's tail
 are pulled to ground, so every net of the core has a defined level.
 
+The real-number model (model/dulfuse_model.sv) gives the bit and the read delay from the fuse
+resistance, the supply and the temperature, with parameters that the model bench takes from
+block runs at each corner. The sequencer (rtl/dulfuse_seq.sv) is checked around the model in
+Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
+
 ## Departures from the planned architecture
 
 - **The latch is not the specification's StrongARM.** The PMOS-input StrongARM stacks a
@@ -51,17 +56,24 @@ are pulled to ground, so every net of the core has a defined level.
 - **The bias loop's stability is shown on the schematic blocks.** The loop can't be broken
   inside an extracted netlist, so bias_loop keeps the bias and the mirror as schematics.
   Start-up runs on the drawn core.
+- **The model's latch offset is taken with REF on its own leg.** The plan drives both FS and REF
+  from sources through the legs' impedance. A source at REF sits beside REF's own leg, so REF
+  then sees half the impedance that FS sees, and kickback settles unequally: the offset came out
+  at -0.55 mV against +0.51 mV taken in place at the trip (mean of 40 samples), and the model's
+  trip 2.1 % from the transistors' at tt (model bench, extracted core). FS is still driven from
+  a source through the leg's impedance, and REF stays on its own leg, a Norton source of that
+  same impedance: +0.57 mV and 0.175 % at tt in the CI run below.
 - **The sequencer drops bias_en one cycle after the last capture**, not on the capture edge,
   because EN clears the SR latch and left that capture about 0.6 ns of hold at ss, 1.08 V and
   -40 C (the latch's review, schematic). A whole read takes 129 cycles of 25 ns, 3.225 us.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 37c526f, with an
-empty HOME, on 8 cores: 26 minutes in all (`signoff run signoff/dulfuse.toml`: spec 1453 s,
-faults 102 s; `signoff run signoff/core.toml`: under 30 s). The last lines were SIGNOFF PASS for
-core and SIGNOFF OPEN for dulfuse, whose open rows are all in signoff/pending (the model, the
-logic benches and the flow).
+All figures below come from one run of `.ci/run` on a fresh clone of commit 460ae38, with an
+empty HOME, on 8 cores: 29 minutes in all (`signoff run signoff/dulfuse.toml`: spec 1399 s,
+faults 327 s; `signoff run signoff/core.toml`: under 30 s). The last lines were SIGNOFF PASS for
+both configurations. doc/datasheet.rst holds every figure at each corner, the model's
+parameters, the trip spread with mismatch, the noise estimate and the plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
 build/gds/dulfuse_core.gds with its wire capacitances, beside the schematic column (fuse cells,
@@ -81,37 +93,48 @@ the schematic".
 | supply_current | at most 320 uA | 214.7 | tt | extracted core |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
 | bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
+| model_trip_agreement | at most 10 % | 0.055 to 0.494 | worst ff_hot | model against extracted core |
+| logic_bench_failures | 0 checks | 0 | 65 reads, Icarus | RTL and model |
+| logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
+| flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
+| flow_setup_slack | at least 0 ns | 3.39 | slow corner, 5 % derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.114 | fast corner, 5 % derate | routed sequencer |
+| model_trip (project) | 650 to 1500 ohm | 917.0 to 1093.5 | ff_hot to ss_cold | model |
 | trip_others_open (project) | 650 to 1500 ohm | 932.2 to 1098.3 | ff_hot to ss_cold | extracted core |
 | trip_others_intact (project) | 650 to 1500 ohm | 922.9 to 1091.7 | ff_hot to ss_cold | extracted core |
 | decision_level (project) | at most 10 % | 0.061 worst | ff_hot, 1.08 V; every corner at 1.08 and 1.32 V | extracted core |
 | off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | 844.5 to 1184.5 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| trip_spread (project) | 650 to 1500 ohm | 844.3 to 1184.5 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
-| model_trip_agreement, logic_*, flow_* | | not built | | pending |
 
 | check | result |
 |---|---|
 | DRC of the core (core.toml) | 0 errors |
 | LVS of the core (core.toml) | match |
 | area of the core | 10534 um2, reported and not bound |
+| area of the sequencer | 3891.9 um2 of cells (219), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance |
+| fault select_tenth_width_model (same patch) | caught by model_trip (-213.1 to 156.2 ohm) |
 | fault ref_half_width | caught by trip_resistance |
+| fault capture_on_strobe | caught by logic_bench_failures (7796 failed checks) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 32 passed |
+| unit tests | 38 passed |
 
-Time per ngspice run in that CI run, from the times of each run folder's deck and log (one
-thread a run, 8 at once):
+Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
+run, 8 at once; the flow uses two):
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
-| read (extracted, 16 bits) | 11 | 295 s | 314 s | 3192 s |
-| offset (one sample; latch_offset_sigma and trip_spread) | 120 | 43 s | 89 s | 5157 s |
-| delay (decision_level and strobe_to_valid) | 11 | 141 s | 182 s | 1539 s |
-| trip_others | 5 | 164 s | 172 s | 784 s |
-| trip | 5 | 41 s | 44 s | 200 s |
-| startup | 5 | 22 s | 30 s | 117 s |
-| offstate, bias_loop | 15 | 1 s | 16 s | 26 s |
+| read (extracted, 16 bits) | 11 | 286 s | 300 s | 3145 s |
+| offset (one sample; latch_offset_sigma and trip_spread) | 120 | 40 s | 69 s | 4885 s |
+| trip_others | 5 | 169 s | 181 s | 825 s |
+| delay (decision_level and strobe_to_valid) | 11 | 65 s | 76 s | 733 s |
+| model (block runs, both trip searches) | 5 | 105 s | 112 s | 520 s |
+| trip | 5 | 54 s | 56 s | 266 s |
+| startup | 5 | 25 s | 32 s | 134 s |
+| flow (ORFS and timing) | 1 | 79 s | 79 s | 79 s |
+| logic, offstate, bias_loop | 16 | 1 s | 11 s | 23 s |
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
@@ -147,11 +170,12 @@ TopMetal2). On the core the worst N+ lies 11.35 um from a tie and no spacing is 
 
 The project needs the `signoff` command of this machine; it is the project's sign-off and it
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
-Until every item of signoff/pending is closed, a run ends in SIGNOFF OPEN or SIGNOFF FAIL.
+An item not met or not built stands in signoff/pending, which `make test` prints; with any row
+there a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no row now.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows and the R_REF and select-width faults; the core is listed with its layout, so its benches simulate the extraction |
+| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows, and the R_REF, select-width and capture-edge faults; the core is listed with its layout, so its benches simulate the extraction |
 | signoff/core.toml | analog | the core alone: DRC, LVS, extraction, the off-state row and the missing-contact fault |
 
 ## Building and running
@@ -162,7 +186,8 @@ Until every item of signoff/pending is closed, a run ends in SIGNOFF OPEN or SIG
 | `make read` | the whole read at typical, on the extracted core: `signoff sim signoff/dulfuse.toml read --corner tt` |
 | `make test` | `make all`, then `signoff run` on every configuration in signoff/, our rule checks on the core's GDS, the unit tests (pytest), and signoff/pending |
 | `make crossings` | the shortest bench of each block at twelve corner crossings, on the schematic, outside CI (doc/crossings.rst) |
-| `make plots` | the layout picture in doc/plots/ |
+| `make plots` | the layout picture and the datasheet's curves in doc/plots/, the curves from the spec folder of a whole `signoff run` (RUN, default build/signoff/dulfuse/spec); installs matplotlib into build/venv |
+| `make noise` | the latch's input-referred noise at tt on the extracted core, an estimate from .noise (benches/noise.toml, outside CI) |
 | `bash .ci/run` | installs the apt packages it uses and runs `make test` |
 
 One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
@@ -173,8 +198,11 @@ One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 |---|---|
 | circuits/ | one block a file. dulfuse_column.spice and dulfuse_analog.spice are typed out by gen_netlists.py; the other blocks are written by hand |
 | layout/ | core.py, the layout script of the core, and rules.py, our own measure of two kit rules |
-| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, and crossings.toml |
+| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv), crossings.toml and noise.toml |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model of the read path |
+| tb/ | the sequencer's self-checking testbench around the model, its reset test, and their runner |
+| flow/ | the stock OpenROAD flow of the sequencer (ORFS, ihp-sg13g2), its constraints and its timing script |
 | signoff/ | dulfuse.toml, core.toml, the locked limits, and the open items |
 | tests/ | unit tests, their cases, and the planted faults |
-| doc/ | design review table, design failures, the corner crossings and plots |
+| doc/ | the datasheet, design review table, design failures, the corner crossings and plots |
