@@ -252,6 +252,10 @@ while step < 10
   let step = step + 1
 end
 let v_threshold = (low + high) / 2
+let v_search_low = {v_balance - 0.015}
+let v_search_high = {v_balance + 0.015}
+echo "result v_search_low $&v_search_low"
+echo "result v_search_high $&v_search_high"
 alterparam vfs = $&v_threshold
 reset
 tran 0.2n 24n
@@ -260,7 +264,12 @@ let v_os = v(fs)[last] - v(ref)[last]
 echo "result v_threshold $&v_threshold"
 echo "result v_os $&v_os"
 .endc"""
-    return need(run_deck(folder, "offset", body), "v_threshold", "v_os")
+    v_threshold, v_os, low, high = need(run_deck(folder, "offset", body), "v_threshold", "v_os",
+                                        "v_search_low", "v_search_high")
+    margin = (high - low) / 2 ** 9
+    if not low + margin < v_threshold < high - margin:
+        raise BenchError(f"offset: threshold {v_threshold} V lies at the edge of the search")
+    return v_threshold, v_os
 
 
 def latch_delay(folder, vdd, r_leg, v_threshold):
@@ -348,7 +357,7 @@ echo "result r_trip $&r_trip"
 
 # MODEL
 
-def model_trip(folder, parameters, vdd, temp):
+def model_trip(folder, parameters, vdd, temp, r_blown=3000.0):
     program = folder / "model_trip.vvp"
     defparams = folder / "model_parameters.sv"
     defparams.write_text("module model_parameters;\n" + "".join(
@@ -356,7 +365,8 @@ def model_trip(folder, parameters, vdd, temp):
         + "endmodule\n")
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-o", str(program), f"-Pmodel_trip.VDD={vdd!r}",
-         f"-Pmodel_trip.TEMP={temp!r}", str(ROOT / "model/dulfuse_model.sv"),
+         f"-Pmodel_trip.TEMP={temp!r}", f"-Pmodel_trip.R_BLOWN={r_blown!r}",
+         str(ROOT / "model/dulfuse_model.sv"),
          str(ROOT / "benches/model_trip.sv"), str(defparams)],
         capture_output=True, text=True)
     if compile_run.returncode != 0:

@@ -62,11 +62,14 @@ Departures from the specification's architecture
 - **The model's latch offset is taken with REF on its own leg.** The plan drives both FS and REF
   from sources through the legs' impedance. A second source at REF halves REF's impedance beside
   its own leg, and the offset then came out at -0.55 mV against +0.51 mV taken in place at the
-  trip, with the model's trip 2.1 % from the transistors' at tt. FS is driven from a source
+  trip, with the model's trip 2.1 % from the transistors' at tt (model bench at tt on the
+  extracted core, before the fix; the in-place mean is that of the 40 samples of the offset
+  bench). FS is driven from a source
   through the leg's impedance and REF stays on its own leg, a Norton source of that same
   impedance: +0.57 mV and 0.175 %.
 - **bias_en falls one cycle after the last capture**, because EN clears the SR latch and the
-  capture edge would otherwise have about 0.6 ns of hold at ss, 1.08 V and -40 C.
+  capture edge would otherwise have about 0.6 ns of hold at ss, 1.08 V and -40 C (the
+  latch's review, schematic).
 
 Ports
 -----
@@ -298,7 +301,7 @@ Rows of the specification:
    * - logic_bench_failures
      - 0 checks
      - 0
-     - 65 reads, Icarus
+     - 68 reads, Icarus
      - logic (RTL) and model
    * - logic_reset_unknowns
      - 0 outputs
@@ -526,7 +529,9 @@ gives the bit and the read delay. It is written as the circuit's equations:
 - R_on = R_ON (VDD_SET - V_TH_ON) / (VDD - V_TH_ON) (1 + TC_ON dT) for either switch
 - V(FS) = I_FUSE (R_fuse + R_on,sel) and V(REF) = I_REF (R_REF (1 + TC_R dT) + R_on,rep)
 - BIT = 1 where V(FS) - V(REF) > V_OS
-- t_read = T_DV + TAU ln(10 mV / abs(V(FS) - V(REF) - V_OS)), scaled by the same overdrive
+- t_read = T_DV + TAU ln(10 mV / abs(V(FS) - V(REF) - V_OS)), scaled by the same overdrive,
+  with the difference held at 150 mV at most (DV_FULL): beyond it one input device is off and
+  the delay no longer falls, so an open fuse reads blown after a positive delay
 
 Like the SR latch, the bit changes only t_read after strobe rises, holds between strobes
 whatever the fuse does, and clears while EN is low. A decision that outlasts the strobe leaves
@@ -664,10 +669,11 @@ The sequencer
 -------------
 
 rtl/dulfuse_seq.sv runs at 40 MHz. Its self-checking testbench (tb/dulfuse_seq_tb.sv, Icarus, a
-fixed seed) puts the model in place of the analog block and runs 65 reads: random fuse patterns
+fixed seed) puts the model in place of the analog block and runs 68 reads: random fuse patterns
 on both sides of the trip (150 to 800 ohm and 1.3 to 5 kohm, a quarter within 2 % of those
 bounds), reads back to back, start raised again during a read, reset in the middle of a read,
-and fuses changed between strobes, which must not change the stored bits. A reference
+fuses changed between strobes, which must not change the stored bits, and open fuses (1 Mohm
+and 1 Gohm). A reference
 computes every output at every cycle. The reset test (tb/dulfuse_seq_reset_tb.sv) counts output
 bits that are unknown or floating after reset, with start low and high at its release and with a
 reset in the middle of a read.

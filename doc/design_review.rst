@@ -229,8 +229,9 @@ built netlists and the sign-off manual.
    * - CI time grows with extraction, and an offset taken at a transistor trip makes the model
        agree by algebra.
      - Moderate
-     - CI time is in the README. The model is not built yet.
-     - .ci/run wall time; signoff/pending.
+     - CI time is in the README. The model's latch offset comes from a run with FS driven
+       from a source through the leg's impedance, never from a fuse trip.
+     - .ci/run wall time; model_trip_agreement.
 
 Review of the changed latch
 ---------------------------
@@ -264,3 +265,40 @@ at all five processes, both supply ends and both temperatures, 40 mismatch sampl
      - Minor
      - The sequencer drops bias_en one cycle after the last capture.
      - read_typical and read_every_corner (bit 15).
+
+Review of the model, the sequencer's bench and the flow
+-------------------------------------------------------
+
+One reviewer read the specification, the plan, the earlier review, the model, the model bench,
+the sequencer's testbenches, the flow and the datasheet, and checked the datasheet's figures
+against the outputs of the CI run on 460ae38. The failing cases were run in Icarus on copies.
+Read in full, the model bench takes no parameter at a transistor trip and reads only port
+quantities of the extracted core, and the capture-edge fault changes data (7796 failed checks in
+that run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - An open fuse (2 Mohm at tt, 700 kohm at ff_hot) made the model's read delay negative.
+       Icarus took the negative wait as an endless one, so the bit read 0 and every later strobe
+       was ignored (8464 failures in a copy of the sequencer's testbench).
+     - Serious
+     - The input difference in the delay law is held at 150 mV at most, where one input device
+       is off, and each decision lands from its own process.
+     - The sequencer's testbench reads fuses of 1 Mohm and 1 Gohm, then normal ones; unit
+       tests of the model at 1 Mohm and 1 Gohm.
+   * - Two figures of the datasheet's departures named no run or netlist.
+     - Minor
+     - Each names its run and netlist.
+     - The datasheet.
+   * - The model bench's offset search had no edge check, so an offset beyond 15 mV would have
+       been clipped without notice while the agreement row still passed.
+     - Minor
+     - The bench fails when the threshold lies within one step of either edge, as its trip
+       searches do.
+     - model_trip_agreement at every corner.

@@ -57,6 +57,11 @@ Model
   bench at tt, extracted core). Fix: REF stays on its own leg, a Norton source of the same
   impedance as the source that drives FS. The offset is then +0.57 mV and the error 0.07 %.
 
+- **Open fuse stopped the model.** The regeneration law t = T_DV + TAU ln(10 mV/|dv|) went
+  negative for a fuse of 2 Mohm at tt, and Icarus waited forever on the negative delay inside the
+  strobe process, so the bit read 0 and later strobes were lost (the design review of the model,
+  Icarus). Fix: |dv| is held at 150 mV at most, and each decision lands from its own process.
+
 Sequencer layout
 ----------------
 

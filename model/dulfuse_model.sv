@@ -21,7 +21,8 @@ module dulfuse_model #(
     parameter real V_OS       = 0.569679e-3,  // V, latch systematic offset, V(FS) - V(REF)
     parameter real T_DV       = 4.91922,      // ns, strobe to BIT at |dv| = DV_DELAY
     parameter real TAU        = 0.558755,     // ns, regeneration time constant
-    parameter real DV_DELAY   = 10.0e-3       // V
+    parameter real DV_DELAY   = 10.0e-3,      // V
+    parameter real DV_FULL    = 0.15          // V, difference that steers the whole tail
 ) (
     input  real  r_fuse,                   // ohm, selected fuse link
     input  real  vdd,                      // V
@@ -52,12 +53,16 @@ module dulfuse_model #(
 
     // REGENERATION
     // t = T_DV + TAU ln(DV_DELAY / |dv|), with both terms scaled by the gate overdrive
-    // away from VDD_SET (first order: the latch's gm follows the overdrive).
+    // away from VDD_SET (first order: the latch's gm follows the overdrive). Beyond DV_FULL
+    // one input device is off and the delay no longer falls, so an open fuse still reads
+    // after a positive delay.
     function automatic real read_delay(input real difference, input real scale);
         real magnitude;
         magnitude = (difference < 0.0) ? -difference : difference;
         if (magnitude < 1.0e-9)
             magnitude = 1.0e-9;
+        if (magnitude > DV_FULL)
+            magnitude = DV_FULL;
         return scale * (T_DV + TAU * $ln(DV_DELAY / magnitude));
     endfunction
 
@@ -82,16 +87,19 @@ module dulfuse_model #(
         end
     end
 
-    always @(posedge strobe) begin : decide
-        logic   decision;
-        integer clears_at_strobe;
+    // Each decision lands from its own process, so a strobe never waits on the last one.
+    task automatic land(input logic decision, input real delay, input integer clears_at_strobe);
+        #(delay);
+        if (clears == clears_at_strobe && en === 1'b1)
+            bit_out = (strobe === 1'b1) ? decision : 1'bx;
+    endtask
+
+    always @(posedge strobe) begin
         if (en === 1'b1) begin
-            decision         = (dv > 0.0);
-            t_read           = read_delay(dv, overdrive);
-            clears_at_strobe = clears;
-            #(t_read);
-            if (clears == clears_at_strobe && en === 1'b1)
-                bit_out = (strobe === 1'b1) ? decision : 1'bx;
+            t_read = read_delay(dv, overdrive);
+            fork
+                land(dv > 0.0, t_read, clears);
+            join_none
         end
     end
 

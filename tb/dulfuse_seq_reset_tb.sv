@@ -1,3 +1,5 @@
+// Reset test of the read sequencer: counts outputs left unknown or floating.
+
 `timescale 1ns / 1ps
 
 module dulfuse_seq_reset_tb;

@@ -1,3 +1,5 @@
+// Self-checking testbench of the read sequencer around the real-number model.
+
 `timescale 1ns / 1ps
 
 module dulfuse_seq_tb;
@@ -296,6 +298,15 @@ module dulfuse_seq_tb;
         load_bounds(16'h8001, INTACT_LOW, BLOWN_LOW);
         read;
         planned = planned + 5;
+
+        // Blown fuses that are open
+        load_bounds(16'h8421, INTACT_LOW, 1.0e6);
+        read;
+        load_bounds(16'h1248, INTACT_HIGH, OPEN);
+        read;
+        load_bounds(16'h0000, INTACT_HIGH, BLOWN_LOW);
+        read;
+        planned = planned + 3;
 
         // Random patterns
         for (int i = 0; i < RANDOM_READS; i++) begin

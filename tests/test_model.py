@@ -35,6 +35,13 @@ def test_a_ten_times_select_switch_moves_the_trip(tmp_path):
     assert r_trip < 650
 
 
+@pytest.mark.parametrize("r_open", [1.0e6, 1.0e9])
+def test_an_open_fuse_reads_blown_after_a_positive_delay(tmp_path, r_open):
+    _, t_read = model.model_trip(tmp_path, {"T_SET": 27.0}, 1.2, 27.0, r_blown=r_open)
+    _, t_read_3k = model.model_trip(tmp_path, {"T_SET": 27.0}, 1.2, 27.0)
+    assert 0 < t_read <= t_read_3k
+
+
 def test_a_broken_parameter_set_fails(tmp_path):
     with pytest.raises(model.BenchError):
         model.model_trip(tmp_path, {"NO_SUCH_PARAMETER": 1.0}, 1.2, 27.0)

@@ -94,7 +94,7 @@ the schematic".
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
 | bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
 | model_trip_agreement | at most 10 % | 0.055 to 0.494 | worst ff_hot | model against extracted core |
-| logic_bench_failures | 0 checks | 0 | 65 reads, Icarus | RTL and model |
+| logic_bench_failures | 0 checks | 0 | 68 reads, Icarus | RTL and model |
 | logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
 | flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
 | flow_setup_slack | at least 0 ns | 3.39 | slow corner, 5 % derate | routed sequencer |
