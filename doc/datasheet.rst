@@ -223,7 +223,7 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-460ae38, with an empty HOME, on 8 cores (29 minutes; SIGNOFF PASS for both configurations),
+204a34a, with an empty HOME, on 8 cores (30 minutes; SIGNOFF PASS for both configurations),
 unless a line says otherwise. The plots below are drawn from that run's spec folder by
 doc/plots/plot_results.py (`make plots RUN=...`).
 
@@ -461,10 +461,11 @@ Input-referred noise (estimate)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
-an estimate from .noise, not a figure of a transient run. It comes from `make noise` (benches/noise.sp at
-tt on the extracted core, run on commit 460ae38 outside CI). A one-off deck, not kept, first
-checked that the kit's poly resistors make thermal noise in .noise: four rppd units (995.5 ohm)
-gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil link (199.7 ohm) 1.820 against 1.820.
+an estimate from .noise, not a figure of a transient run. It comes from `make noise`
+(benches/noise.sp at tt on the extracted core, run on commit 460ae38 outside CI). A one-off
+deck, not kept, first checked that the kit's poly resistors make thermal noise in .noise: four
+rppd units (995.5 ohm) gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil link (199.7 ohm)
+1.820 against 1.820.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +514,7 @@ Planted faults
      - LVS in core.toml
    * - capture_on_strobe
      - the shadow register captures BIT on strobe's own rising edge
-     - logic_bench_failures: 7796 failed checks
+     - logic_bench_failures: 8056 failed checks
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search and the transistors' both run

@@ -69,9 +69,9 @@ Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 460ae38, with an
-empty HOME, on 8 cores: 29 minutes in all (`signoff run signoff/dulfuse.toml`: spec 1399 s,
-faults 327 s; `signoff run signoff/core.toml`: under 30 s). The last lines were SIGNOFF PASS for
+All figures below come from one run of `.ci/run` on a fresh clone of commit 204a34a, with an
+empty HOME, on 8 cores: 30 minutes in all (`signoff run signoff/dulfuse.toml`: spec 1459 s,
+faults 340 s; `signoff run signoff/core.toml`: under 30 s). The last lines were SIGNOFF PASS for
 both configurations. doc/datasheet.rst holds every figure at each corner, the model's
 parameters, the trip spread with mismatch, the noise estimate and the plots.
 
@@ -116,25 +116,25 @@ the schematic".
 | fault select_tenth_width | caught by trip_resistance |
 | fault select_tenth_width_model (same patch) | caught by model_trip (-213.1 to 156.2 ohm) |
 | fault ref_half_width | caught by trip_resistance |
-| fault capture_on_strobe | caught by logic_bench_failures (7796 failed checks) |
+| fault capture_on_strobe | caught by logic_bench_failures (8056 failed checks) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 38 passed |
+| unit tests | 40 passed |
 
 Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
 run, 8 at once; the flow uses two):
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
-| read (extracted, 16 bits) | 11 | 286 s | 300 s | 3145 s |
-| offset (one sample; latch_offset_sigma and trip_spread) | 120 | 40 s | 69 s | 4885 s |
-| trip_others | 5 | 169 s | 181 s | 825 s |
-| delay (decision_level and strobe_to_valid) | 11 | 65 s | 76 s | 733 s |
-| model (block runs, both trip searches) | 5 | 105 s | 112 s | 520 s |
-| trip | 5 | 54 s | 56 s | 266 s |
-| startup | 5 | 25 s | 32 s | 134 s |
-| flow (ORFS and timing) | 1 | 79 s | 79 s | 79 s |
-| logic, offstate, bias_loop | 16 | 1 s | 11 s | 23 s |
+| read (extracted, 16 bits) | 11 | 298 s | 317 s | 3271 s |
+| offset (one sample; latch_offset_sigma and trip_spread) | 120 | 43 s | 74 s | 5139 s |
+| trip_others | 5 | 173 s | 188 s | 838 s |
+| delay (decision_level and strobe_to_valid) | 11 | 72 s | 98 s | 828 s |
+| model (block runs, both trip searches) | 5 | 112 s | 126 s | 562 s |
+| trip | 5 | 47 s | 52 s | 239 s |
+| startup | 5 | 27 s | 31 s | 137 s |
+| flow (ORFS and timing) | 1 | 78 s | 78 s | 78 s |
+| logic, offstate, bias_loop | 16 | 1 s | 16 s | 29 s |
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
