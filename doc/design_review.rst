@@ -50,14 +50,16 @@ First review
      - strobe_to_valid; the first bit of the read bench.
    * - The planted circuit faults could not be caught, and none moved the model.
      - Serious
-     - Not built yet. The blocks keep the parts the faults need apart: the column's select
-       switches are in the fuse-bit cells and the replica is in dulfuse_refleg.
-     - Listed in signoff/pending (faults).
+     - The blocks keep the parts the faults need apart: the column's select switches are in
+       the fuse-bit cells and the replica is in dulfuse_refleg. The model takes R_on,sel from
+       the fuse bit's own run, so the select-width slip moves the model's trip too.
+     - Faults select_tenth_width (trip_resistance), select_tenth_width_model (model_trip) and
+       ref_half_width (trip_resistance) in signoff/dulfuse.toml.
    * - A logic fault that strobes one cycle early changes no data.
      - Moderate
-     - The sequencer captures BIT on the edge that ends the strobe cycle; the planted logic fault
-       is not built yet.
-     - Listed in signoff/pending (faults, logic rows).
+     - The sequencer captures BIT on the edge that ends the strobe cycle. The planted logic
+       fault captures on strobe's own rising edge instead.
+     - Fault capture_on_strobe against logic_bench_failures.
    * - Strobe to valid was estimated too fast at ss_cold.
      - Moderate
      - The latch is sized for a 12 ns target.
@@ -175,9 +177,9 @@ them.
      - Moderate
      - The README and this table say it: the StrongARM's cross-coupled PMOS pair in series with
        the input pair is left out, because at a 50 mV input common mode that pair made the
-       decision (6.8 mV sigma over 40 samples on the whole read path). The datasheet, once
-       written, repeats it.
-     - README; the datasheet is in signoff/pending.
+       decision (6.8 mV sigma over 40 samples on the whole read path). The datasheet repeats
+       it.
+     - README and the datasheet's departures; latch_offset_sigma.
    * - With EN low, FS, REF, ITAIL and the OTA's D1 floated, and ngspice's operating point at
        ss_cold fell back to a transient one.
      - Moderate
@@ -208,8 +210,10 @@ built netlists and the sign-off manual.
      - Covered by
    * - A model whose bit follows the fuse directly lets the capture-edge logic fault pass.
      - Serious
-     - Not built yet: the model and the logic bench are listed in signoff/pending.
-     - signoff/pending.
+     - The model's bit changes a read delay after strobe rises, holds between strobes and clears
+       while EN is low. The sequencer's testbench changes fuses between strobes and expects the
+       stored bits unchanged.
+     - Fault capture_on_strobe against logic_bench_failures; logic_bench_failures.
    * - A probe through dulfuse_analog into the extracted core is left as written.
      - Serious
      - The delay, startup and offstate benches instantiate dulfuse_core at their top, with the
