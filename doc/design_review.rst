@@ -141,7 +141,7 @@ calculation and no new simulation, showed no fault that breaks a row. Its minor 
      - Minor
      - Corrected.
      - Reading.
-   * - The input stage's headroom depends on |Vtp| - Vtn, which is thinnest with slow NMOS, fast
+   * - The input stage's headroom depends on abs(Vtp) - Vtn, which is thinnest with slow NMOS, fast
        PMOS and cold.
      - Not shown
      - The read at sf and -40 C is part of read_every_corner. The delay bench ran at sf with
