@@ -9,7 +9,7 @@ CONFIG := signoff/dulfuse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_lv,fs_hot_hv,ff_wcs_hot_lv,ff_wcs_hot_hv,ss_bcs_cold_lv,ss_bcs_cold_hv
 
-.PHONY: all netlists cosim gds plots read test crossings noise clean
+.PHONY: all netlists cosim gds plots read test crossings noise margin-offset clean
 
 all: netlists cosim gds
 
@@ -19,11 +19,12 @@ $(PYTHON):
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest klayout
 
 # NETLISTS
-# The column and the top level are typed out by a script; the committed copies
+# The columns and the top levels are typed out by a script; the committed copies
 # must equal what it writes.
+GENERATED := $(addprefix circuits/dulfuse_,column.spice column_margin.spice analog.spice analog_margin.spice)
 netlists: $(PYTHON)
 	$(PYTHON) circuits/gen_netlists.py
-	git diff --exit-code -- circuits/dulfuse_column.spice circuits/dulfuse_analog.spice
+	git diff --exit-code -- $(GENERATED)
 
 # COSIMULATION LIBRARY
 cosim: $(COSIM)/dulfuse_seq.so
@@ -83,6 +84,10 @@ crossings: cosim
 # The latch's input-referred noise, an estimate from .noise, at tt on the extracted core.
 noise: gds
 	signoff sim benches/noise.toml noise --corner tt
+
+# The latch's offset at the MR0 and MR1 trips, 40 samples at tt on the extracted core.
+margin-offset: gds
+	signoff sim benches/margin_offset.toml margin_offset --corner tt --out build/margin_offset
 
 clean:
 	rm -rf build

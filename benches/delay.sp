@@ -34,18 +34,20 @@ rclk clk_src clk 1k
 * The core is instantiated here, not through dulfuse_analog, so its inner nodes can be
 * probed on the extracted netlist too.
 xbufen en en_in vdd 0 sg13g2_buf_2
+xbuftap tap_nom en_in vdd 0 sg13g2_buf_1    ; normal tap, raised with EN as the sequencer does
 xbufstrobe strobe strobe_in vdd 0 sg13g2_buf_2
 xbufpre pre pre_in vdd 0 sg13g2_buf_1
 xbufsel0 sel0 sel0_in vdd 0 sg13g2_buf_1
 xbufsel1 sel1 sel1_in vdd 0 sg13g2_buf_1
 xwen en 0 cparasitic c=10f
+xwtap tap_nom 0 cparasitic c=5f
 xwstrobe strobe 0 cparasitic c=10f
 xwpre pre 0 cparasitic c=10f
 xwsel0 sel0 0 cparasitic c=5f
 xwsel1 sel1 0 cparasitic c=5f
 
 * CORE, COLUMN AND LOAD
-xcore vdd 0 vref en strobe fs ref bit dulfuse_core
+xcore vdd 0 vref en 0 tap_nom 0 strobe fs ref bit dulfuse_core
 xcolumn fs 0 sel0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre dulfuse_column
 xwdummy ref 0 cparasitic c=20f
 xwbit bit 0 cparasitic c=200f

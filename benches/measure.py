@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that the decks leave to a script: strobe to valid bit, decision levels, read errors and supply current."""
+"""Figures that the decks leave to a script: strobe to valid bit, decision levels, read errors, read time and supply current."""
 
 import argparse
 import math
@@ -116,9 +116,9 @@ def decision_levels(time, strobe, nodes, rails, vdd, after=20e-9):
 
 # READ
 
-def read_errors(finals, done, pattern, vdd, bits=16):
+def read_errors(finals, done, pattern, vdd, bits=16, err=0.0):
     """Data bits that differ from the pattern, sit between the logic levels, or were never read."""
-    if done < 0.9 * vdd:
+    if done < 0.9 * vdd or err > 0.1 * vdd:
         return bits
     errors = 0
     for index in range(bits):
@@ -158,13 +158,54 @@ def post_delay(folder, vdd):
     print(f"level_pct = {level:.3f}")
 
 
+def read_time(time, start, done, vdd):
+    """From the first rise of start to the first rise of done after it."""
+    starts = crossings(time, start, vdd / 2, "rise")
+    if not starts:
+        raise MeasureError("start never rises")
+    stops = [moment for moment in crossings(time, done, vdd / 2, "rise") if moment > starts[0]]
+    if not stops:
+        raise MeasureError("done never rises after start")
+    return stops[0] - starts[0]
+
+
+def margin_errors(path, vdd, patterns):
+    """Wrong data bits of each read, from lines 'READ BIT LEVEL' (reads counted from 1)."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    levels = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            read, index, level = int(words[0]), int(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: not 'read bit level' in {line.strip()!r}") from None
+        if len(words) != 3 or not math.isfinite(level):
+            raise MeasureError(f"{path}:{number}: not 'read bit level' in {line.strip()!r}")
+        levels[read, index] = level
+    errors = []
+    for read, pattern in enumerate(patterns, 1):
+        found = [levels.get((read, index)) for index in range(16)]
+        if None in found:
+            raise MeasureError(f"{path}: read {read} lacks bit {found.index(None)}")
+        errors.append(read_errors(found, vdd, pattern, vdd))
+    if len(levels) != 16 * len(patterns):
+        raise MeasureError(f"{path}: {len(levels)} levels for {len(patterns)} reads of 16 bits")
+    return errors
+
+
 def post_read(folder, vdd, pattern):
     wave = load(folder / "read_wave.txt")
     finals = load(folder / "read_final.txt", least=1)
     time = column(wave, "time")
     levels = [column(finals, f"v(data{index})")[-1] for index in range(16)]
     done = column(finals, "v(done)")[-1]
-    print(f"errors = {read_errors(levels, done, pattern, vdd)}")
+    err = column(finals, "v(err)")[-1]
+    print(f"errors = {read_errors(levels, done, pattern, vdd, err=err)}")
     # A read that never finishes is averaged to the end of the run.
     starts = crossings(time, column(wave, "v(sel0)"), vdd / 2, "rise")
     stops = crossings(time, column(wave, "v(done)"), vdd / 2, "rise") or [time[-1]]
@@ -172,11 +213,25 @@ def post_read(folder, vdd, pattern):
         raise MeasureError("no read window from the rise of sel0 to the rise of done")
     supply = average(time, column(wave, "i(vdd)"), starts[0], stops[0])
     print(f"idd = {-supply * 1e6:.4f}")
+    duration = read_time(time, column(wave, "v(start)"), column(wave, "v(done)"), vdd)
+    print(f"read_time = {duration * 1e6:.4f}")
+
+
+# Expected words of the margin column (an intact link, 700, 1600 and 3000 ohm, repeated)
+# in normal mode, MR0 and MR1, read in that order.
+MARGIN_PATTERNS = {"normal": 0xCCCC, "low": 0xEEEE, "high": 0x8888}
+
+
+def post_margin(folder, vdd):
+    errors = margin_errors(folder / "margin_levels.txt", vdd, list(MARGIN_PATTERNS.values()))
+    for mode, count in zip(MARGIN_PATTERNS, errors):
+        print(f"errors_{mode} = {count}")
+    print(f"errors = {sum(errors)}")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["delay", "read"])
+    parser.add_argument("bench", choices=["delay", "read", "margin"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--pattern", type=lambda word: int(word, 0), default=0xAAAA)
@@ -186,6 +241,8 @@ def main(arguments=None):
     folder = pathlib.Path(options.folder)
     if options.bench == "delay":
         post_delay(folder, options.vdd)
+    elif options.bench == "margin":
+        post_margin(folder, options.vdd)
     else:
         post_read(folder, options.vdd, options.pattern)
 

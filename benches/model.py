@@ -11,6 +11,17 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RESULT = re.compile(r"^result (\w+) (\S+)\s*$")
 
+# READ MODES
+# The sequencer's mode code, the tap line that is on, R_REF's rppd units, and the range of
+# the transistor trip search (ohm). MR1 reaches about 2.2 kohm at ss_cold.
+MODES = {
+    "normal": (0, "tap_nom", 4, (-900, 2100)),
+    "low": (1, "tap_lo", 2, (-900, 2100)),
+    "high": (2, "tap_hi", 8, (0, 3600)),
+}
+TAPS = ("tap_lo", "tap_nom", "tap_hi")
+PARAMETER_SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
+
 
 class BenchError(Exception):
     pass
@@ -67,11 +78,20 @@ def need(results, *names):
     return [results[name] for name in names]
 
 
+def tap_drivers(mode):
+    """The mode's tap line at VDD and the other two at 0, each through 1 kohm."""
+    lines = []
+    for tap in TAPS:
+        level = "{vdd}" if tap == MODES[mode][1] else "0"
+        lines += [f"v{tap} {tap}_src 0 {level}", f"r{tap} {tap}_src {tap} 1k"]
+    return "\n".join(lines)
+
+
 # BLOCK RUNS
 # Every block is driven at its ports only: the core's inner nets are renamed in its
 # extraction, and a command bench gets no renaming.
 
-def legs(folder, vdd):
+def legs(folder, vdd, mode="normal"):
     """Leg current into FS, and REF's own current and resistance, from forced port voltages."""
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -79,9 +99,10 @@ vvref vref_src 0 {{vref}}
 rvref vref_src vref 1k
 ven en_src 0 {{vdd}}
 ren en_src en 1k
+{tap_drivers(mode)}
 vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 1k
-xcore vdd 0 vref en strobe fs ref bit dulfuse_core
+xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref bit dulfuse_core
 vfs fs_src 0 0.05
 rfs fs_src fs 1m
 vrp ref_src 0 0
@@ -114,42 +135,50 @@ let i_high = i(vrp)
 let r_leg = 10m / (i_low - i_high)
 echo "result r_leg $&r_leg"
 .endc"""
-    results = run_deck(folder, "legs", body)
+    results = run_deck(folder, f"legs_{mode}", body)
     v_ref0, i_fuse, r_leg = need(results, "v_ref0", "i_fuse", "r_leg")
     if not 0 < v_ref0 < vdd or i_fuse <= 0 or r_leg <= 0:
-        raise BenchError(f"legs: implausible V(REF) {v_ref0}, I_FUSE {i_fuse} or R {r_leg}")
+        raise BenchError(f"legs, {mode}: implausible V(REF) {v_ref0}, I_FUSE {i_fuse} or R {r_leg}")
     return v_ref0, i_fuse, r_leg
 
 
-def resistors(folder, temp, vref, i_ref):
-    """R_B (twenty rppd units) at VREF and R_REF (four) at I_REF, at temp and temp + 10 K."""
+def resistors(folder, temp, vref, i_refs):
+    """R_B (twenty rppd units) at VREF at temp and temp + 10 K, and R_REF of each tap (2, 4
+    or 8 units) at that tap's I_REF."""
     units_b = "\n".join(f"xb{k} b{k} b{k + 1} 0 rppd w=2u l=1.655u" for k in range(20))
-    units_r = "\n".join(f"xr{k} r{k} r{k + 1} 0 rppd w=2u l=1.655u" for k in range(4))
+    strings = []
+    measures = []
+    for mode, (_, _, units, _) in MODES.items():
+        strings.append(f"i{mode} 0 {mode}0 {i_refs[mode]}")
+        strings.append(f"v{mode}s {mode}{units} 0 0")
+        strings += [f"x{mode}{k} {mode}{k} {mode}{k + 1} 0 rppd w=2u l=1.655u" for k in range(units)]
+        measures += [f"let r_ref_{mode} = v({mode}0) / i(v{mode}s)", f'echo "result r_ref_{mode} $&r_ref_{mode}"']
+    declarations = "\n".join(f"let r_ref_{mode} = 0" for mode in MODES)
+    strings = "\n".join(strings)
+    measures = "\n".join(measures)
     body = f"""
 vb b0 0 {vref}
 vbs b20 0 0
 {units_b}
-ir 0 r0 {i_ref}
-vrs r4 0 0
-{units_r}
+{strings}
 .control
 * results outlive each analysis's own plot only if declared first
 let r_b = 0
-let r_ref = 0
 let r_b_hot = 0
+{declarations}
 op
 let r_b = {vref} / i(vbs)
-let r_ref = v(r0) / i(vrs)
 echo "result r_b $&r_b"
-echo "result r_ref $&r_ref"
+{measures}
 option temp={temp + 10}
 op
 let r_b_hot = {vref} / i(vbs)
 echo "result r_b_hot $&r_b_hot"
 .endc"""
     results = run_deck(folder, "resistors", body)
-    r_b, r_ref, r_b_hot = need(results, "r_b", "r_ref", "r_b_hot")
-    return r_b, r_ref, (r_b_hot / r_b - 1) / 10
+    r_b, r_b_hot = need(results, "r_b", "r_b_hot")
+    r_refs = dict(zip(MODES, need(results, *(f"r_ref_{mode}" for mode in MODES))))
+    return r_b, r_refs, (r_b_hot / r_b - 1) / 10
 
 
 def select_switch(folder, vdd, temp, i_fuse):
@@ -201,7 +230,8 @@ xbufpre pre pre_in vdd 0 sg13g2_buf_1
 xwen en 0 cparasitic c=10f
 xwstrobe strobe 0 cparasitic c=10f
 xwpre pre 0 cparasitic c=10f
-xcore vdd 0 vref en strobe fs ref bit dulfuse_core
+{taps}
+xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref bit dulfuse_core
 xcolumn fs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre dulfuse_column
 xwdummy ref 0 cparasitic c=20f
 xwbit bit 0 cparasitic c=200f
@@ -229,7 +259,7 @@ def latch_offset(folder, vdd, v_ref0, i_fuse, r_leg):
     v_balance = v_ref0 - i_fuse * r_leg
     body = LATCH_FIXTURE.format(
         pre=pulses(vdd, [(2, 12)]), strobe=pulses(vdd, [(25, 49)]),
-        fs=f"0 {{vfs}}", r_leg=r_leg) + f"""
+        fs=f"0 {{vfs}}", r_leg=r_leg, taps=tap_drivers("normal")) + f"""
 .param vfs={v_balance}
 .control
 save v(bit) v(fs) v(ref) v(vdd)
@@ -286,7 +316,7 @@ def latch_delay(folder, vdd, r_leg, v_threshold):
     body = LATCH_FIXTURE.format(
         pre=pulses(vdd, [(2, 12), (52, 62), (102, 112), (152, 162)]),
         strobe=pulses(vdd, [(25, 49), (75, 99), (125, 149), (175, 199)]),
-        fs=" ".join(points), r_leg=r_leg) + f"""
+        fs=" ".join(points), r_leg=r_leg, taps=tap_drivers("normal")) + f"""
 .control
 save v(bit) v(strobe_src)
 tran 0.1n 200n
@@ -310,8 +340,15 @@ echo "result t_2mv $&t_2mv"
 # As the trip bench: the whole analog block, fuse 1 swept, bisection from a settled start.
 # The blown link is a plain resistor, so the search runs below zero too: a select switch
 # larger than R_REF's leg puts the trip there, and every fuse then reads blown.
+# Each search first bisects a window about the model's trip and falls back to the mode's
+# whole range only when the trip lies outside it. The 0.5 ns step limit cut a step's run
+# time by about a fifth and left the decisions as they were.
+WINDOW = 40.0      # ohm each side of the model's trip
+WINDOW_STEPS = 6
+RANGE_STEPS = 11
 
-def transistor_trip(folder, vdd):
+
+def trip_search(folder, vdd, mode, name, low, high, steps):
     body = f"""
 .param rtest=1k
 vdd vdd 0 {{vdd}}
@@ -319,25 +356,26 @@ vvref vref_src 0 {{vref}}
 rvref vref_src vref 1k
 ven en_src 0 {{vdd}}
 ren en_src en 1k
+{tap_drivers(mode)}
 vsel1 sel1_src 0 {{vdd}}
 rsel1 sel1_src sel1 1k
 vpre pre_src 0 pwl {pulses(vdd, [(2, 12)])}
 rpre pre_src pre 1k
 vstrobe strobe_src 0 pwl {pulses(vdd, [(25, 49)])}
 rstrobe strobe_src strobe 1k
-xdut vdd 0 vref en 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={{rtest}}
+xdut vdd 0 vref en tap_lo tap_nom tap_hi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={{rtest}}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 .control
 save v(bit) v(vdd)
-let low = -900
-let high = 2100
+let low = {low}
+let high = {high}
 let step = 0
-while step < 11
+while step < {steps}
   let middle = (low + high) / 2
   alterparam rtest = $&middle
   reset
-  tran 0.2n 38n
+  tran 0.2n 38n 0 0.5n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let high = middle
@@ -349,16 +387,28 @@ end
 let r_trip = (low + high) / 2
 echo "result r_trip $&r_trip"
 .endc"""
-    (r_trip,) = need(run_deck(folder, "trip", body), "r_trip")
-    if not -895 < r_trip < 2095:
-        raise BenchError(f"trip: {r_trip} ohm lies at the edge of the search")
+    (r_trip,) = need(run_deck(folder, name, body), "r_trip")
+    return r_trip
+
+
+def transistor_trip(folder, vdd, mode="normal", guess=None):
+    if guess is not None:
+        low, high = guess - WINDOW, guess + WINDOW
+        r_trip = trip_search(folder, vdd, mode, f"trip_{mode}_window", low, high, WINDOW_STEPS)
+        resolution = (high - low) / 2 ** WINDOW_STEPS
+        if low + resolution < r_trip < high - resolution:
+            return r_trip
+    low, high = MODES[mode][3]
+    r_trip = trip_search(folder, vdd, mode, f"trip_{mode}", low, high, RANGE_STEPS)
+    if not low + 5 < r_trip < high - 5:
+        raise BenchError(f"trip, {mode}: {r_trip} ohm lies at the edge of the search")
     return r_trip
 
 
 # MODEL
 
-def model_trip(folder, parameters, vdd, temp, r_blown=3000.0):
-    program = folder / "model_trip.vvp"
+def model_trip(folder, parameters, vdd, temp, mode="normal", r_blown=3000.0):
+    program = folder / f"model_trip_{mode}.vvp"
     defparams = folder / "model_parameters.sv"
     defparams.write_text("module model_parameters;\n" + "".join(
         f"    defparam model_trip.dut.{name} = {value!r};\n" for name, value in parameters.items())
@@ -366,13 +416,14 @@ def model_trip(folder, parameters, vdd, temp, r_blown=3000.0):
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-o", str(program), f"-Pmodel_trip.VDD={vdd!r}",
          f"-Pmodel_trip.TEMP={temp!r}", f"-Pmodel_trip.R_BLOWN={r_blown!r}",
+         f"-Pmodel_trip.MODE={MODES[mode][0]}",
          str(ROOT / "model/dulfuse_model.sv"),
          str(ROOT / "benches/model_trip.sv"), str(defparams)],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog: {compile_run.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_trip.log").write_text(run.stdout + run.stderr)
+    (folder / f"model_trip_{mode}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp stopped with {run.returncode}: {run.stdout.strip()}")
     results = {}
@@ -382,7 +433,7 @@ def model_trip(folder, parameters, vdd, temp, r_blown=3000.0):
             results[match.group(1)] = float(match.group(2))
     r_trip, t_read_blown = need(results, "r_trip", "t_read_blown_ns")
     if not -4999 < r_trip < 9999:
-        raise BenchError(f"model trip: {r_trip} ohm lies at the edge of the search")
+        raise BenchError(f"model trip, {mode}: {r_trip} ohm lies at the edge of the search")
     return r_trip, t_read_blown
 
 
@@ -392,9 +443,11 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     vref = float(environment("SIGNOFF_VREF"))
 
-    v_ref0, i_fuse, r_leg = legs(folder, vdd)
-    i_ref = v_ref0 / r_leg
-    r_b, r_ref, tc_r = resistors(folder, temp, vref, i_ref)
+    leg_runs = {mode: legs(folder, vdd, mode) for mode in MODES}
+    v_ref0, i_fuse, r_leg = leg_runs["normal"]
+    i_refs = {mode: v / r for mode, (v, _, r) in leg_runs.items()}
+    i_ref = i_refs["normal"]
+    r_b, r_refs, tc_r = resistors(folder, temp, vref, i_refs)
     r_on_sel, v_th_on, tc_on = select_switch(folder, vdd, temp, i_fuse)
     v_threshold, v_os = latch_offset(folder, vdd, v_ref0, i_fuse, r_leg)
     t_dv, tau = latch_delay(folder, vdd, r_leg, v_threshold)
@@ -407,9 +460,13 @@ def main():
         "TC_R": tc_r,
         "K_FUSE": i_fuse * r_b / vref,
         "K_REF": i_ref * r_b / vref,
-        "R_REF": r_ref,
+        "R_REF_LO": r_refs["low"],
+        "R_REF": r_refs["normal"],
+        "R_REF_HI": r_refs["high"],
         "R_ON_SEL": r_on_sel,
-        "R_ON_REP": r_leg - r_ref,
+        "R_ON_REP_LO": leg_runs["low"][2] - r_refs["low"],
+        "R_ON_REP": r_leg - r_refs["normal"],
+        "R_ON_REP_HI": leg_runs["high"][2] - r_refs["high"],
         "V_TH_ON": v_th_on,
         "TC_ON": tc_on,
         "V_OS": v_os,
@@ -417,7 +474,11 @@ def main():
         "TAU": tau,
     }
     r_model, t_read_blown = model_trip(folder, parameters, vdd, temp)
-    r_transistors = transistor_trip(folder, vdd)
+    r_transistors = transistor_trip(folder, vdd, guess=r_model)
+    margins = {}
+    for mode in ("low", "high"):
+        margin_model, _ = model_trip(folder, parameters, vdd, temp, mode)
+        margins[mode] = margin_model, transistor_trip(folder, vdd, mode, margin_model)
 
     # FIGURES
     for name, value in parameters.items():
@@ -429,6 +490,13 @@ def main():
     print(f"r_trip_transistors = {r_transistors:.2f}")
     print(f"r_trip = {r_model:.2f}")
     print(f"trip_error_pct = {100 * abs(r_model - r_transistors) / abs(r_transistors):.3f}")
+    errors = []
+    for mode, (margin_model, margin_transistors) in margins.items():
+        errors.append(100 * abs(margin_model - margin_transistors) / abs(margin_transistors))
+        print(f"r_trip_transistors_{mode} = {margin_transistors:.2f}")
+        print(f"r_trip_{mode} = {margin_model:.2f}")
+        print(f"trip_error_{mode}_pct = {errors[-1]:.3f}")
+    print(f"margin_error_pct = {max(errors):.3f}")
 
 
 if __name__ == "__main__":

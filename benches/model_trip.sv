@@ -7,15 +7,17 @@
 module model_trip #(
     parameter real VDD     = 1.20,
     parameter real TEMP    = 27.0,
-    parameter real R_BLOWN = 3000.0
+    parameter real R_BLOWN = 3000.0,
+    parameter int  MODE    = 0             // the sequencer's code: 0 normal, 1 MR0, 2 MR1
 );
 
     real  r_fuse, vdd, temp, t_read;
     logic strobe, en, bit_out;
+    logic tap_lo, tap_nom, tap_hi;
 
     dulfuse_model dut (
-        .r_fuse(r_fuse), .vdd(vdd), .temp(temp), .strobe(strobe), .en(en),
-        .bit_out(bit_out), .t_read(t_read)
+        .r_fuse(r_fuse), .vdd(vdd), .temp(temp), .tap_lo(tap_lo), .tap_nom(tap_nom),
+        .tap_hi(tap_hi), .strobe(strobe), .en(en), .bit_out(bit_out), .t_read(t_read)
     );
 
     // One read: clear, strobe for one 25 ns cycle, and the bit at its end.
@@ -34,10 +36,17 @@ module model_trip #(
     integer step;
 
     initial begin
-        vdd    = VDD;
-        temp   = TEMP;
-        strobe = 1'b0;
-        en     = 1'b0;
+        if (MODE < 0 || MODE > 2) begin
+            $display("model_trip: no mode %0d", MODE);
+            $fatal(1);
+        end
+        vdd     = VDD;
+        temp    = TEMP;
+        tap_lo  = MODE == 1;
+        tap_nom = MODE == 0;
+        tap_hi  = MODE == 2;
+        strobe  = 1'b0;
+        en      = 1'b0;
 
         // SEARCH
         // Below zero too, where a wide select switch would put the trip.

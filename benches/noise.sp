@@ -21,7 +21,8 @@ rvref_b vref_src vref_b 1k
 xbufen_a en_a vdd vdd 0 sg13g2_buf_2
 xbufstrobe_a strobe_a 0 vdd 0 sg13g2_buf_2
 xbufsel_a sel_a vdd vdd 0 sg13g2_buf_1
-xcore_a vdd 0 vref_a en_a strobe_a fs_a ref_a bit_a dulfuse_core
+xbuftap_a tap_a vdd vdd 0 sg13g2_buf_1
+xcore_a vdd 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a bit_a dulfuse_core
 xcolumn_a fs_a 0 0 sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column rblown={rfuse}
 xwdummy_a ref_a 0 cparasitic c=20f
 xwbit_a bit_a 0 cparasitic c=200f
@@ -35,7 +36,7 @@ vhold strobe_in_b strobe_step 0
 vstep strobe_step 0 pwl(0 0 5n 0 5.2n {vdd})
 xbufen_b en_b vdd vdd 0 sg13g2_buf_2
 xbufstrobe_b strobe_b strobe_in_b vdd 0 sg13g2_buf_2
-xcore_b vdd 0 vref_b en_b strobe_b fs_b ref_b bit_b dulfuse_core
+xcore_b vdd 0 vref_b en_b 0 0 0 strobe_b fs_b ref_b bit_b dulfuse_core
 xwbit_b bit_b 0 cparasitic c=200f
 
 .control

@@ -7,8 +7,9 @@ Dulfuse latch input offset at the trip, one mismatch sample
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25
-.param rtest=1k
-.options method=gear reltol=1e-4
+.param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
+* KLU and a 0.5 ns step limit, as in the trip bench.
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -20,6 +21,12 @@ rvref vref_src vref 1k
 * The bias runs from the operating point on, so every step starts settled.
 ven en_src 0 {vdd}
 ren en_src en 1k
+vtaplo taplo_src 0 {vdd * tap_lo}
+rtaplo taplo_src taplo 1k
+vtapnom tapnom_src 0 {vdd * tap_nom}
+rtapnom tapnom_src tapnom 1k
+vtaphi taphi_src 0 {vdd * tap_hi}
+rtaphi taphi_src taphi 1k
 vsel1 sel1_src 0 {vdd}
 rsel1 sel1_src sel1 1k
 vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
@@ -28,11 +35,28 @@ vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
-xdut vdd 0 vref en 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={rtest}
+xdut vdd 0 vref en taplo tapnom taphi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={rtest}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
+save v(bit) v(vdd) v(xdut.fs) v(xdut.ref)
+* Vectors outlive each analysis's own plot only if declared before the first one.
+let lo = 0
+let hi = 0
+let mid = 0
+let step = 0
+let steps = 0
+let pass = 0
+let last = 0
+let r_trip = 0
+let r_trip_low = 0
+let r_trip_high = 0
+let window_lo = 0
+let window_hi = 0
+let vos = 0
+
+* NORMAL MODE
 * Nine steps across the trip window, and the whole range again only for a sample whose
 * trip lies outside it, so no sample is held at an edge of the search.
 let lo = 650
@@ -45,7 +69,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam rtest = $&mid
     reset
-    tran 0.2n 38n
+    tran 0.2n 38n 0 0.5n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
       let hi = mid
@@ -72,9 +96,88 @@ print r_trip
 * Offset: the leg difference just before the strobe, with the fuse at the trip.
 alterparam rtest = $&r_trip
 reset
-tran 0.2n 24n
+tran 0.2n 24n 0 0.5n
 let last = length(v(bit)) - 1
 let vos = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 print vos
+
+* MARGIN MODES
+* Each search starts from this sample's own normal trip, half and twice it, and falls back to
+* the whole range only for a trip outside its window.
+alterparam tap_nom = 0
+alterparam tap_lo = 1
+let window_lo = r_trip / 2 - 80
+let window_hi = r_trip / 2 + 80
+let lo = window_lo
+let hi = window_hi
+let steps = 7
+let pass = 0
+while pass < 2
+  let step = 0
+  while step < steps
+    let mid = (lo + hi) / 2
+    alterparam rtest = $&mid
+    reset
+    tran 0.2n 38n 0 0.5n
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > 0.5 * v(vdd)[last]
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let pass = pass + 1
+  if lo > window_lo
+    if hi < window_hi
+      let pass = 2
+    end
+  end
+  if pass < 2
+    let lo = 100
+    let hi = 1300
+    let steps = 10
+  end
+end
+let r_trip_low = (lo + hi) / 2
+print r_trip_low
+
+alterparam tap_lo = 0
+alterparam tap_hi = 1
+let window_lo = 2 * r_trip - 160
+let window_hi = 2 * r_trip + 160
+let lo = window_lo
+let hi = window_hi
+let steps = 8
+let pass = 0
+while pass < 2
+  let step = 0
+  while step < steps
+    let mid = (lo + hi) / 2
+    alterparam rtest = $&mid
+    reset
+    tran 0.2n 38n 0 0.5n
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > 0.5 * v(vdd)[last]
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let pass = pass + 1
+  if lo > window_lo
+    if hi < window_hi
+      let pass = 2
+    end
+  end
+  if pass < 2
+    let lo = 800
+    let hi = 4000
+    let steps = 12
+  end
+end
+let r_trip_high = (lo + hi) / 2
+print r_trip_high
 .endc
 .end

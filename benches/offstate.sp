@@ -18,15 +18,17 @@ ren en_in 0 1k
 rstrobe strobe_in 0 1k
 rpre pre_in 0 1k
 rsel sel_in 0 1k
+rtap tap_in 0 1k
 xbufen en en_in vdd 0 sg13g2_buf_2
 xbufstrobe strobe strobe_in vdd 0 sg13g2_buf_2
 xbufpre pre pre_in vdd 0 sg13g2_buf_1
 xbufsel sel sel_in vdd 0 sg13g2_buf_1
+xbuftap tap tap_in vdd 0 sg13g2_buf_1    ; one buffer drives all three tap lines low
 
 * CORE AND ITS LOAD
 * FS carries one unselected fuse bit, the precharge device and the column line, drawn from
 * kit devices here, so the bench holds no cell but the core.
-xcore vdd 0 vref en strobe fs ref bit dulfuse_core
+xcore vdd 0 vref en tap tap tap strobe fs ref bit dulfuse_core
 xlink fs link 0 rsil w=0.5u l=13.5u
 xselect link sel 0 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xprecharge fs pre 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -101,9 +103,17 @@ if v(xcore.xmirror.xf) gt band and v(xcore.xmirror.xf) lt v(vdd) - band
   let undefined = undefined + 1
   print v(xcore.xmirror.xf)
 end
-if v(xcore.xrefleg.d) gt band and v(xcore.xrefleg.d) lt v(vdd) - band
+if v(xcore.xrefleg.tlo) gt band and v(xcore.xrefleg.tlo) lt v(vdd) - band
   let undefined = undefined + 1
-  print v(xcore.xrefleg.d)
+  print v(xcore.xrefleg.tlo)
+end
+if v(xcore.xrefleg.tnom) gt band and v(xcore.xrefleg.tnom) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.tnom)
+end
+if v(xcore.xrefleg.thi) gt band and v(xcore.xrefleg.thi) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.thi)
 end
 if v(xcore.xlatch.strobe_b) gt band and v(xcore.xlatch.strobe_b) lt v(vdd) - band
   let undefined = undefined + 1

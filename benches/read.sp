@@ -26,18 +26,28 @@ vstart start_src 0 pwl 0 0 80n 0 80.2n {vdd} 150n {vdd} 150.2n 0
 rstart start_src start 1k
 xwstart start 0 cparasitic c=20f
 
+* MODE
+* Normal read, mode 00.
+vmode1 mode1_src 0 0
+rmode1 mode1_src mode1 1k
+vmode0 mode0_src 0 0
+rmode0 mode0_src mode0 1k
+
 * SEQUENCER
 * d_cosim binds the first node of each list to the top bit of the wrapper's vector.
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model sequencer d_cosim simulation="$ROOT/build/cosim/dulfuse_seq.so"
-ain [clk rstn start bit] [clk_d rstn_d start_d bit_d] to_logic
-aseq [clk_d rstn_d start_d bit_d] [bias_en_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] sequencer
-aout [bias_en_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d] [bias_en_l sel15_l sel14_l sel13_l sel12_l sel11_l sel10_l sel9_l sel8_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l pre_l strobe_l data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done] to_analog
+ain [clk rstn start mode1 mode0 bit] [clk_d rstn_d start_d mode1_d mode0_d bit_d] to_logic
+aseq [clk_d rstn_d start_d mode1_d mode0_d bit_d] [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d] sequencer
+aout [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d] [bias_en_l tap_lo_l tap_nom_l tap_hi_l sel15_l sel14_l sel13_l sel12_l sel11_l sel10_l sel9_l sel8_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l pre_l strobe_l data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done err] to_analog
 
 * LOGIC TO ANALOG
 * Each control line leaves the logic through 1 kohm, as from a standard-cell output.
 rbiasen bias_en_l bias_en 1k
+rtaplo tap_lo_l tap_lo 1k
+rtapnom tap_nom_l tap_nom 1k
+rtaphi tap_hi_l tap_hi 1k
 rsel0 sel0_l sel0 1k
 rsel1 sel1_l sel1 1k
 rsel2 sel2_l sel2 1k
@@ -59,17 +69,18 @@ rstrobe strobe_l strobe 1k
 
 * READ PATH
 * Column pattern 0xAAAA: odd fuses blown (3.0 kohm), even fuses intact (200 ohm).
-xdut vdd 0 vref bias_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 pre strobe bit dulfuse_analog
+xdut vdd 0 vref bias_en tap_lo tap_nom tap_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 pre strobe bit dulfuse_analog
 xwbit bit 0 cparasitic c=200f
 
 .control
-tran 0.1n 3.5u
+tran 0.1n 2.5u
 set wr_singlescale
 set wr_vecnames
-wrdata read_wave.txt i(vdd) v(sel0) v(done)
+wrdata read_wave.txt i(vdd) v(start) v(sel0) v(done)
 let last = length(time) - 1
 let final_time = time[last]
 let final_done = v(done)[last]
+let final_err = v(err)[last]
 let final0 = v(data0)[last]
 let final1 = v(data1)[last]
 let final2 = v(data2)[last]
@@ -86,7 +97,7 @@ let final12 = v(data12)[last]
 let final13 = v(data13)[last]
 let final14 = v(data14)[last]
 let final15 = v(data15)[last]
-echo "time v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(done)" > read_final.txt
-echo "$&final_time $&final0 $&final1 $&final2 $&final3 $&final4 $&final5 $&final6 $&final7 $&final8 $&final9 $&final10 $&final11 $&final12 $&final13 $&final14 $&final15 $&final_done" >> read_final.txt
+echo "time v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(done) v(err)" > read_final.txt
+echo "$&final_time $&final0 $&final1 $&final2 $&final3 $&final4 $&final5 $&final6 $&final7 $&final8 $&final9 $&final10 $&final11 $&final12 $&final13 $&final14 $&final15 $&final_done $&final_err" >> read_final.txt
 .endc
 .end

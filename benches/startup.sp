@@ -20,7 +20,8 @@ rsel_a sel_in_a vdd_a 1k
 xbufen_a en_a en_in_a vdd_a 0 sg13g2_buf_2
 xbufstrobe_a strobe_a strobe_in_a vdd_a 0 sg13g2_buf_2
 xbufsel_a sel_a sel_in_a vdd_a 0 sg13g2_buf_1
-xcore_a vdd_a 0 vref_a en_a strobe_a fs_a ref_a bit_a dulfuse_core
+xbuftap_a tap_a en_in_a vdd_a 0 sg13g2_buf_1
+xcore_a vdd_a 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a bit_a dulfuse_core
 vsense_a fs_a column_a 0
 xcolumn_a column_a 0 sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
 xwdummy_a ref_a 0 cparasitic c=20f
@@ -37,7 +38,8 @@ rsel_b sel_in_b vdd_b 1k
 xbufen_b en_b en_in_b vdd_b 0 sg13g2_buf_2
 xbufstrobe_b strobe_b strobe_in_b vdd_b 0 sg13g2_buf_2
 xbufsel_b sel_b sel_in_b vdd_b 0 sg13g2_buf_1
-xcore_b vdd_b 0 vref_b en_b strobe_b fs_b ref_b bit_b dulfuse_core
+xbuftap_b tap_b en_in_b vdd_b 0 sg13g2_buf_1
+xcore_b vdd_b 0 vref_b en_b 0 tap_b 0 strobe_b fs_b ref_b bit_b dulfuse_core
 vsense_b fs_b column_b 0
 xcolumn_b column_b 0 sel_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
 xwdummy_b ref_b 0 cparasitic c=20f

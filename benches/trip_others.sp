@@ -28,10 +28,11 @@ rstrobe strobe_src strobe 1k
 
 * OTHER FIFTEEN OPEN
 xbufen_open en_open en VDD 0 sg13g2_buf_2
+xbuftap_open tap_open en VDD 0 sg13g2_buf_1
 xbufstrobe_open strobe_open strobe VDD 0 sg13g2_buf_2
 xbufpre_open pre_open pre VDD 0 sg13g2_buf_1
 xbufsel_open sel_open sel VDD 0 sg13g2_buf_1
-xcore_open VDD 0 vref en_open strobe_open fs_open ref_open bit_open dulfuse_core
+xcore_open VDD 0 vref en_open 0 tap_open 0 strobe_open fs_open ref_open bit_open dulfuse_core
 xtest_open fs_open 0 sel_open dulfuse_fuse_blown rlink={rtest_open}
 xother0_open fs_open 0 0 dulfuse_fuse_blown rlink=1Meg
 xother1_open fs_open 0 0 dulfuse_fuse_blown rlink=1Meg
@@ -55,10 +56,11 @@ xwbit_open bit_open 0 cparasitic c=200f
 
 * OTHER FIFTEEN INTACT
 xbufen_intact en_intact en VDD 0 sg13g2_buf_2
+xbuftap_intact tap_intact en VDD 0 sg13g2_buf_1
 xbufstrobe_intact strobe_intact strobe VDD 0 sg13g2_buf_2
 xbufpre_intact pre_intact pre VDD 0 sg13g2_buf_1
 xbufsel_intact sel_intact sel VDD 0 sg13g2_buf_1
-xcore_intact VDD 0 vref en_intact strobe_intact fs_intact ref_intact bit_intact dulfuse_core
+xcore_intact VDD 0 vref en_intact 0 tap_intact 0 strobe_intact fs_intact ref_intact bit_intact dulfuse_core
 xtest_intact fs_intact 0 sel_intact dulfuse_fuse_blown rlink={rtest_intact}
 xother0_intact fs_intact 0 0 dulfuse_fuse_bit
 xother1_intact fs_intact 0 0 dulfuse_fuse_bit

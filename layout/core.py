@@ -394,16 +394,22 @@ def resistors_refleg(layout):
     # ARRAY PLAN
     # Rows from the bottom, B for R_B, C for R_C, R for R_REF. Every row is mirror
     # symmetric and the array is symmetric top to bottom, so all three centroids coincide.
-    rows = ("CBCBBBBCBC", "CBCBRRBCBC", "CBCBRRBCBC", "CBCBBBBCBC")
+    # A chain is its first net, the channel of its first head, and its units in series
+    # order. A name after a unit takes the node after that unit out of the array.
+    rows = ("CBCBBBBBCBC", "CBCRRBRRCBC", "CBCRRBRRCBC", "CBCBBBBBCBC")
     chains = (
-        ("IB", "VSS", 0, [(0, 1), (1, 1), (2, 1), (3, 1), (3, 3), (2, 3), (1, 3), (0, 3), (0, 4), (0, 5),
-                          (0, 6), (1, 6), (2, 6), (3, 6), (3, 5), (3, 4), (3, 8), (2, 8), (1, 8), (0, 8)]),
-        ("NG", "NC", 0, [(0, 0), (1, 0), (2, 0), (3, 0), (3, 2), (2, 2), (1, 2), (0, 2),
-                         (0, 7), (1, 7), (2, 7), (3, 7), (3, 9), (2, 9), (1, 9), (0, 9)]),
-        ("REF", "D", 2, [(1, 4), (1, 5), (2, 5), (2, 4)]),
-    )   # ends, channel of the first head, units in series order
-    for kind, chain in zip("BCR", chains):
-        assert all(rows[row][position] == kind for row, position in chain[3])
+        ("IB", 4, [(3, 1), (2, 1), (1, 1), (0, 1), (0, 3), (0, 4), (0, 5), (1, 5), (2, 5), (3, 5),
+                   (3, 4), (3, 3), (3, 6), (3, 7), (3, 9), (2, 9), (1, 9), (0, 9), (0, 7), (0, 6), "VSS"]),
+        ("NG", 0, [(0, 0), (1, 0), (2, 0), (3, 0), (3, 2), (2, 2), (1, 2), (0, 2),
+                   (0, 8), (1, 8), (2, 8), (3, 8), (3, 10), (2, 10), (1, 10), (0, 10), "NC"]),
+        # The first two, the first four and all eight R_REF units each have their centroid
+        # at the array's centre.
+        ("REF", 1, [(1, 4), (2, 6), "TLO", (2, 4), (1, 6), "TNOM", (1, 3), (2, 7), (2, 3), (1, 7), "THI"]),
+    )
+    for kind, (_, _, items) in zip("BCR", chains):
+        units = [item for item in items if isinstance(item, tuple)]
+        assert sorted(units) == [(row, position) for row, line in enumerate(rows)
+                                 for position, unit in enumerate(line) if unit == kind]
 
     pitch_x = 2.35                     # pSD and EXTBlock of neighbours overlap
     track_pitch, track_width = 0.8, 0.5
@@ -418,50 +424,54 @@ def resistors_refleg(layout):
 
     # LOAD PLAN
     separator = column_x0 + (columns - 1) * pitch_x + 2.0 + 0.8
-    replica_x = separator + ring_width + 0.8
-    precharge_x = replica_x + 1.6
-    load_x = replica_x + 3.2
+    taps = {"TLO": "TAP_LO", "TNOM": "TAP_NOM", "THI": "TAP_HI"}   # drain net, gate port
+    tap_x = {node: separator + ring_width + 0.8 + 1.6 * k for k, node in enumerate(taps)}
+    precharge_x = tap_x["THI"] + 1.6
+    load_x = precharge_x + 1.6
     link_pitch = 1.2                   # EXTBlock gap of 0.34 between links
-    pairs = 7
-    single_x = load_x + pairs * 2 * link_pitch
-    width = single_x + 0.81 + 0.8 + ring_width + 0.03
+    pairs = 5                          # ten dummy bits
+    load_end = load_x + pairs * 2 * link_pitch
+    width = load_end + 0.81 + 0.8 + ring_width + 0.03
     trunk_x = precharge_x + 0.15
-    replica_drain_x = replica_x + 0.66
 
     # NODES
     # A node joins heads in one channel. Channel k lies below row k.
     nodes = []
-    for start, end, channel, units in chains:
-        node = {"channel": channel, "heads": [], "end": start}
-        for row, position in units:
-            assert channel in (row, row + 1)
-            node["heads"].append((row, position))
-            nodes.append(node)
-            channel = row + 1 if channel == row else row
-            node = {"channel": channel, "heads": [(row, position)], "end": None}
-        node["end"] = end
+    for start, channel, items in chains:
+        node = {"channel": channel, "heads": [], "exit": start}
         nodes.append(node)
+        for item in items:
+            if isinstance(item, str):
+                node["exit"] = item
+                continue
+            row, position = item
+            assert channel in (row, row + 1)
+            node["heads"].append(item)
+            channel = row + 1 if channel == row else row
+            node = {"channel": channel, "heads": [item], "exit": None}
+            nodes.append(node)
 
     def stub_x(node, head):
         row, position = head
         return column_x(position) + (1.55 if node["channel"] == row else 0.45)
 
-    exits = {"IB": 0.0, "NG": 0.0, "NC": 0.0, "REF": trunk_x, "D": replica_drain_x}
+    exits = {"IB": 0.0, "NG": 0.0, "NC": 0.0, "REF": trunk_x}
+    exits.update((node, x + 0.15) for node, x in tap_x.items())
     tracks = {channel: [] for channel in range(len(rows) + 1)}
     for node in nodes:
         (row, position), *others = node["heads"]
-        if node["end"] is None and others[0][1] == position:
+        if node["exit"] is None and others[0][1] == position:
             node["kind"] = "strap"
-        elif node["end"] is None and others[0][0] == row and abs(others[0][1] - position) == 1:
+        elif node["exit"] is None and others[0][0] == row and abs(others[0][1] - position) == 1:
             node["kind"] = "bridge"
-        elif node["end"] == "VSS":
+        elif node["exit"] == "VSS":
             assert node["channel"] == 0
             node["kind"] = "drop"
         else:
             node["kind"] = "track"
             xs = [stub_x(node, head) for head in node["heads"]]
-            if node["end"] in exits:
-                xs.append(exits[node["end"]])
+            if node["exit"]:
+                xs.append(exits[node["exit"]])
             node["span"] = (max(min(xs) - 0.35, 0.0), max(xs) + 0.35)
 
     # Left-edge track assignment
@@ -546,9 +556,9 @@ def resistors_refleg(layout):
                 rect(cell, METAL1, x - 0.15, y_of(channel - 1) + 2.0, x + 0.15, y + 0.145)
             via(cell, METAL1, x, y, cuts=(2, 1))
         if left == 0.0:
-            pins[node["end"]] = (METAL2, db.DBox(0.0, y - track_width / 2, 1.0, y + track_width / 2))
+            pins[node["exit"]] = (METAL2, db.DBox(0.0, y - track_width / 2, 1.0, y + track_width / 2))
         node["y"] = y
-    routed = {node["end"]: node for node in nodes if node["kind"] == "track"}
+    routed = {node["exit"]: node for node in nodes if node["kind"] == "track" and node["exit"]}
 
     # GUARD RING
     def tie(x1, y1, x2, y2):
@@ -589,30 +599,32 @@ def resistors_refleg(layout):
         gate_to_source(x, 0.98)
         rect(cell, METAL1, x, device_y + 7.9, x + 0.3, link_y - 0.2)
         rect(cell, METAL1, x + 1.09, device_y + 7.9, x + 1.39, link_y - 0.2)
-    place(cell, select, single_x, device_y)
-    gate_to_source(single_x, 0.81)
-    rect(cell, METAL1, single_x, device_y + 7.9, single_x + 0.3, link_y - 0.2)
 
     # DUMMY LINKS
-    for index in range(2 * pairs + 1):
+    for index in range(2 * pairs):
         place(cell, link, load_x - 0.1 + index * link_pitch, link_y)
     bus_y = link_y + 13.57
-    rect(cell, METAL1, trunk_x - 0.3, bus_y, load_x - 0.1 + 2 * pairs * link_pitch + 0.48, bus_y + 0.5)
+    rect(cell, METAL1, trunk_x - 0.3, bus_y, load_x - 0.1 + (2 * pairs - 1) * link_pitch + 0.48, bus_y + 0.5)
 
-    # REPLICA AND PRECHARGE COPY
-    place(cell, select, replica_x, device_y)
-    rect(cell, METAL1, separator + 0.5, device_y, replica_x + 0.23, device_y + 8.0)
-    d = routed["D"]["y"]
-    rect(cell, METAL1, replica_drain_x - 0.15, device_y + 7.9, replica_drain_x + 0.15, d + 0.145)
-    via(cell, METAL1, replica_drain_x, d, cuts=(2, 1))
-    gate_x = replica_x + 0.405
-    rect(cell, GATPOLY, gate_x - 0.16, device_y - 0.6, gate_x + 0.16, device_y - 0.18)
-    rect(cell, CONT, gate_x - 0.08, device_y - 0.5, gate_x + 0.08, device_y - 0.34)
-    rect(cell, METAL1, gate_x - 0.145, device_y - 1.045, gate_x + 0.145, device_y - 0.29)
-    via(cell, METAL1, gate_x, device_y - 0.9)
-    rect(cell, METAL2, gate_x - 0.25, 0.0, gate_x + 0.25, device_y - 0.755)
-    pins["EN"] = (METAL2, db.DBox(gate_x - 0.25, 0.0, gate_x + 0.25, 1.0))
+    # TAP SWITCHES
+    # Drain on the left strip, source strapped down to the ring. The gate is contacted
+    # under the drain to keep clear of the source strap.
+    for node, gate in taps.items():
+        x = tap_x[node]
+        place(cell, select, x, device_y)
+        rect(cell, METAL1, x + 0.53, ring_top - 0.1, x + 0.79, device_y + 0.1)
+        drain_x, y = exits[node], routed[node]["y"]
+        if y + 0.145 > device_y + 8.0:
+            rect(cell, METAL1, drain_x - 0.15, device_y + 7.9, drain_x + 0.15, y + 0.145)
+        via(cell, METAL1, drain_x, y)
+        rect(cell, GATPOLY, x - 0.01, device_y - 0.6, x + 0.47, device_y - 0.18)
+        rect(cell, CONT, drain_x - 0.08, device_y - 0.5, drain_x + 0.08, device_y - 0.34)
+        rect(cell, METAL1, drain_x - 0.145, device_y - 1.045, drain_x + 0.145, device_y - 0.29)
+        via(cell, METAL1, drain_x, device_y - 0.9)
+        rect(cell, METAL2, drain_x - 0.25, 0.0, drain_x + 0.25, device_y - 0.755)
+        pins[gate] = (METAL2, db.DBox(drain_x - 0.25, 0.0, drain_x + 0.25, 1.0))
 
+    # PRECHARGE COPY
     place(cell, precharge, precharge_x, device_y)
     gate_to_source(precharge_x, 0.81)
     via(cell, METAL1, trunk_x, device_y + 1.0, cuts=(1, 2))
@@ -1074,11 +1086,10 @@ def core(layout):
 
     # ENABLE
     enable_y, enable_x = -3.0, 82.0
-    for pin in (refleg["EN"], latch_pins["EN"]):
-        x, y = drop(pin)
-        vertical(METAL3, x, y, enable_y)
-        via(top, METAL3, x, enable_y)
-    horizontal(METAL4, enable_y, centre(refleg["EN"]).x, enable_x)
+    x, y = drop(latch_pins["EN"])
+    vertical(METAL3, x, y, enable_y)
+    via(top, METAL3, x, enable_y)
+    horizontal(METAL4, enable_y, x, enable_x)
     via(top, METAL3, enable_x, enable_y)
     bias_enable = centre(bias["EN"])
     vertical(METAL3, enable_x, enable_y, bias_enable.y)
@@ -1086,9 +1097,10 @@ def core(layout):
     via(top, METAL2, enable_x, bias_enable.y)
     port(METAL4, "EN", enable_x - 2.0, enable_y)
 
-    # STROBE, BIT AND VREF
-    for net in ("STROBE", "BIT"):
-        x, y = drop(latch_pins[net])
+    # STROBE, BIT, TAP LINES AND VREF
+    for block, net in ((latch_pins, "STROBE"), (latch_pins, "BIT"),
+                       (refleg, "TAP_LO"), (refleg, "TAP_NOM"), (refleg, "TAP_HI")):
+        x, y = drop(block[net])
         vertical(METAL3, x, y, -7.0)
         port(METAL3, net, x, -7.0)
     reference = centre(bias["VREF"])

@@ -13,9 +13,13 @@ module dulfuse_model #(
     parameter real TC_R       = 1.58719e-5,   // 1/K, rppd units of R_B and R_REF, heads included
     parameter real K_FUSE     = 0.999193,     // I_FUSE / (VREF / R_B)
     parameter real K_REF      = 0.999202,     // I_REF / (VREF / R_B)
-    parameter real R_REF      = 995.467,      // ohm, four rppd units
+    parameter real R_REF_LO   = 995.467 / 2,  // ohm, two rppd units, MR0 tap
+    parameter real R_REF      = 995.467,      // ohm, four rppd units, normal tap
+    parameter real R_REF_HI   = 995.467 * 2,  // ohm, eight rppd units, MR1 tap
     parameter real R_ON_SEL   = 75.7005,      // ohm, column select switch
-    parameter real R_ON_REP   = 75.663,       // ohm, replica switch in the reference leg
+    parameter real R_ON_REP_LO = 75.663,      // ohm, tap switches in the reference leg
+    parameter real R_ON_REP   = 75.663,
+    parameter real R_ON_REP_HI = 75.663,
     parameter real V_TH_ON    = 0.33456,      // V, switch threshold in the R_on law
     parameter real TC_ON      = 1.95124e-3,   // 1/K, R_on
     parameter real V_OS       = 0.569679e-3,  // V, latch systematic offset, V(FS) - V(REF)
@@ -27,11 +31,26 @@ module dulfuse_model #(
     input  real  r_fuse,                   // ohm, selected fuse link
     input  real  vdd,                      // V
     input  real  temp,                     // C
+    input  logic tap_lo,                   // reference taps, one-hot
+    input  logic tap_nom,
+    input  logic tap_hi,
     input  logic strobe,
     input  logic en,
     output logic bit_out,                  // 1 for a blown fuse
     output real  t_read                    // ns, last strobe to bit
 );
+
+    // REFERENCE TAP
+    // With no tap on, the leg is open and REF rises to VDD, so every fuse reads 0, an open
+    // one too. Two or more taps share the leg's current in a way the model does not
+    // follow, so such a read gives an unknown bit.
+    logic leg_open, taps_clash;
+    real  r_ref_tap, r_on_rep_tap;
+
+    assign leg_open     = {tap_lo, tap_nom, tap_hi} == 3'b000;
+    assign taps_clash   = tap_lo + tap_nom + tap_hi > 1;
+    assign r_ref_tap    = tap_lo ? R_REF_LO : tap_hi ? R_REF_HI : R_REF;
+    assign r_on_rep_tap = tap_lo ? R_ON_REP_LO : tap_hi ? R_ON_REP_HI : R_ON_REP;
 
     // LEG VOLTAGES
     // One mirrored current I = VREF / R_B feeds both legs, so the trip follows
@@ -45,9 +64,9 @@ module dulfuse_model #(
         i_fuse    = K_FUSE * i_bias;
         i_ref     = K_REF * i_bias;
         r_on_sel  = R_ON_SEL * overdrive * (1.0 + TC_ON * dt);
-        r_on_rep  = R_ON_REP * overdrive * (1.0 + TC_ON * dt);
+        r_on_rep  = r_on_rep_tap * overdrive * (1.0 + TC_ON * dt);
         v_fs      = i_fuse * (r_fuse + r_on_sel);
-        v_ref     = i_ref * (R_REF * (1.0 + TC_R * dt) + r_on_rep);
+        v_ref     = leg_open ? vdd : i_ref * (r_ref_tap * (1.0 + TC_R * dt) + r_on_rep);
         dv        = v_fs - v_ref - V_OS;
     end
 
@@ -98,7 +117,7 @@ module dulfuse_model #(
         if (en === 1'b1) begin
             t_read = read_delay(dv, overdrive);
             fork
-                land(dv > 0.0, t_read, clears);
+                land(taps_clash ? 1'bx : !leg_open && dv > 0.0, t_read, clears);
             join_none
         end
     end

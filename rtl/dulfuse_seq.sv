@@ -4,70 +4,102 @@ module dulfuse_seq (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic [1:0]  mode,        // sampled on the launching edge
     input  logic        bit_in,      // latch output BIT
     output logic        bias_en,
+    output logic        tap_lo,      // MR0, 2-unit reference tap
+    output logic        tap_nom,     // normal read, 4-unit tap
+    output logic        tap_hi,      // MR1, 8-unit tap
     output logic [15:0] sel,
     output logic        pre,
     output logic        strobe,
     output logic [15:0] data,        // shadow register
-    output logic        done
+    output logic        done,
+    output logic        err          // launched with no mode, nothing read
 );
 
+    // MODES
+    localparam logic [1:0] MODE_NORMAL = 2'b00;
+    localparam logic [1:0] MODE_MR0 = 2'b01;
+    localparam logic [1:0] MODE_MR1 = 2'b10;
+    localparam logic [1:0] MODE_NONE = 2'b11;
+
     // TIMING
-    // count runs from the edge that raises bias_en. Below 64 the bias settles
-    // (1.6 us at 40 MHz), from 64 on count[5:2] is the bit and count[1:0] its cycle.
-    localparam logic [6:0] WAIT_LAST = 7'd63;
+    // The bias gets BIAS_WAIT cycles from the edge that raises bias_en, twice its slowest
+    // start-up with some room. Then each bit takes four cycles, and phase is the cycle.
+    localparam int BIAS_WAIT = 22;
+    localparam int WAIT_BITS = $clog2(BIAS_WAIT + 1);
+    localparam logic [WAIT_BITS-1:0] WAIT_LAST = WAIT_BITS'(BIAS_WAIT - 1);
     localparam logic [1:0] CYCLE_PRE = 2'd0;
     localparam logic [1:0] CYCLE_SETTLE = 2'd2;
     localparam logic [1:0] CYCLE_STROBE = 2'd3;
 
-    logic [6:0] count;
-    logic       start_last;
-    logic       closing;     // last bit captured, bias still on
-    logic       launch;
-    logic       reading;
+    logic [WAIT_BITS-1:0] settle;
+    logic [1:0]           phase;
+    logic                 start_last;
+    logic                 closing;   // last bit captured, bias still on
+    logic                 launch;
+    logic                 reading;
 
     // Start detection
     assign launch  = start && !start_last && !bias_en;
-    assign reading = bias_en && count[6];
+    assign reading = sel != '0;
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_last <= 1'b0;
             closing    <= 1'b0;
-            count      <= '0;
+            settle     <= '0;
+            phase      <= '0;
             bias_en    <= 1'b0;
+            tap_lo     <= 1'b0;
+            tap_nom    <= 1'b0;
+            tap_hi     <= 1'b0;
             sel        <= '0;
             pre        <= 1'b0;
             strobe     <= 1'b0;
             data       <= '0;
             done       <= 1'b0;
+            err        <= 1'b0;
         end else begin
             start_last <= start;
 
-            if (launch) begin
+            if (launch && mode == MODE_NONE) begin
+                err  <= 1'b1;
+                done <= 1'b1;
+            end else if (launch) begin
                 bias_en <= 1'b1;
+                tap_lo  <= mode == MODE_MR0;
+                tap_nom <= mode == MODE_NORMAL;
+                tap_hi  <= mode == MODE_MR1;
                 done    <= 1'b0;
-                count   <= '0;
+                err     <= 1'b0;
+                settle  <= '0;
+                phase   <= '0;
             end else if (closing) begin
                 // EN clears the SR latch, so it falls one cycle after the last capture
                 // to give that capture its hold time.
                 closing <= 1'b0;
                 bias_en <= 1'b0;
+                tap_lo  <= 1'b0;
+                tap_nom <= 1'b0;
+                tap_hi  <= 1'b0;
                 done    <= 1'b1;
             end else if (bias_en) begin
-                count <= count + 7'd1;
-
                 // First bit after bias settling
-                if (count == WAIT_LAST) begin
-                    sel <= 16'd1;
-                    pre <= 1'b1;
+                if (!reading) begin
+                    settle <= settle + 1'b1;
+                    if (settle == WAIT_LAST) begin
+                        sel <= 16'd1;
+                        pre <= 1'b1;
+                    end
                 end
 
                 // Per-bit cycles
                 if (reading) begin
-                    case (count[1:0])
+                    phase <= phase + 2'd1;
+                    case (phase)
                         CYCLE_PRE:    pre <= 1'b0;
                         CYCLE_SETTLE: strobe <= 1'b1;
                         CYCLE_STROBE: begin

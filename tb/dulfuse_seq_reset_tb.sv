@@ -6,19 +6,21 @@ module dulfuse_seq_reset_tb;
 
     localparam real PERIOD = 25.0;         // ns, 40 MHz
     localparam integer AFTER_RELEASE = 20; // cycles
-    localparam integer READ_CYCLES = 129;
 
     logic        clk = 1'b0;
     logic        running = 1'b0;
     logic        rst_n;
     logic        start = 1'b0;
+    logic [1:0]  mode = 2'b00;
     logic        bit_in = 1'b1;
     logic        bias_en;
+    logic        tap_lo, tap_nom, tap_hi;
     logic [15:0] sel;
     logic        pre;
     logic        strobe;
     logic [15:0] data;
     logic        done;
+    logic        err;
 
     integer unknowns = 0;
     integer samples = 0;
@@ -26,17 +28,20 @@ module dulfuse_seq_reset_tb;
     always #(PERIOD / 2.0) if (running) clk = !clk;
 
     dulfuse_seq dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .bit_in(bit_in),
-        .bias_en(bias_en), .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done)
+        .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .bit_in(bit_in),
+        .bias_en(bias_en), .tap_lo(tap_lo), .tap_nom(tap_nom), .tap_hi(tap_hi),
+        .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done), .err(err)
     );
+
+    integer read_cycles = dut.BIAS_WAIT + 16 * 4 + 1;
 
     // Each bit alone, so z counts as well as x
     task automatic sample(input string phase);
-        logic [35:0] outputs;
+        logic [39:0] outputs;
         integer found;
-        outputs = {bias_en, sel, pre, strobe, data, done};
+        outputs = {bias_en, tap_lo, tap_nom, tap_hi, sel, pre, strobe, data, done, err};
         found = 0;
-        for (int i = 0; i < 36; i++)
+        for (int i = 0; i < 40; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 found = found + 1;
         if (found > 0)
@@ -67,14 +72,27 @@ module dulfuse_seq_reset_tb;
         repeat (AFTER_RELEASE) @(negedge clk) sample("power-up, released");
 
         release_with(1'b0, AFTER_RELEASE, "start low");
-        release_with(1'b1, READ_CYCLES + AFTER_RELEASE, "start high");
+        release_with(1'b1, read_cycles + AFTER_RELEASE, "start high");
         start = 1'b0;
 
         // Reset in the middle of a read
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
-        repeat (90) @(negedge clk);
+        repeat (read_cycles * 2 / 3) @(negedge clk);
         release_with(1'b0, AFTER_RELEASE, "during a read");
+
+        // Reset in a margin read, then released with start high and no mode
+        mode = 2'b10;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (read_cycles / 2) @(negedge clk);
+        mode = 2'b11;
+        release_with(1'b1, AFTER_RELEASE, "during a margin read");
+        start = 1'b0;
+
+        // Reset while err is high
+        mode = 2'b01;
+        release_with(1'b0, AFTER_RELEASE, "after no mode");
 
         $display("samples = %0d", samples);
         $display("unknowns = %0d", unknowns);

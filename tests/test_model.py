@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -6,26 +7,50 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
 import model  # noqa: E402
 
+ROOT = pathlib.Path(__file__).parents[1]
+
 # Defaults of model/dulfuse_model.sv, the typical corner's
 TYPICAL = {
-    "R_B": 4977.34, "K_FUSE": 0.999193, "K_REF": 0.999202, "R_REF": 995.467,
-    "R_ON_SEL": 75.7005, "R_ON_REP": 75.663, "V_OS": 0.569679e-3, "VREF": 0.25,
+    "R_B": 4977.34, "K_FUSE": 0.999193, "K_REF": 0.999202,
+    "R_REF_LO": 995.467 / 2, "R_REF": 995.467, "R_REF_HI": 995.467 * 2, "R_ON_SEL": 75.7005,
+    "R_ON_REP_LO": 75.663, "R_ON_REP": 75.663, "R_ON_REP_HI": 75.663,
+    "V_OS": 0.569679e-3, "VREF": 0.25,
 }
+SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 
 
-def trip_from_equations(p):
-    """R_FUSE where I_FUSE (R + R_on,sel) - I_REF (R_REF + R_on,rep) equals V_OS."""
+def trip_from_equations(p, mode="normal"):
+    """R_FUSE where I_FUSE (R + R_on,sel) - I_REF (R_REF + R_on,rep) equals V_OS, with the
+    mode's tap in R_REF and R_on,rep."""
     i_bias = p["VREF"] / p["R_B"]
-    v_ref = p["K_REF"] * i_bias * (p["R_REF"] + p["R_ON_REP"])
+    v_ref = p["K_REF"] * i_bias * (p["R_REF" + SUFFIX[mode]] + p["R_ON_REP" + SUFFIX[mode]])
     return (v_ref + p["V_OS"]) / (p["K_FUSE"] * i_bias) - p["R_ON_SEL"]
 
 
 # MODEL TRIP SEARCH
 
-def test_trip_search_of_the_defaults_follows_the_equations(tmp_path):
-    r_trip, t_read = model.model_trip(tmp_path, {"T_SET": 27.0}, 1.2, 27.0)
-    assert r_trip == pytest.approx(trip_from_equations(TYPICAL), abs=0.01)
+@pytest.mark.parametrize("mode", ["normal", "low", "high"])
+def test_trip_search_of_the_defaults_follows_the_equations(tmp_path, mode):
+    r_trip, t_read = model.model_trip(tmp_path, {"T_SET": 27.0}, 1.2, 27.0, mode)
+    assert r_trip == pytest.approx(trip_from_equations(TYPICAL, mode), abs=0.01)
     assert 0 < t_read < 20
+
+
+def test_margin_trips_sit_near_half_and_twice_the_normal_one(tmp_path):
+    trips = {mode: model.model_trip(tmp_path, {}, 1.2, 27.0, mode)[0] for mode in model.MODES}
+    assert 450 < trips["low"] < 550
+    assert 1900 < trips["high"] < 2100
+    assert trips["low"] < trips["normal"] < trips["high"]
+
+
+@pytest.mark.parametrize("mode", ["low", "high"])
+def test_a_tap_parameter_moves_its_own_trip_alone(tmp_path, mode):
+    name = "R_ON_REP" + SUFFIX[mode]
+    changed = dict(TYPICAL, **{name: 3 * TYPICAL[name]})
+    for read_mode in model.MODES:
+        r_trip, _ = model.model_trip(tmp_path, {name: changed[name]}, 1.2, 27.0, read_mode)
+        assert r_trip == pytest.approx(trip_from_equations(changed, read_mode), abs=0.01)
+    assert trip_from_equations(changed, mode) - trip_from_equations(TYPICAL, mode) > 100
 
 
 def test_a_ten_times_select_switch_moves_the_trip(tmp_path):
@@ -45,6 +70,51 @@ def test_an_open_fuse_reads_blown_after_a_positive_delay(tmp_path, r_open):
 def test_a_broken_parameter_set_fails(tmp_path):
     with pytest.raises(model.BenchError):
         model.model_trip(tmp_path, {"NO_SUCH_PARAMETER": 1.0}, 1.2, 27.0)
+
+
+# TAP LINES OUT OF USE
+# No tap leaves the leg open, so every fuse reads 0; two taps give an unknown bit.
+TAP_BENCH = """
+`timescale 1ns / 1ps
+module taps_tb;
+    real r_fuse = 1.0e9, vdd = 1.2, temp = 27.0, t_read;
+    logic tap_lo = 0, tap_nom = 0, tap_hi = 0, strobe = 0, en = 0, bit_out;
+    dulfuse_model dut (.r_fuse(r_fuse), .vdd(vdd), .temp(temp), .tap_lo(tap_lo),
+        .tap_nom(tap_nom), .tap_hi(tap_hi), .strobe(strobe), .en(en), .bit_out(bit_out),
+        .t_read(t_read));
+    task automatic read_with(input logic [2:0] taps, input real ohm);
+        {tap_lo, tap_nom, tap_hi} = taps;
+        r_fuse = ohm;
+        en = 0;
+        #10 en = 1;
+        #10 strobe = 1;
+        #24.9 $display("%b %0.0f %b", taps, ohm, bit_out);
+        strobe = 0;
+        #5;
+    endtask
+    initial begin
+        read_with(3'b000, 1.0e9);
+        read_with(3'b000, 3000.0);
+        read_with(3'b010, 3000.0);
+        read_with(3'b110, 3000.0);
+        read_with(3'b011, 200.0);
+        read_with(3'b111, 3000.0);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_no_tap_reads_0_and_two_taps_read_unknown(tmp_path):
+    bench = tmp_path / "taps_tb.sv"
+    bench.write_text(TAP_BENCH)
+    program = tmp_path / "taps_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model/dulfuse_model.sv"),
+                    str(bench)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    bits = [line.split()[2] for line in lines if line[:1] in "01" and len(line.split()) == 3]
+    assert bits == ["0", "0", "1", "x", "x", "x"]
 
 
 # BENCH HELPERS

@@ -1,0 +1,93 @@
+Dulfuse margin reads: normal, MR0 and MR1 in turn, sequencer in d_cosim
+.include ../circuits/dulfuse_analog_margin.spice
+.include ../circuits/dulfuse_core.spice
+.include ../circuits/dulfuse_column_margin.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vref=0.25
+.options method=gear reltol=1e-4
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* CLOCK, RESET AND START
+* 40 MHz with 200 ps edges through 1 kohm, as from the chip's clock buffer.
+vclk clk_src 0 pulse 0 {vdd} 12.5n 0.2n 0.2n 12.3n 25n
+rclk clk_src clk 1k
+xwclk clk 0 cparasitic c=20f
+vrstn rstn_src 0 pwl 0 0 30n 0 30.2n {vdd}
+rrstn rstn_src rstn 1k
+xwrstn rstn 0 cparasitic c=20f
+* Three reads, 2.4 us apart. Each mode is set 100 ns before its start and held 100 ns after.
+vstart start_src 0 pwl 0 0 80n 0 80.2n {vdd} 150n {vdd} 150.2n 0 2.48u 0 2.4802u {vdd} 2.55u {vdd} 2.5502u 0
++ 4.88u 0 4.8802u {vdd} 4.95u {vdd} 4.9502u 0
+rstart start_src start 1k
+xwstart start 0 cparasitic c=20f
+
+* MODE
+* 00 normal, 01 MR0, 10 MR1.
+vmode1 mode1_src 0 pwl 0 0 4.78u 0 4.7802u {vdd}
+rmode1 mode1_src mode1 1k
+vmode0 mode0_src 0 pwl 0 0 2.38u 0 2.3802u {vdd} 4.78u {vdd} 4.7802u 0
+rmode0 mode0_src mode0 1k
+
+* SEQUENCER
+* d_cosim binds the first node of each list to the top bit of the wrapper's vector.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+.model sequencer d_cosim simulation="$ROOT/build/cosim/dulfuse_seq.so"
+ain [clk rstn start mode1 mode0 bit] [clk_d rstn_d start_d mode1_d mode0_d bit_d] to_logic
+aseq [clk_d rstn_d start_d mode1_d mode0_d bit_d] [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d] sequencer
+aout [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d] [bias_en_l tap_lo_l tap_nom_l tap_hi_l sel15_l sel14_l sel13_l sel12_l sel11_l sel10_l sel9_l sel8_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l pre_l strobe_l data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done err] to_analog
+
+* LOGIC TO ANALOG
+* Each control line leaves the logic through 1 kohm, as from a standard-cell output.
+rbiasen bias_en_l bias_en 1k
+rtaplo tap_lo_l tap_lo 1k
+rtapnom tap_nom_l tap_nom 1k
+rtaphi tap_hi_l tap_hi 1k
+rsel0 sel0_l sel0 1k
+rsel1 sel1_l sel1 1k
+rsel2 sel2_l sel2 1k
+rsel3 sel3_l sel3 1k
+rsel4 sel4_l sel4 1k
+rsel5 sel5_l sel5 1k
+rsel6 sel6_l sel6 1k
+rsel7 sel7_l sel7 1k
+rsel8 sel8_l sel8 1k
+rsel9 sel9_l sel9 1k
+rsel10 sel10_l sel10 1k
+rsel11 sel11_l sel11 1k
+rsel12 sel12_l sel12 1k
+rsel13 sel13_l sel13 1k
+rsel14 sel14_l sel14 1k
+rsel15 sel15_l sel15 1k
+rpre pre_l pre 1k
+rstrobe strobe_l strobe 1k
+
+* READ PATH
+* Fuse k is an intact link, 700, 1600 or 3000 ohm as k mod 4 is 0, 1, 2 or 3.
+xdut vdd 0 vref bias_en tap_lo tap_nom tap_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 pre strobe bit dulfuse_analog_margin
+xwbit bit 0 cparasitic c=200f
+
+.control
+save v(vdd) v(done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
+tran 0.1n 7.2u
+
+* DATA AT EACH DONE
+* data is final one cycle before done rises. A level left at -1 means the read never ended.
+let half = v(vdd)[0] / 2
+echo "" > margin_levels.txt
+foreach read 1 2 3
+  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let level = -1
+    meas tran level find v(data$index) when v(done)=$&half rise=$read
+    echo "$read $index $&level" >> margin_levels.txt
+  end
+end
+.endc
+.end
