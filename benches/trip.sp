@@ -8,8 +8,8 @@ Dulfuse trip resistance in normal mode, MR0 and MR1: bisection on the selected f
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25
 .param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
-* KLU and a 0.5 ns step limit cut a search step to a third; the decisions matched the
-* default solver's at every fuse value tried.
+* KLU and a 0.5 ns step limit cut a search step to a third. At tt on the schematic all three
+* searches ended where the default solver's did, so every step decided alike.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE

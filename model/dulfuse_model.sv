@@ -12,19 +12,19 @@ module dulfuse_model #(
     parameter real R_B        = 4977.34,      // ohm, bias resistor
     parameter real TC_R       = 1.58719e-5,   // 1/K, rppd units of R_B and R_REF, heads included
     parameter real K_FUSE     = 0.999193,     // I_FUSE / (VREF / R_B)
-    parameter real K_REF      = 0.999202,     // I_REF / (VREF / R_B)
-    parameter real R_REF_LO   = 995.467 / 2,  // ohm, two rppd units, MR0 tap
+    parameter real K_REF      = 0.9992,       // I_REF / (VREF / R_B)
+    parameter real R_REF_LO   = 497.734,      // ohm, two rppd units, MR0 tap
     parameter real R_REF      = 995.467,      // ohm, four rppd units, normal tap
-    parameter real R_REF_HI   = 995.467 * 2,  // ohm, eight rppd units, MR1 tap
+    parameter real R_REF_HI   = 1990.93,      // ohm, eight rppd units, MR1 tap
     parameter real R_ON_SEL   = 75.7005,      // ohm, column select switch
-    parameter real R_ON_REP_LO = 75.663,      // ohm, tap switches in the reference leg
-    parameter real R_ON_REP   = 75.663,
-    parameter real R_ON_REP_HI = 75.663,
+    parameter real R_ON_REP_LO = 75.829,      // ohm, tap switches in the reference leg
+    parameter real R_ON_REP   = 75.673,
+    parameter real R_ON_REP_HI = 75.01,
     parameter real V_TH_ON    = 0.33456,      // V, switch threshold in the R_on law
     parameter real TC_ON      = 1.95124e-3,   // 1/K, R_on
-    parameter real V_OS       = 0.569679e-3,  // V, latch systematic offset, V(FS) - V(REF)
-    parameter real T_DV       = 4.91922,      // ns, strobe to BIT at |dv| = DV_DELAY
-    parameter real TAU        = 0.558755,     // ns, regeneration time constant
+    parameter real V_OS       = 0.511008e-3,  // V, latch systematic offset, V(FS) - V(REF)
+    parameter real T_DV       = 4.92253,      // ns, strobe to BIT at |dv| = DV_DELAY
+    parameter real TAU        = 0.562103,     // ns, regeneration time constant
     parameter real DV_DELAY   = 10.0e-3,      // V
     parameter real DV_FULL    = 0.15          // V, difference that steers the whole tail
 ) (

@@ -25,9 +25,10 @@ module dulfuse_seq (
     localparam logic [1:0] MODE_NONE = 2'b11;
 
     // TIMING
-    // The bias gets BIAS_WAIT cycles from the edge that raises bias_en, twice its slowest
-    // start-up with some room. Then each bit takes four cycles, and phase is the cycle.
-    localparam int BIAS_WAIT = 22;
+    // The bias gets BIAS_WAIT cycles from the edge that raises bias_en: 525 ns, the fewest
+    // that cover twice its slowest start-up (260 ns, extracted core at sf_hot). Then each bit
+    // takes four cycles, and phase is the cycle.
+    localparam int BIAS_WAIT = 21;
     localparam int WAIT_BITS = $clog2(BIAS_WAIT + 1);
     localparam logic [WAIT_BITS-1:0] WAIT_LAST = WAIT_BITS'(BIAS_WAIT - 1);
     localparam logic [1:0] CYCLE_PRE = 2'd0;

@@ -147,18 +147,108 @@ def test_average_of_a_ramp_and_its_window():
         measure.average(time, values, 1e-6, 3e-6)
 
 
-def test_read_post_prints_supply_current_as_drawn(tmp_path, capsys):
-    names = ["time", "i(vdd)", "v(sel0)", "v(done)"]
-    rows = [[0.0, -100e-6, 0.0, 0.0], [1e-6, -100e-6, 1.2, 0.0], [2e-6, -300e-6, 0.0, 0.0], [3e-6, -300e-6, 0.0, 1.2]]
-    (tmp_path / "read_wave.txt").write_text("\n".join([" ".join(names)] + [" ".join(map(str, row)) for row in rows]) + "\n")
-    finals = ["time", *(f"v(data{index})" for index in range(16)), "v(done)"]
+def test_read_errors_counts_every_bit_of_a_read_that_raised_err():
     levels = [VDD * (0xAAAA >> index & 1) for index in range(16)]
-    (tmp_path / "read_final.txt").write_text(" ".join(finals) + "\n" + " ".join(map(str, [3e-6, *levels, VDD])) + "\n")
+    assert measure.read_errors(levels, VDD, 0xAAAA, VDD, err=0.0) == 0
+    assert measure.read_errors(levels, VDD, 0xAAAA, VDD, err=VDD) == 16
+
+
+def write_read_files(folder, done_rise=3e-6, err=0.0):
+    names = ["time", "i(vdd)", "v(start)", "v(sel0)", "v(done)"]
+    rows = [[0.0, -100e-6, 0.0, 0.0, 0.0], [0.2e-6, -100e-6, 1.2, 0.0, 0.0], [1e-6, -100e-6, 1.2, 1.2, 0.0],
+            [2e-6, -300e-6, 0.0, 0.0, 0.0], [done_rise, -300e-6, 0.0, 0.0, 1.2]]
+    (folder / "read_wave.txt").write_text(
+        "\n".join([" ".join(names)] + [" ".join(map(str, row)) for row in rows]) + "\n")
+    finals = ["time", *(f"v(data{index})" for index in range(16)), "v(done)", "v(err)"]
+    levels = [VDD * (0xAAAA >> index & 1) for index in range(16)]
+    (folder / "read_final.txt").write_text(
+        " ".join(finals) + "\n" + " ".join(map(str, [done_rise, *levels, VDD, err])) + "\n")
+
+
+def test_read_post_prints_supply_current_and_read_time(tmp_path, capsys):
+    write_read_files(tmp_path)
     measure.main(["read", "--folder", str(tmp_path), "--vdd", "1.2"])
     printed = capsys.readouterr().out.split("\n")
     assert printed[0] == "errors = 0"
-    # From the rise of sel0 (0.5 us) to the rise of done (2.5 us): 200 uA on average.
-    assert float(printed[1].split("=")[1]) == pytest.approx(200.0, rel=0.01)
+    # From the rise of sel0 (0.6 us) to the rise of done (2.5 us): 390 pC in 1.9 us.
+    assert float(printed[1].split("=")[1]) == pytest.approx(390 / 1.9, rel=0.001)
+    # start crosses 0.6 V at 0.1 us and done at 2.5 us.
+    assert printed[2].startswith("read_time = ")
+    assert float(printed[2].split("=")[1]) == pytest.approx(2.4, rel=0.001)
+
+
+def test_read_post_counts_a_read_that_raised_err(tmp_path, capsys):
+    write_read_files(tmp_path, err=VDD)
+    measure.main(["read", "--folder", str(tmp_path), "--vdd", "1.2"])
+    assert capsys.readouterr().out.split("\n")[0] == "errors = 16"
+
+
+def test_read_time_known_answer_and_the_first_done_after_start():
+    time = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    start = [0.0, 1.2, 1.2, 0.0, 0.0]
+    done = [1.2, 0.0, 0.0, 1.2, 1.2]
+    # done's rise at 2.5 us counts; its level at time 0, before start, does not.
+    assert measure.read_time(time, start, done, VDD) == pytest.approx(2e-6)
+
+
+def test_read_time_refuses_a_read_that_never_starts_or_ends():
+    time = [0.0, 1e-6, 2e-6]
+    with pytest.raises(measure.MeasureError, match="start never rises"):
+        measure.read_time(time, [0.0] * 3, [0.0, 0.0, 1.2], VDD)
+    with pytest.raises(measure.MeasureError, match="done never rises"):
+        measure.read_time(time, [0.0, 1.2, 1.2], [0.0] * 3, VDD)
+
+
+# MARGIN READ
+
+def margin_lines(words):
+    lines = []
+    for read, word in enumerate(words, 1):
+        lines += [f"{read} {index} {VDD * (word >> index & 1)}" for index in range(16)]
+    return lines
+
+
+def test_margin_errors_known_answer(tmp_path):
+    path = tmp_path / "margin_levels.txt"
+    patterns = list(measure.MARGIN_PATTERNS.values())
+    path.write_text("\n".join(margin_lines(patterns)) + "\n")
+    assert measure.margin_errors(path, VDD, patterns) == [0, 0, 0]
+    # MR0 reading like normal mode: bits 0 and 4, 8, 12 wrong, an eighth of a word each.
+    path.write_text("\n".join(margin_lines([0xCCCC, 0xCCCC, 0x8888])) + "\n")
+    assert measure.margin_errors(path, VDD, patterns) == [0, 4, 0]
+
+
+def test_margin_errors_in_either_order_of_lines(tmp_path):
+    path = tmp_path / "margin_levels.txt"
+    patterns = list(measure.MARGIN_PATTERNS.values())
+    lines = margin_lines([0xCCCC, 0xEEEE, 0x0000])
+    path.write_text("\n".join(reversed(lines)) + "\n")
+    assert measure.margin_errors(path, VDD, patterns) == [0, 0, 4]
+
+
+def test_margin_post_prints_each_mode_and_the_sum(tmp_path, capsys):
+    path = tmp_path / "margin_levels.txt"
+    path.write_text("\n".join(margin_lines([0xCCCC, 0xEEEE, 0x8889])) + "\n")
+    measure.main(["margin", "--folder", str(tmp_path), "--vdd", "1.2"])
+    printed = capsys.readouterr().out.split("\n")
+    assert printed[:4] == ["errors_normal = 0", "errors_low = 0", "errors_high = 1", "errors = 1"]
+
+
+def test_margin_errors_refuses_a_missing_bit_or_garbled_line(tmp_path):
+    path = tmp_path / "margin_levels.txt"
+    patterns = list(measure.MARGIN_PATTERNS.values())
+    lines = margin_lines(patterns)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError, match="read 3 lacks bit 15"):
+        measure.margin_errors(path, VDD, patterns)
+    path.write_text("\n".join(lines + ["1 2"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="not 'read bit level'"):
+        measure.margin_errors(path, VDD, patterns)
+    path.write_text("\n".join(lines + ["4 0 1.2"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="levels for 3 reads"):
+        measure.margin_errors(path, VDD, patterns)
+    with pytest.raises(measure.MeasureError, match="can't read"):
+        measure.margin_errors(tmp_path / "absent.txt", VDD, patterns)
 
 
 # GARBLED INPUT

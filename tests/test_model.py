@@ -11,10 +11,10 @@ ROOT = pathlib.Path(__file__).parents[1]
 
 # Defaults of model/dulfuse_model.sv, the typical corner's
 TYPICAL = {
-    "R_B": 4977.34, "K_FUSE": 0.999193, "K_REF": 0.999202,
-    "R_REF_LO": 995.467 / 2, "R_REF": 995.467, "R_REF_HI": 995.467 * 2, "R_ON_SEL": 75.7005,
-    "R_ON_REP_LO": 75.663, "R_ON_REP": 75.663, "R_ON_REP_HI": 75.663,
-    "V_OS": 0.569679e-3, "VREF": 0.25,
+    "R_B": 4977.34, "K_FUSE": 0.999193, "K_REF": 0.9992,
+    "R_REF_LO": 497.734, "R_REF": 995.467, "R_REF_HI": 1990.93, "R_ON_SEL": 75.7005,
+    "R_ON_REP_LO": 75.829, "R_ON_REP": 75.673, "R_ON_REP_HI": 75.01,
+    "V_OS": 0.511008e-3, "VREF": 0.25,
 }
 SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 
