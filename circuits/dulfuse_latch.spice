@@ -18,8 +18,8 @@ xofft tail en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 xtail tail strobe_b VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long, low overdrive on the pair
 * Wells of the pair sit on VDD. A well on the tail node couples its rising edge into
 * both outputs through the drain junctions and eats the integration swing.
-xinp out_p INP tail VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 4 um2, 1.1 mV sigma each
-xinn out_n INN tail VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xinp out_p INP tail VDD sg13_lv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u  ; 12 um2, 0.64 mV sigma each, for MR0 at ss_cold
+xinn out_n INN tail VDD sg13_lv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * NMOS REGENERATION
 * The pair drains straight into the outputs with no cross-coupled PMOS in series, because

@@ -66,9 +66,12 @@ First review
      - strobe_to_valid at ss_cold.
    * - Kickback needs matched leg capacitance.
      - Moderate
-     - REF carries a dummy load of fifteen unselected fuse bits, an idle precharge device and a
-       dummy line as long as the column line.
-     - latch_offset_sigma; trip_others (second review, case 1).
+     - REF carries a dummy load of ten unselected fuse bits, an idle precharge device and a
+       dummy line as long as the column line, beside the reference string and its two off tap
+       switches. The fifteen bits of the single-tap core had left C(REF) 18.7 % above C(FS) on
+       the extraction, which no row measured then (design failures, "C(REF) above C(FS)").
+     - leg_capacitance_match in each mode (legcap bench, extracted core); latch_offset_sigma;
+       trip_others (second review, case 1).
    * - The trip budget left out the head resistance and the replica terms.
      - Moderate
      - Budget corrected in the plan.
@@ -306,3 +309,92 @@ that run).
      - The bench fails when the threshold lies within one step of either edge, as its trip
        searches do.
      - model_trip_agreement at every corner.
+
+Review of the margin-read modes and the program path
+----------------------------------------------------
+
+One reviewer read the specification, the plan's sections on the margin-read modes, the program
+path and the drawn column, the built netlists and benches, and the kit's model files, by hand
+calculation and without simulation (findings 20 to 25 of the plan's design review). The margin
+modes are built; the program path and the drawn column are not, so the findings that concern
+them are open and name the work that will close them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20: a 13.5 um link leaves the program driver no compliance at 85 C with rsil at wcs,
+       and a retry is weaker than the first pulse.
+     - Serious
+     - Open: the program path. The link's length comes from the compliance budget, and each
+       retry doubles the pulse.
+     - prog_current at every corner, temperature and VQPS, once built; the read and trip rows
+       on the new link.
+   * - 21: an isolation replica beside each tap's select replica sits near VSS, where the real
+       switch's source sits on PL, so MR0 at ss_cold would keep 23 ohm.
+     - Serious
+     - Open: the program path. One isolation replica between REF and the top of the string,
+       and a cascode replica above each tap's select replica.
+     - trip_margin_low and trip_margin_high at every corner; R_on of the isolation switch and
+       its replica at ss_cold in each mode, once built.
+   * - 22: a drawn column brings every link back intact in the extraction and takes the blown
+       fuse model out of every read bench.
+     - Serious
+     - Open: the drawn column. Each link stays its own one-link cell outside the drawn array.
+     - The read, trip and offset benches on the drawn column, once built.
+   * - 23: the power-up row can't show that the level shifters come up off.
+     - Serious
+     - Open: the program path. A driver with no reference without VDD, and shifters with a
+       state that needs no VDD.
+     - prog_powerup in both supply orders, latches forced both ways, with mismatch samples,
+       once built.
+   * - 24: the CI budget is spent before the program path.
+     - Serious
+     - Closed by this work. The offset bench was profiled first: a sample's time is almost all
+       matrix factoring of about ten 38 ns transients. KLU (`.options klu` in the deck; the
+       same word in the control section had no effect) and a 0.5 ns step limit halved it, with
+       every search ending where the default solver's did on three samples at ss_cold. Each
+       margin search of a sample starts from that sample's own normal trip, half and twice it,
+       with 7 and 8 steps where a search from nothing takes 10 and 12. The bias wait fell from
+       64 to 21 cycles. No row lost corners or samples.
+     - The wall time of .ci/run and the time table in the README.
+   * - 25: PL adds 1 to 2 pF to FS behind the isolation switch, and the off program PMOS leaks
+       into it at ff, 85 C and 3.45 V.
+     - Moderate
+     - Open: the program path. C(FS) and C(REF) from the extraction and the trip at VQPS 0 V and
+       3.45 V go in the datasheet; a dummy or a bleed follows if the trip rows move.
+     - leg_capacitance_match, which already compares C(FS) with C(REF) in each mode; the trip
+       at VQPS 0 V at ff_hot, once built.
+
+The margin modes themselves (plan, "Margin-read modes for the tester") are covered by these
+rows and runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case of the plan
+     - Row or run
+   * - MR0 and MR1 trips in their windows at every corner
+     - trip_margin_low and trip_margin_high (trip bench, extracted core)
+   * - MR0's upper edge at ss_cold and MR1's lower edge at ff_hot with mismatch
+     - trip_margin_low_spread and trip_margin_high_spread, 40 samples at ff_hot and ss_cold
+   * - C(REF) equal to C(FS) within 4 % with the off tap switches in the dummy load
+     - leg_capacitance_match
+   * - a whole read in each mode reads 0011, 0111 and 0001
+     - margin_read_errors (tt, sequencer in d_cosim)
+   * - mode 11 reads nothing, raises err and keeps the data; a mode change between reads; a
+       reset during a margin read
+     - logic_bench_failures; fault mode_swapped
+   * - the MR1 tap after six units instead of eight
+     - fault mr1_tap_at_six against trip_margin_high
+   * - the model in each mode
+     - model_margin_agreement
+   * - the shorter wake-up
+     - read_time at every corner at -40 C and 85 C
+   * - the latch's offset at MR0's and MR1's common mode
+     - `make margin-offset`, outside CI (datasheet)

@@ -3,7 +3,8 @@ Design failures
 
 Each failure met while designing, with its cause and the fix that the design now carries. The
 figures are from ngspice runs of the schematic at the time of each failure, through `signoff sim`
-or on the block alone; they describe designs that are gone, so CI does not repeat them.
+or on the block alone, unless an entry names the extracted core; they describe designs that are
+gone, so CI does not repeat them.
 
 Bias and mirror
 ---------------
@@ -105,6 +106,36 @@ Latch
   stepping and fell back to a transient one. Fix: EN low pulls FS, REF, ITAIL and D1 to ground
   (0.3u NMOS each); the off-state bench (op, EN low) holds every core net within 10 % of a
   rail.
+- **MR0's spread at ss_cold.** With the 8u/0.5u input pair, the latch's offset sigma was
+  1.70 mV at ss_cold, and MR0's trip sigma 38.5 ohm, so mean + 3 sigma of the 40 samples reached
+  665.7 ohm against 650 (trip_margin_low_spread; offset bench at ss_cold, extracted core). The
+  trip spread is almost all latch offset: over those samples the MR0 trip follows vos with a
+  correlation of 0.995, and the offset in ohm is the same in every mode, so the 2-unit tap,
+  with half the margin in ohm, misses first. Three attempts, each with the 40 fixed-seed samples
+  at ss_cold on the extracted core:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Input pair
+       - Offset sigma (mV)
+       - MR0 mean + 3 sigma (ohm)
+     * - 8u/0.5u, as before
+       - 1.70
+       - 665.7, missed
+     * - 16u/0.5u
+       - 1.35
+       - 647.2, met by 2.8 ohm
+     * - 24u/0.5u
+       - 0.87
+       - 610.1, met by 39.9 ohm
+
+  At 16u one sample sat at 4.79 mV. Run again with the kit's mismatch switched off (mm_ok=0) on
+  the input pair alone, it gave 0.0 mV, and with it off on the regeneration pair alone 3.94 mV,
+  so the pair carries the offset. On the schematic the same step from 8u to 16u took the sigma
+  from 1.45 to 1.02 mV. Fix: a 24u/0.5u pair, drawn as 12 um fingers in the same ABBA, which
+  makes the latch 8 um taller; strobe to valid went from 5.66 to 6.73 ns at ss_cold. The sample
+  draws follow the order of the devices in the netlist, so each attempt drew other samples.
 
 Layout
 ------
@@ -122,3 +153,11 @@ Layout
 - **A narrower R_REF segment opened its stubs.** Drawn 1u wide, a segment's heads missed the
   stubs placed for a 2u unit, so the layout no longer matched and the trip could not be judged.
   Fix: the R_REF heads are strapped in Metal1 over the whole column.
+- **C(REF) above C(FS).** The legcap bench (AC at 1 MHz, the fuse near the trip) gave C(REF)
+  252 fF against C(FS) 212 fF on the extraction of the single-tap core with fifteen dummy bits,
+  18.7 % over, so the reference leg's dummy load had never matched on the drawn core. REF's
+  longer route in the drawn core and, with three taps, the off tap switches and the string add
+  to it. Fix: ten dummy bits and the idle precharge device. With the 8u input pair of the time,
+  C(REF) came within 3.3 % of C(FS) in each mode at tt, ss_cold and ff_hot (legcap bench,
+  extracted core); thirteen bits, the first try, left it at 16 %. The datasheet holds the
+  figures of the core as built.

@@ -708,13 +708,13 @@ def latch(layout):
 
     # FLOORPLAN
     # Drawn about the axis x = 0, top edge at y = top, then moved to the origin.
-    left, right, top, bottom = -9.5, 9.5, 0.5, -32.2
+    left, right, top, bottom = -9.5, 9.5, 8.5, -32.2
     vdd_x, vss_x = left + 0.5, right - 0.5
     en_b_x, strobe_b_x = left + 1.65, right - 1.65
 
     # SUPPLY RAILS
     vss_rails = [(top - 1.0, top), (-11.5, -10.7), (-17.6, -16.8), (-22.2, -21.3), (bottom, bottom + 1.0)]
-    vdd_rails = [(-2.9, -1.9), (-23.7, -22.7)]
+    vdd_rails = [(5.1, 6.1), (-23.7, -22.7)]
     for y1, y2 in vss_rails:
         box(METAL1, left, y1, right, y2)
         tap("ptap1", left + 0.3, y1 + 0.05, right - 0.3, y2 - 0.05)
@@ -726,20 +726,20 @@ def latch(layout):
     vline(METAL2, vdd_x, bottom, top, 1.0)
     vline(METAL2, vss_x, bottom, top, 1.0)
     # The corner under the left tail half is left out of the well for xofft.
-    box(NWELL, -8.2, -7.76, 8.2, -1.66)
+    box(NWELL, -8.2, -7.76, 8.2, 6.34)
     box(NWELL, -4.8, -9.6, 8.2, -7.76)
     box(NWELL, -7.2, -26.45, 7.2, -22.46)
 
     # INPUT PULL-DOWNS
     # INP, VSS, INN on one diffusion under the input pins.
-    off = mos("nmos", -0.51, -0.9, 0.6, 0.13, ng=2)
+    off = mos("nmos", -0.51, 7.1, 0.6, 0.13, ng=2)
     strip(off, 1, top - 1.0)
     for x in (-0.51, 0.51):
-        box(METAL1, x - 0.145, -1.26, x + 0.145, -0.7)
+        box(METAL1, x - 0.145, 6.74, x + 0.145, 7.3)
     for x in (-1.2, 1.2):
-        via1(x, -1.05)
-    hline(METAL1, -1.05, -1.345, -0.365, 0.29)
-    hline(METAL1, -1.05, 0.365, 1.345, 0.29)
+        via1(x, 6.95)
+    hline(METAL1, 6.95, -1.345, -0.365, 0.29)
+    hline(METAL1, 6.95, 0.365, 1.345, 0.29)
     en_b_y = gate_bar(off, -1, 0.0)
     # en_b is carried on past INN to give both inputs the same coupling to it.
     hline(METAL1, en_b_y, en_b_x - 0.15, 2.05, 0.2)
@@ -750,10 +750,10 @@ def latch(layout):
     # output has two end strips and the same drain area. The B (xinn) stubs cross the lower
     # INP track to the upper one. The VDD rail above and the VDD shield below give both
     # tracks the same neighbours.
-    inn_y, inp_y, shield_y = -3.285, -3.815, -4.35
-    left_a = mos("pmos", -2.86, -5.2, 4.0, 0.5)
-    centre_b = mos("pmos", -0.88, -5.2, 8.0, 0.5, ng=2)
-    right_a = mos("pmos", 1.98, -5.2, 4.0, 0.5)
+    inn_y, inp_y, shield_y = 4.715, 4.185, 3.65
+    left_a = mos("pmos", -2.86, 2.8, 12.0, 0.5)
+    centre_b = mos("pmos", -0.88, 2.8, 24.0, 0.5, ng=2)
+    right_a = mos("pmos", 1.98, 2.8, 12.0, 0.5)
     for device, k, track in ((left_a, 0, inp_y), (centre_b, 0, inn_y), (centre_b, 1, inn_y), (right_a, 0, inp_y)):
         x, y = gate_contact(device, k, +1)
         via1(x, y)
@@ -770,16 +770,16 @@ def latch(layout):
 
     # dummies, every terminal on VDD
     for x in (-4.34, 3.46):
-        dummy = mos("pmos", x, -5.2, 4.0, 0.5)
+        dummy = mos("pmos", x, 2.8, 12.0, 0.5)
         gate_contact(dummy, 0, +1)
-        box(METAL1, x - 0.08, -5.2, x + 0.96, -2.9)
+        box(METAL1, x - 0.08, 2.8, x + 0.96, 5.1)
 
     # TAIL
     # Split in two halves at the ends of the row so the tail node stays symmetric.
     tail_y, strobe_b_top = -7.2, -10.2
     for x, outer, inner in ((-7.69, 0, 1), (5.31, 1, 0)):
         half = mos("pmos", x, tail_y + 0.25, 0.5, 2.0)
-        strip(half, outer, -2.9)
+        strip(half, outer, 5.1)
         via1(half["strips"][inner], tail_y)
         gx, gy = gate_contact(half, 0, -1)
         vline(METAL1, gx, strobe_b_top, gy, 0.2)
@@ -1025,7 +1025,7 @@ def core(layout):
     # FLOORPLAN
     # Resistor array and reference leg at the origin, latch to its right, bias and mirror
     # above both. FS and REF run as a pair in the channel between the rows.
-    at = {"resistors_refleg": (0.0, 0.0), "dulfuse_latch": (60.0, 0.0), "bias_mirror": (0.0, 40.0)}
+    at = {"resistors_refleg": (0.0, 0.0), "dulfuse_latch": (60.0, -8.0), "bias_mirror": (0.0, 40.0)}
     pins = {}
     for name, (x, y) in at.items():
         cell, block_pins = BLOCKS[name](layout)

@@ -22,9 +22,9 @@ module dulfuse_model #(
     parameter real R_ON_REP_HI = 75.01,
     parameter real V_TH_ON    = 0.33456,      // V, switch threshold in the R_on law
     parameter real TC_ON      = 1.95124e-3,   // 1/K, R_on
-    parameter real V_OS       = 0.511008e-3,  // V, latch systematic offset, V(FS) - V(REF)
-    parameter real T_DV       = 4.92253,      // ns, strobe to BIT at |dv| = DV_DELAY
-    parameter real TAU        = 0.562103,     // ns, regeneration time constant
+    parameter real V_OS       = 0.218101e-3,  // V, latch systematic offset, V(FS) - V(REF)
+    parameter real T_DV       = 5.59238,      // ns, strobe to BIT at |dv| = DV_DELAY
+    parameter real TAU        = 0.641787,     // ns, regeneration time constant
     parameter real DV_DELAY   = 10.0e-3,      // V
     parameter real DV_FULL    = 0.15          // V, difference that steers the whole tail
 ) (

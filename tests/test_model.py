@@ -14,7 +14,7 @@ TYPICAL = {
     "R_B": 4977.34, "K_FUSE": 0.999193, "K_REF": 0.9992,
     "R_REF_LO": 497.734, "R_REF": 995.467, "R_REF_HI": 1990.93, "R_ON_SEL": 75.7005,
     "R_ON_REP_LO": 75.829, "R_ON_REP": 75.673, "R_ON_REP_HI": 75.01,
-    "V_OS": 0.511008e-3, "VREF": 0.25,
+    "V_OS": 0.218101e-3, "VREF": 0.25,
 }
 SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 

@@ -14,6 +14,7 @@ from matplotlib.figure import Figure
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "dulfuse.limits.toml"
+PROJECT = ROOT / "signoff" / "dulfuse.toml"
 SIZE = (7.0, 4.5)
 DPI = 100
 
@@ -59,7 +60,7 @@ def read_limits(path):
 
 def limit(limits, row, key):
     if key not in limits.get(row, {}):
-        raise PlotError(f"{LIMITS} gives no {key} for {row}")
+        raise PlotError(f"neither {LIMITS.name} nor {PROJECT.name} gives {key} for {row}")
     return float(limits[row][key])
 
 
@@ -214,6 +215,58 @@ def plot_trip(spec, values, limits):
     return "trip_corners.png", figure
 
 
+# MARGIN MODES
+
+def plot_margin(spec, values, limits):
+    """Trip in each mode by corner, with each mode's window and the mismatch spreads."""
+    modes = (("MR0", "r_trip_low", "trip_margin_low", "tab:purple"),
+             ("normal", "r_trip", "trip_resistance", "tab:blue"),
+             ("MR1", "r_trip_high", "trip_margin_high", "tab:red"))
+    corners = [where for where, _ in row_values(values, "trip_resistance")]
+    folders = [spec / "trip" / corner for corner in corners]
+    count = sample_count(row_values(values, "trip_margin_low_spread")[0][0])
+
+    figure = Figure(figsize=SIZE)
+    axes = figure.subplots()
+    places = numpy.arange(len(corners))
+    for mode, figure_name, row, colour in modes:
+        low, high = limit(limits, row, "min"), limit(limits, row, "max")
+        axes.axhspan(low, high, color=colour, alpha=0.06)
+        for level in (low, high):
+            axes.axhline(level, color=colour, linewidth=0.8)
+        axes.text(len(corners) - 0.5, high, f"{mode} {low:g} to {high:g}", ha="right", va="top",
+                  fontsize=7, color=colour)
+        trips = [printed(folder, figure_name) for folder in folders]
+        if figure_name != "r_trip":
+            for (corner, value), trip in zip(row_values(values, row), trips):
+                if not math.isclose(trip, value, rel_tol=1e-6):
+                    raise PlotError(f"trip/{corner}/run.log and values.csv differ on {figure_name}")
+        axes.plot(places - 0.1, trips, "o", color=colour, markersize=4,
+                  label=f"{mode}, trip bench" if mode == "normal" else mode)
+        for corner in ("ss_cold", "ff_hot"):
+            if corner not in corners:
+                continue
+            trip = [printed(folder, figure_name) for folder in samples(spec, "offset", corner, count)]
+            mean, sigma = statistics.mean(trip), statistics.stdev(trip)
+            axes.errorbar(corners.index(corner) + 0.1, mean, yerr=3 * sigma, fmt="s", color=colour,
+                          markersize=3, capsize=3)
+            for side in (-1, 1):
+                axes.text(corners.index(corner) + 0.18, mean + side * 3 * sigma,
+                          f"{mean + side * 3 * sigma:.0f}", va="center", fontsize=6, color=colour)
+    axes.set_yscale("log")
+    axes.set_yticks([300, 500, 650, 1000, 1500, 2000, 2800], ["300", "500", "650", "1000", "1500",
+                                                              "2000", "2800"])
+    axes.set_xticks(places, corners)
+    axes.set_xlim(-0.5, len(corners) - 0.5)
+    axes.set_ylim(250, 3300)
+    axes.set_ylabel("trip resistance (ohm)")
+    axes.set_title(f"Trip in each read mode; squares: mean +/- 3 sigma of {count} samples, "
+                   f"{netlist(folders)}", fontsize=9)
+    axes.legend(loc="lower left", fontsize=7)
+    figure.tight_layout()
+    return "margin_trips.png", figure
+
+
 # LATCH OFFSET
 
 def plot_offset(spec, values, limits):
@@ -327,8 +380,10 @@ def main(arguments=None):
     matplotlib.rcParams.update({"font.size": 9})
     values = read_values(options.spec)
     limits = read_limits(LIMITS)
+    project = read_limits(PROJECT)
     figures = [plot_trip(options.spec, values, limits), plot_offset(options.spec, values, limits),
-               plot_delay(options.spec, values), plot_startup(options.spec, values)]
+               plot_delay(options.spec, values), plot_startup(options.spec, values),
+               plot_margin(options.spec, values, {**limits, **project})]
 
     # Written only once every plot has its data, so a failed run leaves the old set whole.
     for name, figure in figures:

@@ -6,22 +6,33 @@ main figure is an untrimmed trip resistance between 650 ohm and 1.5 kohm at ever
 weakly blown fuse never reads as intact.
 
 Both legs carry one mirrored current, I = VREF/R_B (50 uA). The fuse leg sits at
-I(R_fuse + R_on,sel) and the reference leg at I(R_REF + R_on,replica), so BIT flips where the fuse
-equals R_REF (1.00 kohm). R_B (20 units) and R_REF (4 units) are one rppd unit resistor, and the
-replica switch equals the column's select switch, so the trip point follows the rppd material and
-not the absolute current.
+I(R_fuse + R_on,sel) and the reference leg at I(R_tap + R_on,replica), so BIT flips where the
+fuse equals the reference string up to the tap in use. R_B (20 units) and the reference string
+(8 units) are one rppd unit resistor, and each tap's switch equals the column's select switch,
+so the trip point follows the rppd material and not the absolute current.
+
+The reference string has three taps, one a read mode, so a tester can find a weak fuse before
+it misreads in the field:
+
+| mode[1:0] | mode | tap | trip at tt | a fuse that reads 1 is |
+|---|---|---|---|---|
+| 00 | normal | after 4 units (TAP_NOM) | about 1.0 kohm | blown |
+| 01 | MR0, intact check | after 2 units (TAP_LO) | about 0.5 kohm | not a good intact link |
+| 10 | MR1, blown check | after 8 units (TAP_HI) | about 2.0 kohm | blown with margin |
+| 11 | none | none | | nothing is read; err rises with done and the data stay |
 
 ```
  VREF 0.25 V        VDD 1.08 to 1.32 V                      dulfuse_seq (SystemVerilog, 40 MHz)
-    |                                                        clk rst_n start bit -> data[15:0] done
+    |                                                   clk rst_n start mode[1:0] bit -> data[15:0] done err
  [ dulfuse_bias: 5T OTA -> NMOS -> mirror master, R_B = 20 rppd units, start-up ]   |
-    | NG NC                                         bias_en sel[15:0] pre strobe     |
+    | NG NC                              bias_en tap_lo tap_nom tap_hi sel[15:0] pre strobe
  [ dulfuse_mirror: LV PMOS cascode, IB  IREF 50 uA  IFUSE 50 uA  ITAIL ]  kit buffers sg13g2_buf_*
     | IREF                         | IFUSE                                           |
  [ dulfuse_refleg:               FS [ dulfuse_column: 16 x (rsil link -> select NMOS),
-   R_REF = 4 rppd units,            precharge NMOS ]                                 |
-   replica select NMOS,                                                              |
-   dummy column load ]                                                               |
+   8 rppd units, taps after 2,      precharge NMOS ]                                 |
+   4 and 8, a select replica per                                                     |
+   tap (TAP_LO, TAP_NOM, TAP_HI),                                                    |
+   ten dummy bits ]                                                                  |
     | REF                          | FS                                              |
     +---> [ dulfuse_latch: PMOS input pair into NMOS regeneration, decision stage,
             NAND SR latch cleared by EN ] -> BIT (200 fF of wire and the shadow flip-flop)
