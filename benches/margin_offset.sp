@@ -8,7 +8,7 @@ Dulfuse latch input offset at the MR0 and MR1 trips, one mismatch sample
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25
 .param rtest=1k tap_lo=1 tap_nom=0 tap_hi=0
-* KLU and a 0.5 ns step limit, as in the trip bench.
+* KLU and a 0.25 ns step limit, as in the offset bench.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -63,7 +63,7 @@ while step < 10
   let mid = (lo + hi) / 2
   alterparam rtest = $&mid
   reset
-  tran 0.2n 38n 0 0.5n
+  tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let hi = mid
@@ -75,7 +75,7 @@ end
 let r_trip_low = (lo + hi) / 2
 alterparam rtest = $&r_trip_low
 reset
-tran 0.2n 24n 0 0.5n
+tran 0.2n 24n 0 0.25n
 let last = length(v(bit)) - 1
 let vos_low = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 let v_ref_low = 1000 * v(xdut.ref)[last]
@@ -91,7 +91,7 @@ while step < 12
   let mid = (lo + hi) / 2
   alterparam rtest = $&mid
   reset
-  tran 0.2n 38n 0 0.5n
+  tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let hi = mid
@@ -103,7 +103,7 @@ end
 let r_trip_high = (lo + hi) / 2
 alterparam rtest = $&r_trip_high
 reset
-tran 0.2n 24n 0 0.5n
+tran 0.2n 24n 0 0.25n
 let last = length(v(bit)) - 1
 let vos_high = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 let v_ref_high = 1000 * v(xdut.ref)[last]

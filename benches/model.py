@@ -341,8 +341,9 @@ echo "result t_2mv $&t_2mv"
 # The blown link is a plain resistor, so the search runs below zero too: a select switch
 # larger than R_REF's leg puts the trip there, and every fuse then reads blown.
 # Each search first bisects a window about the model's trip and falls back to the mode's
-# whole range only when the trip lies outside it. The 0.5 ns step limit cut a step's run
-# time by about a fifth and left the decisions as they were.
+# whole range only when the trip lies outside it. A step limit cut a step's run time by about
+# a fifth at 0.5 ns and left the decisions as they were; it is 0.25 ns, because at 0.5 ns the
+# MR1 search of a planted fault stopped on PRE's edge at ff_hot (timestep too small).
 WINDOW = 40.0      # ohm each side of the model's trip
 WINDOW_STEPS = 6
 RANGE_STEPS = 11
@@ -375,7 +376,7 @@ while step < {steps}
   let middle = (low + high) / 2
   alterparam rtest = $&middle
   reset
-  tran 0.2n 38n 0 0.5n
+  tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let high = middle

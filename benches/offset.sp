@@ -10,7 +10,8 @@ Dulfuse latch input offset at the trip, one mismatch sample
 .param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
 * KLU and a 0.5 ns step limit halved a sample's run time. On three mismatch samples at
 * ss_cold, extracted core, every search ended where the default solver's did, and vos
-* moved by under 1 nV.
+* moved by under 1 nV. At 0.5 ns two ff_hot samples stopped on PRE's edge (timestep too
+* small), with KLU or without, so the limit is 0.25 ns, about a fifth slower.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -71,7 +72,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam rtest = $&mid
     reset
-    tran 0.2n 38n 0 0.5n
+    tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
       let hi = mid
@@ -98,7 +99,7 @@ print r_trip
 * Offset: the leg difference just before the strobe, with the fuse at the trip.
 alterparam rtest = $&r_trip
 reset
-tran 0.2n 24n 0 0.5n
+tran 0.2n 24n 0 0.25n
 let last = length(v(bit)) - 1
 let vos = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 print vos
@@ -120,7 +121,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam rtest = $&mid
     reset
-    tran 0.2n 38n 0 0.5n
+    tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
       let hi = mid
@@ -158,7 +159,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam rtest = $&mid
     reset
-    tran 0.2n 38n 0 0.5n
+    tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
       let hi = mid

@@ -9,7 +9,9 @@ Dulfuse trip resistance in normal mode, MR0 and MR1: bisection on the selected f
 .param vdd=1.2 vref=0.25
 .param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
 * KLU and a 0.5 ns step limit cut a search step to a third. At tt on the schematic all three
-* searches ended where the default solver's did, so every step decided alike.
+* searches ended where the default solver's did, so every step decided alike. At 0.5 ns the
+* ff_hot runs of two planted faults stopped on PRE's edge (timestep too small); at 0.25 ns,
+* the limit now, they did not.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -64,7 +66,7 @@ while step < 11
   let mid = (lo + hi) / 2
   alterparam rtest = $&mid
   reset
-  tran 0.2n 38n 0 0.5n
+  tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
     let hi = mid
@@ -93,7 +95,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam rtest = $&mid
     reset
-    tran 0.2n 38n 0 0.5n
+    tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
       let hi = mid
@@ -133,7 +135,7 @@ while pass < 2
     let mid = (lo + hi) / 2
     alterparam rtest = $&mid
     reset
-    tran 0.2n 38n 0 0.5n
+    tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
       let hi = mid

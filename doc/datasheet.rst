@@ -4,16 +4,20 @@ Dulfuse datasheet
 Dulfuse is the 16-bit eFuse read path of an IHP SG13G2 image-sensor chip. At wake-up it reads
 the sixteen fuses that hold the pixel columns' offset and gain trim into a shadow register. A
 fuse reads as blown (BIT = 1) when its resistance lies above the trip resistance, which stays
-between 650 ohm and 1.5 kohm at every corner without trimming.
+between 650 ohm and 1.5 kohm at every corner without trimming. Two margin-read modes for the
+tester move the trip to about half (MR0) and twice (MR1) its normal value.
 
 Design
 ------
 
 Both legs carry one mirrored current, I = VREF/R_B, about 50 uA. The fuse leg sits at
 I(R_fuse + R_on,sel) and the reference leg at I(R_REF + R_on,rep), so BIT flips where the fuse
-equals R_REF plus the difference of the two switches. R_B (20 units) and R_REF (4 units) are
-one rppd unit resistor of one common-centroid array, and the replica switch is the column's
-select device, so the trip follows R_REF/R_B and neither the absolute current nor VREF.
+equals R_REF plus the difference of the two switches. R_REF is the reference string up to the
+tap of the read mode: 2, 4 or 8 units. R_B (20 units) and the string (8 units) are one rppd
+unit resistor of one common-centroid array, and each tap's switch is the column's select
+device, so the trip follows R_REF/R_B and neither the absolute current nor VREF. Exactly one tap
+switch is on, so the reference leg always holds one switch equal to the select, and the string's
+units past the tap hang from it and carry no current.
 
 .. list-table::
    :header-rows: 1
@@ -28,16 +32,17 @@ select device, so the trip follows R_REF/R_B and neither the absolute current no
      - copies I into the reference leg, the fuse leg and the latch tail
      - low-voltage PMOS cascode, 10u/2u units four to a branch, interdigitated with dummies
    * - dulfuse_refleg
-     - R_REF and the replica switch; dummy load equal to the column's
-     - 4 rppd units (995 ohm at tt), 8u/0.13u NMOS, fifteen rsil links with off switches
+     - the reference string with its three tap switches; dummy load equal to the column's
+     - 8 rppd units with taps after 2, 4 and 8 (498, 995 and 1991 ohm at tt), three 8u/0.13u
+       NMOS, ten rsil links with off switches and an idle precharge device
    * - dulfuse_latch
      - compares FS with REF on STROBE; holds BIT in a NAND SR latch cleared by EN
-     - 8u/0.5u PMOS input pair, 4u/1u NMOS regeneration pair, NMOS decision stage with weak keepers
+     - 24u/0.5u PMOS input pair, 4u/1u NMOS regeneration pair, NMOS decision stage with weak keepers
    * - dulfuse_column (outside the core)
      - sixteen fuse bits and the precharge device on FS
      - rsil link (200 ohm) and 8u/0.13u select NMOS per bit
    * - dulfuse_seq
-     - steps the sixteen addresses, strobes the latch, shifts BIT into the shadow register
+     - takes the read mode, selects its tap, steps the sixteen addresses, strobes the latch, shifts BIT into the shadow register
      - SystemVerilog, sg13g2_stdcell, 40 MHz
 
 The core (bias, mirror, reference leg and latch) is drawn by layout/core.py with IHP's PCells:
@@ -91,6 +96,10 @@ The analog block (dulfuse_analog: core, column and input buffers):
    * - BIAS_EN
      - input
      - turns the bias on; low clears BIT and pulls every core net to a rail (sg13g2_buf_2)
+   * - TAP_LO, TAP_NOM, TAP_HI
+     - input
+     - one-hot reference tap: MR0 (2 units), normal (4 units), MR1 (8 units); all low while
+       BIAS_EN is low (sg13g2_buf_1 each)
    * - SEL0 to SEL15
      - input
      - one-hot fuse select (sg13g2_buf_1 each)
@@ -121,18 +130,26 @@ The sequencer (dulfuse_seq):
    * - start
      - input
      - a rising edge starts a read; ignored while bias_en is high
+   * - mode[1:0]
+     - input
+     - read mode, sampled on the edge that takes start: 00 normal, 01 MR0, 10 MR1, 11 none
    * - bit_in
      - input
      - BIT of the analog block
-   * - bias_en, sel[15:0], pre, strobe
+   * - bias_en, tap_lo, tap_nom, tap_hi, sel[15:0], pre, strobe
      - output
-     - to the analog block's BIAS_EN, SEL, PRE and STROBE
+     - to the analog block's BIAS_EN, TAP_LO, TAP_NOM, TAP_HI, SEL, PRE and STROBE; the tap
+       of the sampled mode is high while bias_en is high
    * - data[15:0]
      - output
-     - shadow register, bit k from fuse k
+     - shadow register, bit k from fuse k; kept by a start with mode 11
    * - done
      - output
      - high from the end of a read to the next start
+   * - err
+     - output
+     - high with done after a start with mode 11, which reads nothing; cleared by the next
+       start with a mode
 
 Operating conditions
 --------------------
@@ -182,8 +199,9 @@ A blown fuse is taken as 3 kohm or more and an intact link as 200 ohm.
 Read sequence
 -------------
 
-A rising edge on start raises bias_en. After 64 cycles (1.6 us) of bias settling, each bit takes
-four 25 ns cycles:
+A rising edge on start with a mode raises bias_en and the mode's tap line. After 21 cycles
+(525 ns) of bias settling, the fewest that cover twice the slowest start-up of the extracted core
+(0.26 us at sf_hot), each bit takes four 25 ns cycles:
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +235,8 @@ four 25 ns cycles:
 The shadow register captures BIT on the edge that ends the strobe cycle, 25 ns after strobe
 rose. Strobe's own rising edge would store the previous bit, because the SR latch holds its last
 decision until the new one lands. One cycle after bit 15 is captured, bias_en falls, which clears
-BIT, and done rises. A whole read takes 129 cycles, 3.225 us, from bias_en rising.
+BIT and the tap line, and done rises. A whole read takes 86 cycles, 2.15 us, from bias_en
+rising. A start with mode 11 raises err and done on its own edge and reads nothing.
 
 Results
 -------
@@ -523,12 +542,16 @@ below zero to find it.
 The real-number model
 ---------------------
 
-model/dulfuse_model.sv takes the fuse resistance, the supply and the temperature as reals and
-gives the bit and the read delay. It is written as the circuit's equations:
+model/dulfuse_model.sv takes the fuse resistance, the supply, the temperature and the three
+tap lines and gives the bit and the read delay. It is written as the circuit's equations:
 
 - I_B = VREF / (R_B (1 + TC_R dT)), I_FUSE = K_FUSE I_B and I_REF = K_REF I_B
 - R_on = R_ON (VDD_SET - V_TH_ON) / (VDD - V_TH_ON) (1 + TC_ON dT) for either switch
-- V(FS) = I_FUSE (R_fuse + R_on,sel) and V(REF) = I_REF (R_REF (1 + TC_R dT) + R_on,rep)
+- V(FS) = I_FUSE (R_fuse + R_on,sel) and V(REF) = I_REF (R_REF (1 + TC_R dT) + R_on,rep), with
+  R_REF and R_on,rep those of the tap that is on (R_REF_LO and R_ON_REP_LO for MR0, R_REF_HI
+  and R_ON_REP_HI for MR1)
+- with no tap on, REF rises to VDD and every fuse reads 0; with two or more on, the bit is
+  unknown
 - BIT = 1 where V(FS) - V(REF) > V_OS
 - t_read = T_DV + TAU ln(10 mV / abs(V(FS) - V(REF) - V_OS)), scaled by the same overdrive,
   with the difference held at 150 mV at most (DV_FULL): beyond it one input device is off and
@@ -543,8 +566,9 @@ parameter from block runs at the same corner, driven and read at ports only:
 
 - I_FUSE from a source holding FS at REF's level, and R_REF + R_on,rep and I_REF from REF held
   5 mV above and below its own level (the extracted core).
-- R_B and R_REF from strings of 20 and 4 kit rppd units at their operating voltage and current,
-  at the corner's temperature and 10 K above it. R_on,rep is the REF leg less R_REF.
+- R_B and each tap's R_REF from strings of 20, and 2, 4 and 8, kit rppd units at their
+  operating voltage and current, at the corner's temperature and 10 K above it. Each tap's
+  R_on,rep is its REF leg, taken in its own mode, less its R_REF.
 - R_on,sel from the fuse bit's own netlist carrying I_FUSE through a 1 kohm link, at VDD, at
   VDD - 0.1 V and 10 K higher.
 - V_OS from the latch with FS driven by a source through the leg's impedance and REF on its own
@@ -552,7 +576,8 @@ parameter from block runs at the same corner, driven and read at ports only:
 - T_DV and TAU from strobe to BIT at 20 mV and 2 mV beyond the threshold.
 
 It then runs the model's own trip search in Icarus and the transistors' trip search on the whole
-analog block, and prints model.trip_error_pct.
+analog block in each mode, and prints model.trip_error_pct (normal mode) and
+model.margin_error_pct (the worse of MR0 and MR1).
 
 .. list-table::
    :header-rows: 1
@@ -670,14 +695,26 @@ The sequencer
 -------------
 
 rtl/dulfuse_seq.sv runs at 40 MHz. Its self-checking testbench (tb/dulfuse_seq_tb.sv, Icarus, a
-fixed seed) puts the model in place of the analog block and runs 68 reads: random fuse patterns
-on both sides of the trip (150 to 800 ohm and 1.3 to 5 kohm, a quarter within 2 % of those
-bounds), reads back to back, start raised again during a read, reset in the middle of a read,
-fuses changed between strobes, which must not change the stored bits, and open fuses (1 Mohm
-and 1 Gohm). A reference
-computes every output at every cycle. The reset test (tb/dulfuse_seq_reset_tb.sv) counts output
-bits that are unknown or floating after reset, with start low and high at its release and with a
-reset in the middle of a read.
+fixed seed) puts the model in place of the analog block, with the model's default trips of
+1000, 502 and 1995 ohm, and runs 109 reads and 4 starts with mode 11:
+
+- in normal mode, random fuse patterns on both sides of the trip (150 ohm to 0.8 times the
+  trip and 1.3 times the trip to 5 kohm, a quarter within 2 % of those bounds) and open fuses
+  (1 Mohm and 1 Gohm);
+- in MR0 and MR1, the bounds of each mode's ranges, taken from that mode's trip, and open
+  fuses, random patterns with the mode changed between reads, and one set of fuses (200, 700,
+  1400 and 3000 ohm) read in every mode, each mode reading its own bits;
+- mode 11 (err and done on the launching edge, bias_en never rises, data kept), and the mode
+  changed while a read runs, which waits for the next start;
+- reads back to back, start raised again during a read and held over a whole read, a reset
+  during bias settling, just after a strobe, after the decision, in the closing cycle and
+  while done is high, in normal and margin reads and while err is high;
+- fuses changed between strobes, which must not change the stored bits, and at random times
+  in each mode.
+
+A reference computes every output at every cycle. The reset test (tb/dulfuse_seq_reset_tb.sv)
+counts output bits that are unknown or floating after reset, with start low and high at its
+release and with a reset in the middle of a read.
 
 flow/run.sh runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, then times each corner alone on the

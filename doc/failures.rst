@@ -70,6 +70,17 @@ Sequencer layout
   figure, because signoff names each printed figure after its bench itself. Fix: flow/run.sh
   prints ``route_violations``, ``setup_slack_ns`` and ``hold_slack_ns`` without the bench name.
 
+Benches
+-------
+
+- **A search step stopped on PRE's edge.** With KLU and a 0.5 ns step limit, one MR1 step of
+  ff_hot samples 11 and 13 of the offset bench stopped 2.1 ns into its transient (timestep too
+  small, at node vref), and the search took that short run's last BIT as its decision. signoff
+  refused both runs, so trip_spread and both margin spreads gave no figure at ff_hot (CI run on
+  6aad29d). The default solver stopped there as well, and a 0.25 ns limit did not; both samples
+  then ended every search on the same values as before. Fix: the offset decks step at 0.25 ns
+  at most.
+
 Latch
 -----
 

@@ -76,7 +76,9 @@ Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
   same impedance: +0.57 mV and 0.175 % at tt in the CI run below.
 - **The sequencer drops bias_en one cycle after the last capture**, not on the capture edge,
   because EN clears the SR latch and left that capture about 0.6 ns of hold at ss, 1.08 V and
-  -40 C (the latch's review, schematic). A whole read takes 129 cycles of 25 ns, 3.225 us.
+  -40 C (the latch's review, schematic). A whole read takes 86 cycles of 25 ns, 2.15 us: 21
+  cycles of bias settling, the fewest that cover twice the slowest start-up (0.26 us at sf_hot,
+  extracted core), and four cycles a bit.
 
 ## Results
 
@@ -157,16 +159,18 @@ The core is drawn by one klayout.db script, layout/core.py, with IHP's PCells an
 `make gds` writes build/gds/dulfuse_core.gds, and `make plots` redraws the picture above
 (doc/plots/core_layout.png, made by doc/plots/plot_layout.py from that GDS).
 
-- The resistor array holds the 20 units of R_B, the 16 of R_C and the 4 of R_REF in four rows of
-  ten, with dummy units at the row ends and a dummy row above and below. R_REF sits at the
-  centre with R_B on all four sides, so the three centroids coincide. The replica switch and the
-  reference leg's dummy load (fifteen rsil links with their off select devices, and an idle
-  precharge device) sit beside the array.
+- The resistor array holds the 20 units of R_B, the 16 of R_C and the 8 of the reference
+  string in four rows of eleven, with dummy units at the row ends and a dummy row above and
+  below. The string sits in the middle two rows between units of R_B, and its first two,
+  first four and all eight units each have their centroid at the array's centre.
+  The three tap switches, each with its port, and the reference leg's dummy load (ten rsil links
+  with their off select devices, and an idle precharge device) sit beside the array.
 - The mirror is one row of sixteen 10u/2u units in the order M B F R R F B M M B F R R F B M,
   with dummies at both ends and each unit's cascode quarter under it. The OTA pair is a
   common-centroid ABBA with dummies.
-- In the latch the input pair and the regeneration pair are ABBA over three diffusions, with
-  dummies, and the reset, equalise and decision devices are mirrored about the same axis.
+- In the latch the input pair (12 um fingers) and the regeneration pair are ABBA over three
+  diffusions, with dummies, and the reset, equalise and decision devices are mirrored about the
+  same axis.
 - FS and REF leave the mirror side by side and run as a pair on Metal4 to the latch inputs.
   There is one ground, with substrate ties and guard rings in every block.
 
@@ -199,6 +203,7 @@ there a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no row now.
 | `make crossings` | the shortest bench of each block at twelve corner crossings, on the schematic, outside CI (doc/crossings.rst) |
 | `make plots` | the layout picture and the datasheet's curves in doc/plots/, the curves from the spec folder of a whole `signoff run` (RUN, default build/signoff/dulfuse/spec); installs matplotlib into build/venv |
 | `make noise` | the latch's input-referred noise at tt on the extracted core, an estimate from .noise (benches/noise.toml, outside CI) |
+| `make margin-offset` | the latch's offset at the MR0 and MR1 trips, 40 samples at tt on the extracted core (benches/margin_offset.toml, outside CI) |
 | `bash .ci/run` | installs the apt packages it uses and runs `make test` |
 
 One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
@@ -207,9 +212,9 @@ One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file. dulfuse_column.spice and dulfuse_analog.spice are typed out by gen_netlists.py; the other blocks are written by hand |
+| circuits/ | one block a file. The columns and top levels (dulfuse_column, dulfuse_analog and their margin-read variants with an intact link and 700, 1600 and 3000 ohm fuses) are typed out by gen_netlists.py; the other blocks are written by hand |
 | layout/ | core.py, the layout script of the core, and rules.py, our own measure of two kit rules |
-| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv), crossings.toml and noise.toml |
+| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the read path |
 | tb/ | the sequencer's self-checking testbench around the model, its reset test, and their runner |
