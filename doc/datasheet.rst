@@ -46,7 +46,7 @@ units past the tap hang from it and carry no current.
      - SystemVerilog, sg13g2_stdcell, 40 MHz
 
 The core (bias, mirror, reference leg and latch) is drawn by layout/core.py with IHP's PCells:
-10534 um2, DRC clean and LVS matched. The column, the kit buffers on the logic inputs and the
+10604 um2, DRC clean and LVS matched. The column, the kit buffers on the logic inputs and the
 sequencer are not drawn here.
 
 Departures from the specification's architecture
@@ -57,7 +57,8 @@ Departures from the specification's architecture
   pair leaves saturation first. The classical StrongARM gave 6.8 mV offset sigma over 40 samples
   on the whole read path (offset bench, schematic, the first cut), against the 4 mV limit. The
   input pair now drains straight into the NMOS regeneration pair, with the equalise and reset
-  switches kept: 1.40 mV sigma on the extracted core.
+  switches kept: 0.96 mV sigma at tt on the extracted core, with the 24u/0.5u pair that MR0's
+  spread at ss_cold asked for.
 - **Decision stage.** The first stage's winner stops at 0.6 to 0.85 V, so it drives the gates of
   two NMOS pull-downs on nodes precharged while STROBE is low, held by weak PMOS keepers, in place
   of inverters whose threshold followed VDD. The inverters left an intact read 3.4 sigma from the
@@ -163,38 +164,46 @@ Operating conditions
      - VDD (V)
      - Temperature (C)
      - VREF (V)
+     - VQPS (V)
    * - tt
      - tt
      - typical
      - 1.20
      - 27
      - 0.250
+     - 3.30
    * - ss_cold
      - ss
      - wcs
      - 1.08
      - -40
      - 0.245
+     - 3.15
    * - ff_hot
      - ff
      - bcs
      - 1.32
      - 85
      - 0.255
+     - 3.45
    * - sf_hot
      - sf
      - typical
      - 1.08
      - 85
      - 0.250
+     - 3.15
    * - fs_cold
      - fs
      - typical
      - 1.08
      - -40
      - 0.250
+     - 3.45
 
-A blown fuse is taken as 3 kohm or more and an intact link as 200 ohm.
+A blown fuse is taken as 3 kohm or more and an intact link as 200 ohm. VQPS is the fuse program
+supply of the program path that comes next; the read path draws nothing from it yet, and the
+corners give its level for the benches that will.
 
 Read sequence
 -------------
@@ -225,7 +234,7 @@ A rising edge on start with a mode raises bias_en and the mode's tap line. After
      - sel[k]
      - low
      - high
-     - the latch decides; BIT is valid 5.7 ns after the edge at worst
+     - the latch decides; BIT is valid 6.72 ns after the edge at worst
    * - next c0
      - sel[k+1] rises
      - high
@@ -236,13 +245,14 @@ The shadow register captures BIT on the edge that ends the strobe cycle, 25 ns a
 rose. Strobe's own rising edge would store the previous bit, because the SR latch holds its last
 decision until the new one lands. One cycle after bit 15 is captured, bias_en falls, which clears
 BIT and the tap line, and done rises. A whole read takes 86 cycles, 2.15 us, from bias_en
-rising. A start with mode 11 raises err and done on its own edge and reads nothing.
+rising. A start with mode 11 raises err and done on the clock edge that takes it and reads
+nothing.
 
 Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-204a34a, with an empty HOME, on 8 cores (30 minutes; SIGNOFF PASS for both configurations),
+1a0b9ca, with an empty HOME, on 8 cores (44 minutes; SIGNOFF PASS for both configurations),
 unless a line says otherwise. The plots below are drawn from that run's spec folder by
 doc/plots/plot_results.py (`make plots RUN=...`).
 
@@ -274,32 +284,32 @@ Rows of the specification:
      - extracted core, sequencer in d_cosim
    * - trip_resistance
      - 650 to 1500 ohm
-     - 921.6 to 1093.0
+     - 912.4 to 1086.4
      - ff_hot to ss_cold
      - extracted core
    * - trip_resistance_stretch
      - 800 to 1250 ohm
-     - 921.6 to 1093.0
+     - 912.4 to 1086.4
      - ff_hot to ss_cold
      - extracted core
    * - latch_offset_sigma
      - at most 4 mV
-     - 1.40
+     - 0.96
      - tt, 40 samples
      - extracted core
    * - latch_offset_sigma_stretch
      - at most 2.5 mV
-     - 1.40
+     - 0.96
      - tt, 40 samples
      - extracted core
    * - strobe_to_valid
      - at most 20 ns
-     - 5.66
+     - 6.72
      - ss_cold
      - extracted core
    * - supply_current
      - at most 320 uA
-     - 214.7
+     - 214.8
      - tt
      - extracted core
    * - bias_phase_margin
@@ -314,13 +324,13 @@ Rows of the specification:
      - extracted core
    * - model_trip_agreement
      - at most 10 %
-     - 0.055 to 0.494
-     - worst ff_hot
+     - 0.062 to 0.173
+     - worst ss_cold
      - model against extracted core
    * - logic_bench_failures
      - 0 checks
      - 0
-     - 68 reads, Icarus
+     - 109 reads and 4 starts with mode 11, Icarus
      - logic (RTL) and model
    * - logic_reset_unknowns
      - 0 outputs
@@ -334,16 +344,97 @@ Rows of the specification:
      - logic (routed)
    * - flow_setup_slack
      - at least 0 ns
-     - 3.39
+     - 3.54
      - slow corner, 5 % derate
      - logic (routed, extracted)
    * - flow_hold_slack
      - at least 0 ns
-     - 0.114
+     - 0.118
      - fast corner, 5 % derate
      - logic (routed, extracted)
 
-Figures at each corner (extracted core, model for the last two lines):
+Project rows, from the design reviews and the margin-read modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Netlist
+   * - trip_others_open
+     - 650 to 1500 ohm
+     - 924.2 to 1091.7
+     - ff_hot to ss_cold
+     - extracted core
+   * - trip_others_intact
+     - 650 to 1500 ohm
+     - 913.7 to 1085.1
+     - ff_hot to ss_cold
+     - extracted core
+   * - decision_level
+     - at most 10 %
+     - 0.080 worst
+     - ff_hot, 1.32 V; every corner at 1.08 and 1.32 V
+     - extracted core
+   * - off_state_defined
+     - 0 nets
+     - 0
+     - every corner at 1.08 and 1.32 V
+     - extracted core, kit devices as the column's load
+   * - trip_spread
+     - 650 to 1500 ohm
+     - 853.8 to 1158.2
+     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
+     - extracted core
+   * - model_trip
+     - 650 to 1500 ohm
+     - 911.7 to 1084.5
+     - ff_hot to ss_cold
+     - model
+   * - trip_margin_low
+     - 300 to 650 ohm
+     - 460.6 to 545.1
+     - ff_hot to ss_cold
+     - extracted core
+   * - trip_margin_high
+     - 1500 to 2800 ohm
+     - 1827.9 to 2167.2
+     - ff_hot to ss_cold
+     - extracted core
+   * - trip_margin_low_spread
+     - 300 to 650 ohm
+     - 398.5 to 610.0
+     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
+     - extracted core
+   * - trip_margin_high_spread
+     - 1500 to 2800 ohm
+     - 1770.9 to 2255.3
+     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
+     - extracted core
+   * - leg_capacitance_match
+     - at most 4 %
+     - 3.17 worst
+     - sf_hot; every corner, worst of the three modes
+     - extracted core
+   * - margin_read_errors
+     - 0 bits
+     - 0 (0 in each mode)
+     - tt
+     - extracted core, sequencer in d_cosim
+   * - model_margin_agreement
+     - at most 10 %
+     - 0.115 to 0.949
+     - worst ff_hot
+     - model against extracted core
+   * - read_time
+     - at most 2.3 us
+     - 2.1587 in all 10 runs
+     - 5 corners at -40 C and 85 C
+     - sequencer in d_cosim
+
+Figures at each corner (extracted core, model for the model lines):
 
 .. list-table::
    :header-rows: 1
@@ -355,23 +446,23 @@ Figures at each corner (extracted core, model for the last two lines):
      - sf_hot
      - fs_cold
    * - trip resistance (ohm)
-     - 1006.0
-     - 1093.0
-     - 921.6
-     - 1007.3
-     - 1006.0
+     - 999.4
+     - 1086.4
+     - 912.4
+     - 1002.0
+     - 999.4
    * - trip, other fifteen fuses open (ohm)
-     - 1015.2
-     - 1098.3
-     - 932.2
-     - 1015.2
-     - 1012.6
-   * - trip, other fifteen fuses intact (ohm)
      - 1006.0
      - 1091.7
-     - 922.9
-     - 1008.6
+     - 924.2
+     - 1007.3
      - 1004.7
+   * - trip, other fifteen fuses intact (ohm)
+     - 999.4
+     - 1085.1
+     - 913.7
+     - 1002.0
+     - 999.4
    * - bias phase margin (deg, schematic)
      - 73.9
      - 72.4
@@ -380,16 +471,16 @@ Figures at each corner (extracted core, model for the last two lines):
      - 70.4
    * - bias start-up to 1 % (us)
      - 0.206
-     - 0.244
+     - 0.245
      - 0.183
      - 0.260
      - 0.193
    * - decision level, worst of 1.08 and 1.32 V (% of VDD)
      - 0.001
-     - 0
-     - 0.061
-     - 0.005
-     - 0
+     - 0.000
+     - 0.080
+     - 0.008
+     - 0.000
    * - nets undefined with EN low, 1.08 and 1.32 V
      - 0
      - 0
@@ -397,72 +488,211 @@ Figures at each corner (extracted core, model for the last two lines):
      - 0
      - 0
    * - model trip (ohm)
-     - 1006.8
-     - 1093.5
-     - 917.0
-     - 1009.1
-     - 1007.0
+     - 999.8
+     - 1084.5
+     - 911.7
+     - 1001.5
+     - 1000.0
    * - model against transistors (%)
-     - 0.175
-     - 0.055
-     - 0.494
-     - 0.108
-     - 0.194
+     - 0.063
+     - 0.173
+     - 0.069
+     - 0.062
+     - 0.063
+   * - model MR0 trip (ohm)
+     - 502.2
+     - 544.2
+     - 456.9
+     - 503.1
+     - 502.1
+   * - model MR1 trip (ohm)
+     - 1994.6
+     - 2164.6
+     - 1821.0
+     - 1997.6
+     - 1995.5
+   * - model against transistors, MR0 / MR1 (%)
+     - 0.125 / 0.031
+     - 0.115 / 0.087
+     - 0.949 / 0.376
+     - 0.124 / 0.094
+     - 0.125 / 0.031
 
 The trip follows R_REF, whose rppd sheet is 10 % low at ff_hot (bcs) and 10 % high at ss_cold
-(wcs); sf_hot and fs_cold use typical resistors and stay within 2 ohm of tt. The other fifteen
-fuses move the trip by at most 9 ohm.
+(wcs); sf_hot and fs_cold use typical resistors and stay within 3 ohm of tt. The other fifteen
+fuses move the trip by at most 12 ohm.
 
 .. image:: plots/trip_corners.png
+
+Read modes
+~~~~~~~~~~
+
+The three trips follow the 2-, 4- and 8-unit taps at every corner, each with its own window:
+MR0 lies above an intact link at its highest and below the normal window, MR1 above the normal
+window and below a 3 kohm blown link. A fuse that reads 1 in MR1 at test therefore reads 1 in
+normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip (ohm)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - MR0, 2 units (300 to 650)
+     - 501.6
+     - 545.1
+     - 460.6
+     - 504.1
+     - 501.6
+   * - normal, 4 units (650 to 1500)
+     - 999.4
+     - 1086.4
+     - 912.4
+     - 1002.0
+     - 999.4
+   * - MR1, 8 units (1500 to 2800)
+     - 1994.4
+     - 2167.2
+     - 1827.9
+     - 1999.7
+     - 1995.7
+
+The whole read of the margin column (an intact link and 700, 1600 and 3000 ohm fuses, repeated)
+read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong in any mode
+(margin_read bench at tt, sequencer in d_cosim, the three reads one after the other in one run).
+
+.. image:: plots/margin_trips.png
+
+C(FS) and C(REF) near the trip, from the AC impedance of each leg at 1 MHz on the extracted core
+(legcap bench; fuse 1 selected at 1 kohm, 500 ohm in MR0 and 2 kohm in MR1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (fF)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - normal: C(FS) / C(REF)
+     - 234.6 / 233.2
+     - 238.0 / 236.5
+     - 231.2 / 230.1
+     - 238.5 / 236.6
+     - 233.1 / 232.0
+   * - MR0: C(FS) / C(REF)
+     - 235.3 / 228.2
+     - 238.7 / 231.5
+     - 232.1 / 225.2
+     - 239.4 / 231.8
+     - 233.7 / 227.0
+   * - MR1: C(FS) / C(REF)
+     - 233.4 / 239.2
+     - 237.1 / 242.7
+     - 229.8 / 235.9
+     - 237.2 / 242.7
+     - 232.1 / 238.1
+   * - worst mismatch (%)
+     - 2.99
+     - 3.02
+     - 2.98
+     - 3.17
+     - 2.87
+
+C(FS) carries the sixteen links and select drains, the precharge device, the latch input and
+the route; C(REF) carries the string, the three tap switches, ten dummy bits, an idle precharge
+device, the latch input and REF's longer route. C(REF) rises with the tap, because more of
+the string lies between REF and the switch that is on.
 
 Trip spread with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench searches the trip of each of 40 fixed-seed mismatch samples and takes the input
-offset V(FS) - V(REF) at it. The spread covers the latch, the mirror, R_REF against R_B and the
-replica switch against the column's.
+The offset bench searches the trip of each of 40 fixed-seed mismatch samples in normal mode and
+takes the input offset V(FS) - V(REF) at it. Then it searches MR0 and MR1 from that sample's own
+normal trip: a window of half and twice it, 7 and 8 steps, and the whole range only for a trip
+outside its window. The spread covers the latch, the mirror, R_REF against R_B and the tap
+switches against the column's select.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Trip mean (ohm)
-     - Trip sigma (ohm)
-     - Mean - 3 sigma to mean + 3 sigma (ohm)
-     - Offset mean (mV)
-     - Offset sigma (mV)
+     - Normal mean, sigma (ohm)
+     - Normal -3 to +3 sigma (ohm)
+     - MR0 mean, sigma (ohm)
+     - MR0 -3 to +3 sigma (ohm)
+     - MR1 mean, sigma (ohm)
+     - MR1 -3 to +3 sigma (ohm)
+     - Offset mean, sigma (mV)
    * - tt
-     - 1011.3
-     - 27.2
-     - 929.8 to 1092.8
-     - +0.51
-     - 1.40
-   * - ff_hot
-     - 925.2
-     - 27.0
-     - 844.3 to 1006.0
-     - +0.51
-     - 1.55
+     - 1005.6, 21.2
+     - 942.0 to 1069.1
+     - 504.3, 20.3
+     - 443.4 to 565.3
+     - 2008.6, 22.9
+     - 1940.0 to 2077.2
+     - +0.11, 0.96
    * - ss_cold
-     - 1097.5
-     - 29.0
-     - 1010.5 to 1184.5
-     - +0.49
-     - 1.35
+     - 1092.9, 21.8
+     - 1027.6 to 1158.2
+     - 548.4, 20.5
+     - 486.9 to 610.0
+     - 2181.7, 24.5
+     - 2108.2 to 2255.3
+     - +0.15, 0.87
+   * - ff_hot
+     - 920.1, 22.1
+     - 853.8 to 986.4
+     - 461.4, 21.0
+     - 398.5 to 524.3
+     - 1838.7, 22.6
+     - 1770.9 to 1906.5
+     - +0.10, 1.14
 
-The project row trip_spread holds mean -/+ 3 sigma within 650 to 1500 ohm at ff_hot and ss_cold.
-The tt and the offset columns of ff_hot and ss_cold were computed from the run logs of the same
-samples.
+The project rows trip_spread, trip_margin_low_spread and trip_margin_high_spread hold mean -/+
+3 sigma within each mode's window at ff_hot and ss_cold. The tt line and the offset column were
+computed from the run logs of the same samples. The trip spread is almost all latch offset:
+the offset in ohm, Vos / I, is the same in every mode, so MR0, with the least room in ohm,
+is the tightest, at ss_cold, where I is lowest (design failures, "MR0's spread at ss_cold").
 
 .. image:: plots/offset_histogram.png
+
+The latch's offset at the common mode of each margin mode, from `make margin-offset` (40
+fixed-seed samples at tt on the extracted core, whole-range MR0 and MR1 searches and the leg
+difference at each trip, outside CI, run on the tree of commit 1a0b9ca):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - V(REF) at the trip (mV)
+     - Offset mean (mV)
+     - Offset sigma (mV)
+   * - MR0, 2 units
+     - 28.8
+     - +0.11
+     - 0.96
+   * - MR1, 8 units
+     - 103.7
+     - +0.12
+     - 0.96
+
+At normal mode's common mode the same 40 seeds gave +0.11 mV and 0.96 mV (the tt line above),
+so the offset does not move with the common mode from 29 to 104 mV; it is mostly the input
+pair's threshold mismatch (design failures, "MR0's spread at ss_cold").
 
 Strobe to valid
 ~~~~~~~~~~~~~~~
 
-BIT is valid 5.66 ns after STROBE at ss_cold with the shadow flip-flop and 200 fF as load,
-against 20 ns, and the capture edge comes 25 ns after STROBE. The nodes driving the SR latch sit
-within 0.061 % of VDD of their rails 20 ns after each strobe, at every corner and at both
-supply ends.
+BIT is valid 6.72 ns after STROBE at ss_cold with the shadow flip-flop and 200 fF as load,
+against 20 ns, and the capture edge comes 25 ns after STROBE. The wider input pair of the
+margin-read work added about 1 ns there (5.66 ns with the 8u/0.5u pair). The nodes driving the
+SR latch sit within 0.080 % of VDD of their rails 20 ns after each strobe, at every corner and
+at both supply ends.
 
 .. image:: plots/strobe_to_valid.png
 
@@ -470,9 +700,11 @@ Bias start-up and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The leg current is within 1 % of its final value 0.26 us after EN at worst (sf_hot), and from
-power-up with EN high alike. The sequencer waits 1.6 us. Reading continuously at 10 MHz, the
-analog block draws 214.7 uA at tt (four 50 uA branches, the OTA and the switching), against
-320 uA. With EN low every core net sits within 10 % of a rail.
+power-up with EN high alike. The sequencer waits 525 ns, twice that and the rest of a cycle.
+Reading continuously at 10 MHz, the analog block draws 214.8 uA at tt (four 50 uA branches, the
+OTA and the switching), against 320 uA. With EN low every core net sits within 10 % of a rail.
+A read takes 2.1587 us from start to done at every corner and temperature (read_time), the
+same everywhere because the sequencer counts clock cycles.
 
 .. image:: plots/bias_startup.png
 
@@ -481,7 +713,8 @@ Input-referred noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
 an estimate from .noise, not a figure of a transient run. It comes from `make noise`
-(benches/noise.sp at tt on the extracted core, run on commit 460ae38 outside CI). A one-off
+(benches/noise.sp at tt on the extracted core, run on the tree of commit 1a0b9ca outside CI,
+with the 24u/0.5u input pair). A one-off
 deck, not kept, first checked that the kit's poly resistors make thermal noise in .noise: four
 rppd units (995.5 ohm) gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil link (199.7 ohm)
 1.820 against 1.820.
@@ -493,22 +726,24 @@ rppd units (995.5 ohm) gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil li
      - Estimate (uV rms)
      - Method
    * - legs, V(FS) - V(REF), 1 kHz to 100 GHz
-     - 284
+     - 277
      - .noise at the trip, STROBE low; essentially kT/C of FS and REF
    * - legs, seen by the latch
-     - 135
-     - the same, weighted by the latch's integration window of 1.31 ns
+     - 115
+     - the same, weighted by the latch's integration window of 1.89 ns
    * - latch, input-referred
-     - 493
+     - 310
      - .noise of the latch balanced with STROBE high on ideal inputs, referred to its input, weighted by the same window
    * - total at the latch input
-     - 511
+     - 331
      - root-sum-square of the two lines above
 
 The window is the time the input pair takes to charge the outputs from ground to the balanced
 level. The latch line errs high, by up to the square root of 2, because the regeneration pair is
-counted at its balanced bias during the whole window. 511 uV rms is 10 ohm rms of trip
-resistance at 50 uA, against the 27 ohm sigma of mismatch.
+counted at its balanced bias during the whole window. 331 uV rms is 7 ohm rms of trip
+resistance at 50 uA, against the 21 ohm sigma of mismatch at tt. The 8u/0.5u pair gave
+511 uV rms (commit 460ae38); the wider pair lowers the latch's own noise and lengthens the
+window.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -521,19 +756,25 @@ Planted faults
      - Caught by
    * - select_tenth_width
      - the column's select NMOS at a tenth of its width (SPICE)
-     - trip_resistance: 300.7 ohm at the edge of the trip bench's search at every corner
+     - trip_resistance: 300.7 ohm, the edge of the trip bench's search, at every corner
    * - select_tenth_width_model
      - the same patch
-     - model_trip: -213.1 to 156.2 ohm; R_on,sel from the fuse bit's own run rises to 904 to 1327 ohm
+     - model_trip: -221.21 to 148.07 ohm at the five corners, every one outside
    * - ref_half_width
-     - the R_REF segments at half width (SPICE and core.py, GDS rebuilt)
-     - trip_resistance: 1822 to 2162 ohm
+     - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
+     - trip_resistance: 1819.4 to 2155.6 ohm at the five corners, every one outside
    * - ref_missing_contact
-     - one R_REF segment's contact left out of core.py
+     - one reference unit's contact left out of core.py
      - LVS in core.toml
    * - capture_on_strobe
      - the shadow register captures BIT on strobe's own rising edge
-     - logic_bench_failures: 8056 failed checks
+     - logic_bench_failures: 8699 failed checks
+   * - mr1_tap_at_six
+     - the MR1 tap taken after six units instead of eight (SPICE and core.py, GDS rebuilt)
+     - trip_margin_high: 1372.3 to 1626.2 ohm, below 1500 at ff_hot, tt and fs_cold
+   * - mode_swapped
+     - MR0 and MR1 decoded the wrong way round in the sequencer
+     - logic_bench_failures: 7929 failed checks
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search and the transistors' both run
@@ -609,27 +850,39 @@ model.margin_error_pct (the worse of MR0 and MR1).
    * - K_REF
      - 0.9992
      - 0.9979
-     - 0.9997
+     - 0.9999
      - 0.9987
      - 0.9982
-   * - R_REF (ohm)
+   * - R_REF_LO, MR0 (ohm)
+     - 497.7
+     - 540.4
+     - 455.4
+     - 498.7
+     - 498.1
+   * - R_REF, normal (ohm)
      - 995.5
      - 1080.9
      - 910.8
      - 997.3
      - 996.2
+   * - R_REF_HI, MR1 (ohm)
+     - 1990.9
+     - 2161.8
+     - 1821.7
+     - 1994.7
+     - 1992.3
    * - R_on,sel (ohm)
      - 75.70
      - 85.81
      - 78.44
      - 100.89
      - 79.08
-   * - R_on,rep (ohm)
-     - 75.66
-     - 86.01
-     - 77.67
-     - 100.97
-     - 79.17
+   * - R_on,rep MR0 / normal / MR1 (ohm)
+     - 75.83 / 75.67 / 75.01
+     - 86.15 / 86.01 / 85.41
+     - 78.26 / 77.87 / 76.77
+     - 101.23 / 100.99 / 99.95
+     - 79.31 / 79.17 / 78.59
    * - V_TH_ON (V)
      - 0.335
      - 0.584
@@ -643,53 +896,55 @@ model.margin_error_pct (the worse of MR0 and MR1).
      - 2.01e-3
      - 0.99e-3
    * - V_OS (mV)
-     - 0.570
-     - 0.571
-     - 0.426
-     - 0.593
-     - 0.542
+     - 0.218
+     - 0.161
+     - 0.104
+     - 0.212
+     - 0.190
    * - T_DV (ns)
-     - 4.92
-     - 6.63
-     - 3.82
-     - 6.25
-     - 5.65
+     - 5.59
+     - 7.65
+     - 4.31
+     - 7.24
+     - 6.42
    * - TAU (ns)
-     - 0.559
-     - 0.603
-     - 0.470
-     - 0.771
-     - 0.556
+     - 0.642
+     - 0.741
+     - 0.515
+     - 0.903
+     - 0.660
    * - t_read, 3 kohm fuse (ns)
-     - 3.63
-     - 5.33
-     - 2.67
-     - 4.47
-     - 4.38
-   * - transistors' trip (ohm)
-     - 1005.0
-     - 1092.9
-     - 921.5
-     - 1008.0
-     - 1005.0
-   * - model's trip (ohm)
-     - 1006.8
-     - 1093.5
-     - 917.0
-     - 1009.1
-     - 1007.0
+     - 4.11
+     - 6.05
+     - 3.05
+     - 5.16
+     - 4.90
+   * - transistors' trip, normal / MR0 / MR1 (ohm)
+     - 999.2 / 501.6 / 1995.2
+     - 1086.3 / 544.9 / 2166.4
+     - 912.3 / 461.2 / 1827.9
+     - 1002.1 / 503.8 / 1999.5
+     - 999.3 / 501.4 / 1996.1
+   * - model's trip, normal / MR0 / MR1 (ohm)
+     - 999.8 / 502.2 / 1994.6
+     - 1084.5 / 544.2 / 2164.6
+     - 911.7 / 456.9 / 1821.0
+     - 1001.5 / 503.1 / 1997.6
+     - 1000.0 / 502.1 / 1995.5
 
 - The model's default parameters are the tt column, typed in from the model bench at tt
   (`signoff sim signoff/dulfuse.toml model --corner tt` on the extracted core, run on the tree
-  that became commit 8d637e4); the CI run above gave the same values. The sequencer's
+  that became commit 6aad29d); the CI run above gave the same values. The sequencer's
   testbench runs the model on these defaults.
 - V_TH_ON is the fit of the R_on law at two gate voltages, not the device's threshold. At ff_hot,
   85 C, R_on hardly changes with overdrive, so the fit comes out negative. It only scales R_on
   and the delay away from VDD_SET.
-- The model's V_OS (+0.57 mV at tt) agrees with the mean offset taken in place at the trip
-  (+0.51 mV over 40 samples), though it is measured without a fuse.
-- The model's t_read (3.6 ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
-  specification's strobe_to_valid (5.66 ns at ss_cold) is the transistors' own figure.
+- The three tap switches are alike, but each carries its own tap's current at its own drain
+  voltage, so R_on,rep differs by up to 1 ohm between the modes.
+- The model's V_OS (+0.22 mV at tt) lies within the spread of the offset taken in place at the
+  trip (+0.11 mV mean, 0.96 mV sigma over 40 samples), though it is measured without a fuse.
+- The model's t_read (4.1 ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
+  specification's strobe_to_valid (6.72 ns at ss_cold) is the transistors' own figure.
 
 The sequencer
 -------------
@@ -728,16 +983,17 @@ routed netlist with its extracted parasitics and a 5 % derate.
    * - route violations
      - 0
    * - setup slack, slow / fast
-     - 3.39 / 4.33 ns
+     - 3.54 / 4.39 ns
    * - hold slack, slow / fast
-     - 0.348 / 0.114 ns
+     - 0.356 / 0.118 ns
    * - standard-cell area (no fillers)
-     - 3891.9 um2, 219 cells (45 flip-flops)
+     - 4331 um2, 229 cells (49 flip-flops)
    * - die / core
-     - 142.6 x 142.6 um / 107.0 x 105.8 um
+     - 148.2 x 148.2 um / 12365 um2
 
 The setup figure is the release of rst_n, bounded to 5 ns; the worst path within the clock
-domain has 13.8 ns. The worst hold path is the done output at the fast corner. Both corners are
+domain, from the mode input, has 13.3 ns. The worst hold path is the err output at the fast
+corner. Both corners are
 timed on one RC extraction, with no separate worst and best RC corners.
 
 Area
@@ -750,10 +1006,10 @@ Area
      - Area
      - Source
    * - core (bias, mirror, reference leg, latch)
-     - 10534 um2
+     - 10604 um2
      - layout/core.py, DRC clean, LVS matched (core.toml)
    * - sequencer
-     - 3892 um2 of cells in a 142.6 x 142.6 um die
+     - 4331 um2 of cells in a 148.2 x 148.2 um die
      - ORFS, ihp-sg13g2
 
 The column, the input buffers and the program path are not drawn here. Area is reported and

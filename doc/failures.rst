@@ -78,8 +78,11 @@ Benches
   small, at node vref), and the search took that short run's last BIT as its decision. signoff
   refused both runs, so trip_spread and both margin spreads gave no figure at ff_hot (CI run on
   6aad29d). The default solver stopped there as well, and a 0.25 ns limit did not; both samples
-  then ended every search on the same values as before. Fix: the offset decks step at 0.25 ns
-  at most.
+  then ended every search on the same values as before. The same run's planted faults stopped
+  the same way in the trip bench at ff_hot (select_tenth_width, ref_half_width) and in the model
+  bench's MR1 search (select_tenth_width_model), so they caught nothing. Fix: every search deck
+  (offset, margin offset, trip and the model bench's) steps at 0.25 ns at most; each of those
+  runs, repeated so, ran to its end.
 
 Latch
 -----

@@ -241,8 +241,7 @@ def plot_margin(spec, values, limits):
             for (corner, value), trip in zip(row_values(values, row), trips):
                 if not math.isclose(trip, value, rel_tol=1e-6):
                     raise PlotError(f"trip/{corner}/run.log and values.csv differ on {figure_name}")
-        axes.plot(places - 0.1, trips, "o", color=colour, markersize=4,
-                  label=f"{mode}, trip bench" if mode == "normal" else mode)
+        axes.plot(places - 0.1, trips, "o", color=colour, markersize=4, label=f"{mode}, trip bench")
         for corner in ("ss_cold", "ff_hot"):
             if corner not in corners:
                 continue
@@ -254,6 +253,7 @@ def plot_margin(spec, values, limits):
                 axes.text(corners.index(corner) + 0.18, mean + side * 3 * sigma,
                           f"{mean + side * 3 * sigma:.0f}", va="center", fontsize=6, color=colour)
     axes.set_yscale("log")
+    axes.minorticks_off()
     axes.set_yticks([300, 500, 650, 1000, 1500, 2000, 2800], ["300", "500", "650", "1000", "1500",
                                                               "2000", "2800"])
     axes.set_xticks(places, corners)

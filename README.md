@@ -44,9 +44,29 @@ While EN is low, NG and NC sit at VDD and the OTA's tail and D1, FS, REF and the
 are pulled to ground, so every net of the core has a defined level.
 
 The real-number model (model/dulfuse_model.sv) gives the bit and the read delay from the fuse
-resistance, the supply and the temperature, with parameters that the model bench takes from
-block runs at each corner. The sequencer (rtl/dulfuse_seq.sv) is checked around the model in
+resistance, the supply, the temperature and the read mode, with parameters that the model bench
+takes from block runs at each corner. The sequencer (rtl/dulfuse_seq.sv) is checked around the model in
 Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
+
+## Ports
+
+| block | port | direction | what it does |
+|---|---|---|---|
+| dulfuse_analog | VDD, VSS | supply | 1.08 to 1.32 V |
+| | VREF | input | 0.25 V from the chip's reference |
+| | BIAS_EN | input | bias on; low clears BIT and pulls every core net to a rail |
+| | TAP_LO, TAP_NOM, TAP_HI | input | one-hot reference tap: MR0, normal, MR1 |
+| | SEL0 to SEL15 | input | one-hot fuse select |
+| | PRE | input | grounds FS for one cycle before a fuse settles |
+| | STROBE | input | the latch decides on its rising edge |
+| | BIT | output | 1 for a blown fuse |
+| dulfuse_seq | clk, rst_n | input | 40 MHz; asynchronous reset, active low |
+| | start, mode[1:0] | input | a rising edge starts a read in the mode sampled with it |
+| | bit_in | input | BIT |
+| | bias_en, tap_lo, tap_nom, tap_hi, sel[15:0], pre, strobe | output | to the analog block |
+| | data[15:0], done, err | output | shadow register; high after a read; high with done after a start with mode 11 |
+
+The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence.
 
 ## Departures from the planned architecture
 
@@ -56,13 +76,14 @@ Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
   the decision, and the classical StrongARM gave 6.8 mV offset sigma over 40 samples on the
   whole read path against the 4 mV limit (offset bench, schematic, the first cut's latch). The
   input pair therefore drains straight into the NMOS regeneration pair, with equalise and reset
-  switches as planned (1.40 mV sigma on the extracted core, the CI run of the results below).
+  switches as planned (0.96 mV sigma on the extracted core with a 24u/0.5u pair, the CI run of
+  the results below).
 - **The decision reaches the SR latch through a decision stage, not inverters.** The first stage's
   winner stops at 0.6 to 0.85 V (schematic), so it drives only the gates of two NMOS pull-downs on
   nodes precharged while STROBE is low, held by weak cross-coupled PMOS keepers. The threshold is
   an NMOS Vt, which does not follow VDD. The inverters it replaced left an intact read 3.4 sigma
   from the clear NAND's threshold at sf, 1.32 V and 85 C (40 mismatch samples of the delay
-  stimulus, schematic); the decision stage's nodes sit within 0.061 % of VDD of their rails 20 ns
+  stimulus, schematic); the decision stage's nodes sit within 0.080 % of VDD of their rails 20 ns
   after each strobe (decision_level, extracted core, the CI run below).
 - **The bias loop's stability is shown on the schematic blocks.** The loop can't be broken
   inside an extracted netlist, so bias_loop keeps the bias and the mirror as schematics.
@@ -82,11 +103,15 @@ Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 204a34a, with an
-empty HOME, on 8 cores: 30 minutes in all (`signoff run signoff/dulfuse.toml`: spec 1459 s,
-faults 340 s; `signoff run signoff/core.toml`: under 30 s). The last lines were SIGNOFF PASS for
-both configurations. doc/datasheet.rst holds every figure at each corner, the model's
-parameters, the trip spread with mismatch, the noise estimate and the plots.
+All figures below come from one run of `.ci/run` on a fresh clone of commit 1a0b9ca, with an
+empty HOME, on 8 cores: 44 minutes in all (`signoff run signoff/dulfuse.toml`: spec
+1819 s, faults 824 s; `signoff run signoff/core.toml`: under 30 s). The last lines were
+SIGNOFF PASS for both configurations. CI aims at 30 minutes and this run took 44. The spec
+phase took 30 minutes (240 CPU-minutes on 8 cores; the plan's design review puts the landing
+before the margin modes at 150 to 185), and the six planted faults then ran side by side for 14 minutes, as
+long as the slowest: select_tenth_width_model, whose model bench runs at all five corners
+(823 s), then select_tenth_width (661 s), mr1_tap_at_six (500 s) and ref_half_width (359 s). doc/datasheet.rst holds every figure at each corner, the
+model's parameters, the trip spread with mismatch, the noise estimate and the plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
 build/gds/dulfuse_core.gds with its wire capacitances, beside the schematic column (fuse cells,
@@ -98,56 +123,74 @@ the schematic".
 |---|---|---|---|---|
 | read_typical | 0 bits | 0 | tt | extracted core |
 | read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core |
-| trip_resistance | 650 to 1500 ohm | 921.6 to 1093 | ff_hot to ss_cold (tt 1006) | extracted core |
-| trip_resistance_stretch | 800 to 1250 ohm | 921.6 to 1093 | ff_hot to ss_cold | extracted core |
-| latch_offset_sigma | at most 4 mV | 1.40 | tt, 40 samples | extracted core |
-| latch_offset_sigma_stretch | at most 2.5 mV | 1.40 | tt, 40 samples | extracted core |
-| strobe_to_valid | at most 20 ns | 5.66 | ss_cold | extracted core |
-| supply_current | at most 320 uA | 214.7 | tt | extracted core |
+| trip_resistance | 650 to 1500 ohm | 912.4 to 1086.4 | ff_hot to ss_cold | extracted core |
+| trip_resistance_stretch | 800 to 1250 ohm | 912.4 to 1086.4 | ff_hot to ss_cold | extracted core |
+| latch_offset_sigma | at most 4 mV | 0.96 | tt, 40 samples | extracted core |
+| latch_offset_sigma_stretch | at most 2.5 mV | 0.96 | tt, 40 samples | extracted core |
+| strobe_to_valid | at most 20 ns | 6.72 | ss_cold | extracted core |
+| supply_current | at most 320 uA | 214.8 | tt | extracted core |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
 | bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
-| model_trip_agreement | at most 10 % | 0.055 to 0.494 | worst ff_hot | model against extracted core |
-| logic_bench_failures | 0 checks | 0 | 68 reads, Icarus | RTL and model |
+| model_trip_agreement | at most 10 % | 0.062 to 0.173 | worst ss_cold | model against extracted core |
+| logic_bench_failures | 0 checks | 0 | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
 | logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
 | flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
-| flow_setup_slack | at least 0 ns | 3.39 | slow corner, 5 % derate | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.114 | fast corner, 5 % derate | routed sequencer |
-| model_trip (project) | 650 to 1500 ohm | 917.0 to 1093.5 | ff_hot to ss_cold | model |
-| trip_others_open (project) | 650 to 1500 ohm | 932.2 to 1098.3 | ff_hot to ss_cold | extracted core |
-| trip_others_intact (project) | 650 to 1500 ohm | 922.9 to 1091.7 | ff_hot to ss_cold | extracted core |
-| decision_level (project) | at most 10 % | 0.061 worst | ff_hot, 1.08 V; every corner at 1.08 and 1.32 V | extracted core |
+| flow_setup_slack | at least 0 ns | 3.54 | slow corner, 5 % derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.118 | fast corner, 5 % derate | routed sequencer |
+| model_trip (project) | 650 to 1500 ohm | 911.7 to 1084.5 | ff_hot to ss_cold | model |
+| trip_others_open (project) | 650 to 1500 ohm | 924.2 to 1091.7 | ff_hot to ss_cold | extracted core |
+| trip_others_intact (project) | 650 to 1500 ohm | 913.7 to 1085.1 | ff_hot to ss_cold | extracted core |
+| decision_level (project) | at most 10 % | 0.080 worst | ff_hot, 1.32 V; every corner at 1.08 and 1.32 V | extracted core |
 | off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | 844.3 to 1184.5 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| trip_spread (project) | 650 to 1500 ohm | 853.8 to 1158.2 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| trip_margin_low (project) | 300 to 650 ohm | 460.6 to 545.1 | ff_hot to ss_cold | extracted core |
+| trip_margin_high (project) | 1500 to 2800 ohm | 1827.9 to 2167.2 | ff_hot to ss_cold | extracted core |
+| trip_margin_low_spread (project) | 300 to 650 ohm | 398.5 to 610.0 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1770.9 to 2255.3 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| leg_capacitance_match (project) | at most 4 % | 3.17 worst | sf_hot; every corner, worst of the three modes | extracted core |
+| margin_read_errors (project) | 0 bits | 0 in each mode | tt | extracted core, sequencer in d_cosim |
+| model_margin_agreement (project) | at most 10 % | 0.115 to 0.949 | worst ff_hot | model against extracted core |
+| read_time (project) | at most 2.3 us | 2.1587 in all 10 runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
 
 | check | result |
 |---|---|
 | DRC of the core (core.toml) | 0 errors |
 | LVS of the core (core.toml) | match |
-| area of the core | 10534 um2, reported and not bound |
-| area of the sequencer | 3891.9 um2 of cells (219), reported and not bound |
-| fault select_tenth_width | caught by trip_resistance |
-| fault select_tenth_width_model (same patch) | caught by model_trip (-213.1 to 156.2 ohm) |
-| fault ref_half_width | caught by trip_resistance |
-| fault capture_on_strobe | caught by logic_bench_failures (8056 failed checks) |
+| area of the core | 10604 um2, reported and not bound |
+| area of the sequencer | 4331 um2 of cells (229), reported and not bound |
+| fault select_tenth_width | caught by trip_resistance (300.7 ohm, the edge of the trip bench's search, at every corner) |
+| fault select_tenth_width_model (same patch) | caught by model_trip (-221.21 to 148.07 ohm at the five corners, every one outside) |
+| fault ref_half_width | caught by trip_resistance (1819.4 to 2155.6 ohm at the five corners, every one outside) |
+| fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
+| fault mr1_tap_at_six | caught by trip_margin_high (1372.3 to 1626.2 ohm, below 1500 at ff_hot, tt and fs_cold) |
+| fault mode_swapped | caught by logic_bench_failures (7929 failed checks) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 40 passed |
+| unit tests | 54 passed |
 
 Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
 run, 8 at once; the flow uses two):
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
-| read (extracted, 16 bits) | 11 | 298 s | 317 s | 3271 s |
-| offset (one sample; latch_offset_sigma and trip_spread) | 120 | 43 s | 74 s | 5139 s |
-| trip_others | 5 | 173 s | 188 s | 838 s |
-| delay (decision_level and strobe_to_valid) | 11 | 72 s | 98 s | 828 s |
-| model (block runs, both trip searches) | 5 | 112 s | 126 s | 562 s |
-| trip | 5 | 47 s | 52 s | 239 s |
-| startup | 5 | 27 s | 31 s | 137 s |
-| flow (ORFS and timing) | 1 | 78 s | 78 s | 78 s |
-| logic, offstate, bias_loop | 16 | 1 s | 16 s | 29 s |
+| offset (one sample: normal, MR0 and MR1 searches) | 120 | 60 s | 72 s | 7178 s |
+| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 309 s | 327 s | 3303 s |
+| trip_others | 5 | 173 s | 218 s | 905 s |
+| model (block runs, three mode trip searches) | 5 | 165 s | 184 s | 825 s |
+| delay (decision_level and strobe_to_valid) | 11 | 71 s | 86 s | 821 s |
+| margin_read (three whole reads) | 1 | 695 s | 695 s | 695 s |
+| trip (three modes) | 5 | 63 s | 68 s | 314 s |
+| flow (ORFS and timing) | 1 | 160 s | 160 s | 160 s |
+| startup | 5 | 29 s | 33 s | 149 s |
+| legcap | 5 | 5 s | 5 s | 24 s |
+| bias_loop, logic, offstate | 16 | | 1 s | 13 s |
+| all of the spec phase | | | | 14386 s (240 CPU-minutes) |
+
+The offset bench was profiled before the margin rows went in: a sample's time was almost all
+matrix factoring of its 38 ns transients. KLU and a step limit halved it (0.5 ns; 0.25 ns now,
+after two ff_hot samples stopped at 0.5 ns), which paid for most of the two margin searches
+that each sample now adds. The margin_read run is the longest single run.
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
@@ -190,7 +233,7 @@ there a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no row now.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows, and the R_REF, select-width and capture-edge faults; the core is listed with its layout, so its benches simulate the extraction |
+| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows, and the reference-width, select-width, capture-edge, MR1-tap and swapped-mode faults; the core is listed with its layout, so its benches simulate the extraction |
 | signoff/core.toml | analog | the core alone: DRC, LVS, extraction, the off-state row and the missing-contact fault |
 
 ## Building and running
