@@ -43,10 +43,13 @@ $(COSIM)/dulfuse_seq.so: $(COSIM_SOURCES)
 
 # LAYOUT
 # Always redrawn: a planted fault patches the script and rebuilds through this target.
+# The kit's PCell library writes each preprocessed module under one fixed name in the temp
+# folder and deletes it after loading, so two trees drawing at once collide; each tree draws
+# with its own temp folder.
 gds:
-	mkdir -p build/gds
+	mkdir -p build/gds/tmp
 	rm -f $(GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=$(GDS)
+	TMPDIR=$(abspath build/gds/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd out=$(GDS)
 	test -f $(GDS)
 
 # PLOTS

@@ -175,3 +175,8 @@ Layout
   C(REF) came within 3.3 % of C(FS) in each mode at tt, ss_cold and ff_hot (legcap bench,
   extracted core); thirteen bits, the first try, left it at 16 %. The datasheet holds the
   figures of the core as built.
+- **Two drawings at once.** The kit's PCell library writes each preprocessed module to a fixed
+  name in the temp folder (bondpad_code_pre.py and the like) and deletes it after loading. Two
+  planted faults that rebuild the GDS ran side by side, one deleted the other's file, that
+  drawing found no rppd PCell, and the fault counted as not caught (CI run on 3ebfb27; the run
+  on 1a0b9ca had passed by timing). Fix: `make gds` gives KLayout a temp folder inside the tree.
