@@ -33,8 +33,9 @@ units past the tap hang from it and carry no current.
      - low-voltage PMOS cascode, 10u/2u units four to a branch, interdigitated with dummies
    * - dulfuse_refleg
      - the reference string with its three tap switches; dummy load equal to the column's
-     - 8 rppd units with taps after 2, 4 and 8 (498, 995 and 1991 ohm at tt), three 8u/0.13u
-       NMOS, ten rsil links with off switches and an idle precharge device
+     - 8 rppd units with taps after 2, 4 and 8 (498, 995 and 1991 ohm at tt, model bench of the
+       CI run in Results), three 8u/0.13u NMOS, ten rsil links with off switches and an idle
+       precharge device
    * - dulfuse_latch
      - compares FS with REF on STROBE; holds BIT in a NAND SR latch cleared by EN
      - 24u/0.5u PMOS input pair, 4u/1u NMOS regeneration pair, NMOS decision stage with weak keepers
@@ -57,8 +58,8 @@ Departures from the specification's architecture
   pair leaves saturation first. The classical StrongARM gave 6.8 mV offset sigma over 40 samples
   on the whole read path (offset bench, schematic, the first cut), against the 4 mV limit. The
   input pair now drains straight into the NMOS regeneration pair, with the equalise and reset
-  switches kept: 0.96 mV sigma at tt on the extracted core, with the 24u/0.5u pair that MR0's
-  spread at ss_cold asked for.
+  switches kept: 0.96 mV sigma at tt on the extracted core (offset bench, the CI run in
+  Results), with the 24u/0.5u pair that MR0's spread at ss_cold asked for.
 - **Decision stage.** The first stage's winner stops at 0.6 to 0.85 V, so it drives the gates of
   two NMOS pull-downs on nodes precharged while STROBE is low, held by weak PMOS keepers, in place
   of inverters whose threshold followed VDD. The inverters left an intact read 3.4 sigma from the
