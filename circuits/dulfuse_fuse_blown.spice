@@ -1,9 +1,13 @@
-.subckt dulfuse_fuse_blown FS VSS SEL rlink=3k
+.subckt dulfuse_fuse_blown PL VCAS VSS SEL PG rlink=3k
 * LINK
 * A blown link is modelled as a plain resistor of 3.0 kohm in place of the rsil
 * link, the specification's model of a blown fuse. It is no drawn device.
-rlink FS D {rlink}
+rlink PL D {rlink}
 
-* SELECT
-xsel D SEL VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; same switch as an intact bit
+* READ
+xcas D VCAS S VSS sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u    ; same devices as an intact bit
+xsel S SEL VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* PROGRAM SINK
+xsink D PG VSS VSS sg13_hv_nmos w=64u l=0.45u as=21.76p ad=21.76p ps=128.68u pd=128.68u
 .ends dulfuse_fuse_blown
