@@ -1,14 +1,22 @@
 Dulfuse strobe to valid bit, blown then intact fuse
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column.spice
+.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_fuse_bit.spice
+.include ../circuits/dulfuse_fuse_blown.spice
+.include ../circuits/dulfuse_shifter.spice
+.include ../circuits/dulfuse_vddgood.spice
+.include ../circuits/dulfuse_driver.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vref=0.25
+.param vdd=1.2 vref=0.25 vqps=3.3
 .options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCE
+vqps vqps 0 {vqps}
 vdd vdd 0 {vdd}
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
@@ -47,9 +55,13 @@ xwsel0 sel0 0 cparasitic c=5f
 xwsel1 sel1 0 cparasitic c=5f
 
 * CORE, COLUMN AND LOAD
-xcore vdd 0 vref en 0 tap_nom 0 strobe fs ref bit dulfuse_core
-xcolumn fs 0 sel0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre dulfuse_column
-xwdummy ref 0 cparasitic c=20f
+xcore vdd 0 vref en 0 tap_nom 0 strobe fs ref rt bit dulfuse_core
+xcolumn fs pl vdd vqps 0 en vbad sel0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
+xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn
+xvddgood vqps vdd 0 vbad dulfuse_vddgood
+xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver    ; idle, program enable low
+xwfs fs 0 cparasitic c=5f
+xwref ref 0 cparasitic c=5f
 xwbit bit 0 cparasitic c=200f
 xshadow q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
 

@@ -20,6 +20,15 @@ MODES = {
     "high": (2, "tap_hi", 8, (0, 3600)),
 }
 TAPS = ("tap_lo", "tap_nom", "tap_hi")
+NETLISTS = ("dulfuse_column", "dulfuse_column_open", "dulfuse_analog", "dulfuse_refcolumn",
+            "dulfuse_shifter", "dulfuse_vddgood", "dulfuse_driver")
+# Program path at rest, on FS's and REF's far sides as in the whole block.
+PROGRAM_IDLE = """vqps vqps 0 {vqps}
+xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn
+xvddgood vqps vdd 0 vbad dulfuse_vddgood
+xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver
+xwfs fs 0 cparasitic c=5f
+xwref ref 0 cparasitic c=5f"""
 PARAMETER_SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 
 
@@ -43,9 +52,7 @@ def run_deck(folder, name, body):
     deck.write_text(
         f"Dulfuse model bench: {name}\n"
         f".include {environment('SIGNOFF_HEADER')}\n"
-        f".include {environment('SIGNOFF_NETLIST')}\n"
-        f".include {ROOT}/circuits/dulfuse_column.spice\n"
-        f".include {ROOT}/circuits/dulfuse_analog.spice\n"
+        f".include {environment('SIGNOFF_NETLIST')}\n" "".join(f".include {ROOT}/circuits/{name}.spice\n" for name in NETLISTS) +
         f".include {STDCELLS}\n"
         f"{body}\n.end\n")
     with open(log, "w") as output:
@@ -102,7 +109,9 @@ ren en_src en 1k
 {tap_drivers(mode)}
 vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 1k
-xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref bit dulfuse_core
+vpre pre 0 0
+xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref rt bit dulfuse_core
+{PROGRAM_IDLE}
 vfs fs_src 0 0.05
 rfs fs_src fs 1m
 vrp ref_src 0 0
@@ -182,11 +191,15 @@ echo "result r_b_hot $&r_b_hot"
 
 
 def select_switch(folder, vdd, temp, i_fuse):
-    """On-resistance of the column's select switch below a 1 kohm link, carrying I_FUSE."""
+    """On-resistance of the fuse leg's switches (isolation, cascode and select) about a 1 kohm
+    link, carrying I_FUSE. Every gate follows VDD, so the law's threshold comes from VDD
+    lowered by 0.1 V."""
     body = f"""
-vsel sel 0 {vdd}
+vsupply vdd 0 {vdd}
+vqps vqps 0 {{vqps}}
 ifs 0 fs {i_fuse}
-xbit fs 0 sel dulfuse_fuse_blown rlink=1k
+xcolumn fs pl vdd vqps 0 vdd vbad vdd {' '.join(['0'] * 15)} 0 {' '.join(['0'] * 16)} dulfuse_column_open rblown=1k
+xvddgood vqps vdd 0 vbad dulfuse_vddgood
 .control
 * results outlive each analysis's own plot only if declared first
 let r_on = 0
@@ -195,11 +208,11 @@ let r_on_hot = 0
 op
 let r_on = v(fs) / {i_fuse} - 1000
 echo "result r_on $&r_on"
-alter vsel dc = {vdd - 0.1}
+alter vsupply dc = {vdd - 0.1}
 op
 let r_on_low = v(fs) / {i_fuse} - 1000
 echo "result r_on_low $&r_on_low"
-alter vsel dc = {vdd}
+alter vsupply dc = {vdd}
 option temp={temp + 10}
 op
 let r_on_hot = v(fs) / {i_fuse} - 1000
@@ -231,9 +244,9 @@ xwen en 0 cparasitic c=10f
 xwstrobe strobe 0 cparasitic c=10f
 xwpre pre 0 cparasitic c=10f
 {taps}
-xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref bit dulfuse_core
-xcolumn fs 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre dulfuse_column
-xwdummy ref 0 cparasitic c=20f
+xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref rt bit dulfuse_core
+xcolumn fs pl vdd vqps 0 en vbad 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
+{program}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 vfs fs_src 0 pwl {fs}
@@ -259,7 +272,7 @@ def latch_offset(folder, vdd, v_ref0, i_fuse, r_leg):
     v_balance = v_ref0 - i_fuse * r_leg
     body = LATCH_FIXTURE.format(
         pre=pulses(vdd, [(2, 12)]), strobe=pulses(vdd, [(25, 49)]),
-        fs=f"0 {{vfs}}", r_leg=r_leg, taps=tap_drivers("normal")) + f"""
+        fs=f"0 {{vfs}}", r_leg=r_leg, taps=tap_drivers("normal"), program=PROGRAM_IDLE) + f"""
 .param vfs={v_balance}
 .control
 save v(bit) v(fs) v(ref) v(vdd)
@@ -316,7 +329,7 @@ def latch_delay(folder, vdd, r_leg, v_threshold):
     body = LATCH_FIXTURE.format(
         pre=pulses(vdd, [(2, 12), (52, 62), (102, 112), (152, 162)]),
         strobe=pulses(vdd, [(25, 49), (75, 99), (125, 149), (175, 199)]),
-        fs=" ".join(points), r_leg=r_leg, taps=tap_drivers("normal")) + f"""
+        fs=" ".join(points), r_leg=r_leg, taps=tap_drivers("normal"), program=PROGRAM_IDLE) + f"""
 .control
 save v(bit) v(strobe_src)
 tran 0.1n 200n
@@ -364,7 +377,8 @@ vpre pre_src 0 pwl {pulses(vdd, [(2, 12)])}
 rpre pre_src pre 1k
 vstrobe strobe_src 0 pwl {pulses(vdd, [(25, 49)])}
 rstrobe strobe_src strobe 1k
-xdut vdd 0 vref en tap_lo tap_nom tap_hi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={{rtest}}
+vqps vqps 0 {{vqps}}
+xdut vdd vqps 0 vref en tap_lo tap_nom tap_hi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bit dulfuse_analog rblown={{rtest}}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 .control

@@ -1,16 +1,24 @@
 Dulfuse noise of the legs at the latch inputs and of the latch, estimated with .noise
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column.spice
+.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_fuse_bit.spice
+.include ../circuits/dulfuse_fuse_blown.spice
+.include ../circuits/dulfuse_shifter.spice
+.include ../circuits/dulfuse_vddgood.spice
+.include ../circuits/dulfuse_driver.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vref=0.25
+.param vdd=1.2 vref=0.25 vqps=3.3
 .param rfuse=1k
 * ngspice has no noise analysis under KLU, so the sparse solver is named here.
 .options method=gear reltol=1e-4 sparse
 
 * SUPPLIES AND REFERENCE
+vqps vqps 0 {vqps}
 vdd vdd 0 {vdd}
 vvref vref_src 0 {vref}
 rvref_a vref_src vref_a 1k
@@ -22,9 +30,13 @@ xbufen_a en_a vdd vdd 0 sg13g2_buf_2
 xbufstrobe_a strobe_a 0 vdd 0 sg13g2_buf_2
 xbufsel_a sel_a vdd vdd 0 sg13g2_buf_1
 xbuftap_a tap_a vdd vdd 0 sg13g2_buf_1
-xcore_a vdd 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a bit_a dulfuse_core
-xcolumn_a fs_a 0 0 sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column rblown={rfuse}
-xwdummy_a ref_a 0 cparasitic c=20f
+xcore_a vdd 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a rt_a bit_a dulfuse_core
+xcolumn_a fs_a pl_a vdd vqps 0 en_a vbad_a 0 sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column rblown={rfuse}
+xrefcolumn_a ref_a rt_a vdd vqps 0 0 dulfuse_refcolumn
+xvddgood_a vqps vdd 0 vbad_a dulfuse_vddgood
+xdriver_a vqps vdd 0 vref_a 0 vbad_a pl_a dulfuse_driver    ; idle, program enable low
+xwfs_a fs_a 0 cparasitic c=5f
+xwref_a ref_a 0 cparasitic c=5f
 xwbit_a bit_a 0 cparasitic c=200f
 
 * COPY B, LATCH ON IDEAL INPUTS
@@ -36,7 +48,7 @@ vhold strobe_in_b strobe_step 0
 vstep strobe_step 0 pwl(0 0 5n 0 5.2n {vdd})
 xbufen_b en_b vdd vdd 0 sg13g2_buf_2
 xbufstrobe_b strobe_b strobe_in_b vdd 0 sg13g2_buf_2
-xcore_b vdd 0 vref_b en_b 0 0 0 strobe_b fs_b ref_b bit_b dulfuse_core
+xcore_b vdd 0 vref_b en_b 0 0 0 strobe_b fs_b ref_b rt_b bit_b dulfuse_core
 xwbit_b bit_b 0 cparasitic c=200f
 
 .control

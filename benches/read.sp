@@ -2,15 +2,23 @@ Dulfuse whole read: analog path on transistors, sequencer in d_cosim
 .include ../circuits/dulfuse_analog.spice
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column.spice
+.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_fuse_bit.spice
+.include ../circuits/dulfuse_fuse_blown.spice
+.include ../circuits/dulfuse_shifter.spice
+.include ../circuits/dulfuse_vddgood.spice
+.include ../circuits/dulfuse_driver.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vref=0.25
+.param vdd=1.2 vref=0.25 vqps=3.3
 .options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
+vqps vqps 0 {vqps}
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
@@ -69,7 +77,7 @@ rstrobe strobe_l strobe 1k
 
 * READ PATH
 * Column pattern 0xAAAA: odd fuses blown (3.0 kohm), even fuses intact (200 ohm).
-xdut vdd 0 vref bias_en tap_lo tap_nom tap_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 pre strobe bit dulfuse_analog
+xdut vdd vqps 0 vref bias_en tap_lo tap_nom tap_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 pre strobe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bit dulfuse_analog
 xwbit bit 0 cparasitic c=200f
 
 .control

@@ -1,12 +1,22 @@
 Dulfuse bias start-up from enable and from supply ramp, on the core
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column.spice
+.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_fuse_bit.spice
+.include ../circuits/dulfuse_fuse_blown.spice
+.include ../circuits/dulfuse_shifter.spice
+.include ../circuits/dulfuse_vddgood.spice
+.include ../circuits/dulfuse_driver.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vref=0.25
+.param vdd=1.2 vref=0.25 vqps=3.3
 .options method=gear reltol=1e-4
+
+* PROGRAM SUPPLY
+vqps vqps 0 {vqps}
 
 * COPY A, ENABLE RISES AT 100 NS
 vsupply_a vdd_source_a 0 {vdd}
@@ -21,10 +31,14 @@ xbufen_a en_a en_in_a vdd_a 0 sg13g2_buf_2
 xbufstrobe_a strobe_a strobe_in_a vdd_a 0 sg13g2_buf_2
 xbufsel_a sel_a sel_in_a vdd_a 0 sg13g2_buf_1
 xbuftap_a tap_a en_in_a vdd_a 0 sg13g2_buf_1
-xcore_a vdd_a 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a bit_a dulfuse_core
+xcore_a vdd_a 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a rt_a bit_a dulfuse_core
 vsense_a fs_a column_a 0
-xcolumn_a column_a 0 sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
-xwdummy_a ref_a 0 cparasitic c=20f
+xcolumn_a column_a pl_a vdd_a vqps 0 en_a vbad_a sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
+xrefcolumn_a ref_a rt_a vdd_a vqps 0 0 dulfuse_refcolumn
+xvddgood_a vqps vdd_a 0 vbad_a dulfuse_vddgood
+xdriver_a vqps vdd_a 0 vref_a 0 vbad_a pl_a dulfuse_driver    ; idle, program enable low
+xwfs_a column_a 0 cparasitic c=5f
+xwref_a ref_a 0 cparasitic c=5f
 xwbit_a bit_a 0 cparasitic c=200f
 
 * COPY B, ENABLE HIGH WHILE THE SUPPLY RAMPS
@@ -39,10 +53,14 @@ xbufen_b en_b en_in_b vdd_b 0 sg13g2_buf_2
 xbufstrobe_b strobe_b strobe_in_b vdd_b 0 sg13g2_buf_2
 xbufsel_b sel_b sel_in_b vdd_b 0 sg13g2_buf_1
 xbuftap_b tap_b en_in_b vdd_b 0 sg13g2_buf_1
-xcore_b vdd_b 0 vref_b en_b 0 tap_b 0 strobe_b fs_b ref_b bit_b dulfuse_core
+xcore_b vdd_b 0 vref_b en_b 0 tap_b 0 strobe_b fs_b ref_b rt_b bit_b dulfuse_core
 vsense_b fs_b column_b 0
-xcolumn_b column_b 0 sel_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
-xwdummy_b ref_b 0 cparasitic c=20f
+xcolumn_b column_b pl_b vdd_b vqps 0 en_b vbad_b sel_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
+xrefcolumn_b ref_b rt_b vdd_b vqps 0 0 dulfuse_refcolumn
+xvddgood_b vqps vdd_b 0 vbad_b dulfuse_vddgood
+xdriver_b vqps vdd_b 0 vref_b 0 vbad_b pl_b dulfuse_driver    ; idle, program enable low
+xwfs_b column_b 0 cparasitic c=5f
+xwref_b ref_b 0 cparasitic c=5f
 xwbit_b bit_b 0 cparasitic c=200f
 
 * UNIT RESISTOR

@@ -2,11 +2,18 @@ Dulfuse trip resistance in normal mode, MR0 and MR1: bisection on the selected f
 .include ../circuits/dulfuse_analog.spice
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column.spice
+.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_fuse_bit.spice
+.include ../circuits/dulfuse_fuse_blown.spice
+.include ../circuits/dulfuse_shifter.spice
+.include ../circuits/dulfuse_vddgood.spice
+.include ../circuits/dulfuse_driver.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vref=0.25
+.param vdd=1.2 vref=0.25 vqps=3.3
 .param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
 * KLU and a 0.5 ns step limit cut a search step to a third. At tt on the schematic all three
 * searches ended where the default solver's did, so every step decided alike. At 0.5 ns the
@@ -16,6 +23,7 @@ Dulfuse trip resistance in normal mode, MR0 and MR1: bisection on the selected f
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
+vqps vqps 0 {vqps}
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
@@ -38,7 +46,7 @@ vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
-xdut vdd 0 vref en taplo tapnom taphi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe bit dulfuse_analog rblown={rtest}
+xdut vdd vqps 0 vref en taplo tapnom taphi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bit dulfuse_analog rblown={rtest}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 

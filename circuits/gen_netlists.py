@@ -10,6 +10,9 @@ BITS = 16
 MARGIN = (None, 700, 1600, 3000)
 # Column of the program bench: bit 7 is programmed, with bit 6 intact and bit 8 blown.
 PROGRAMMED = 7
+# Dummy bits on the reference leg's string: PL's sixteen, less what the string and the tap
+# branches already hang there (leg capacitance bench).
+REFERENCE_BITS = 15
 PROGRAM_PATTERN = 0x552A
 TAPS = ("TAP_LO", "TAP_NOM", "TAP_HI")
 HERE = pathlib.Path(__file__).parent
@@ -46,11 +49,16 @@ def column(name, title, links, heated=None):
 
 def reference_column():
     """The load of PL without the read path, hung on the reference leg's string (RT)."""
-    lines = [note("PL's load for the reference leg."),
-             ".subckt dulfuse_refcolumn RT VDD VQPS VSS",
+    lines = [note("PL's load and FS's precharge for the reference leg."),
+             ".subckt dulfuse_refcolumn REF RT VDD VQPS VSS PRE",
+             "* PRECHARGE",
+             "* REF is cleared with FS, so both legs start each bit from VSS and rise with equal time",
+             "* constants. A leg near the trip then crosses REF at the strobe however far PL has settled.",
+             "xpre REF PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; equal to the column's",
+             "",
              "* DUMMY BITS",
              "* Every select and sink held off, so only their capacitance and leakage reach RT."]
-    lines += [f"xdbit{k} RT VDD VSS VSS VSS dulfuse_fuse_bit" for k in range(BITS)]
+    lines += [f"xdbit{k} RT VDD VSS VSS VSS dulfuse_fuse_bit" for k in range(REFERENCE_BITS)]
     lines += ["", "* DRIVER OUTPUT",
               "xdout RT VQPS VQPS VQPS dulfuse_driver_output    ; off copy of the program current source",
               "", "* WIRE LOAD", "xwire RT VSS cparasitic c=20f    ; as the column line", ".ends dulfuse_refcolumn"]
@@ -71,7 +79,7 @@ def analog(name, column_name):
     lines += ["", "* CORE AND COLUMN",
               f"xcore VDD VSS VREF en {' '.join(tap.lower() for tap in TAPS)} strobe FS REF RT BIT dulfuse_core",
               f"xcolumn FS PL VDD VQPS VSS en vbad {words('sel')} pre {words('psel')} {column_name} rblown={{rblown}}",
-              "xrefcolumn RT VDD VQPS VSS dulfuse_refcolumn",
+              "xrefcolumn REF RT VDD VQPS VSS pre dulfuse_refcolumn",
               "xwfs FS VSS cparasitic c=5f    ; isolation switch to the latch",
               "xwref REF VSS cparasitic c=5f",
               "", "* PROGRAM DRIVER",
@@ -100,6 +108,9 @@ if __name__ == "__main__":
     assert program[PROGRAMMED] is None and program[PROGRAMMED - 1] is None and program[PROGRAMMED + 1] is not None
     write("dulfuse_column_program", column("dulfuse_column_program",
           f"Pattern 0x{PROGRAM_PATTERN:04X}, bit {PROGRAMMED} programmed with the link's self-heating on.", program, PROGRAMMED))
+    for name, other in (("open", "1Meg"), ("intact", None)):
+        write(f"dulfuse_column_{name}", column(f"dulfuse_column_{name}",
+              f"Fuse 0 is the one under test, the other fifteen {name}.", ["{rblown}"] + [other] * (BITS - 1)))
     write("dulfuse_refcolumn", reference_column())
     for name, column_name in (("dulfuse_analog", "dulfuse_column"), ("dulfuse_analog_margin", "dulfuse_column_margin"),
                               ("dulfuse_analog_program", "dulfuse_column_program")):
