@@ -1,6 +1,7 @@
 Dulfuse off state: operating point with EN low
 .include ../circuits/dulfuse_core.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -26,20 +27,30 @@ xbufsel sel sel_in vdd 0 sg13g2_buf_1
 xbuftap tap tap_in vdd 0 sg13g2_buf_1    ; one buffer drives all three tap lines low
 
 * CORE AND ITS LOAD
-* FS carries one unselected fuse bit, the precharge device and the column line, drawn from
-* kit devices here, so the bench holds no cell but the core.
-xcore vdd 0 vref en tap tap tap strobe fs ref bit dulfuse_core
-xlink fs link 0 rsil w=0.5u l=13.5u
-xselect link sel 0 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* FS carries the precharge device and the isolation switch to the column line PL, which
+* carries one unselected fuse bit. RT carries one dummy bit with its select and sink off.
+* All are drawn from kit devices here, so the bench holds no cell but the core.
+xcore vdd 0 vref en tap tap tap strobe fs ref rt bit dulfuse_core
 xprecharge fs pre 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwire fs 0 cparasitic c=20f
-xwdummy ref 0 cparasitic c=20f
+xiso fs en pl 0 sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xlink pl link 0 rsil w=0.5u l=5u
+xcascode link vdd cascode 0 sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xselect cascode sel 0 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsink link 0 0 0 sg13_hv_nmos w=64u l=0.45u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+xdlink rt dlink 0 rsil w=0.5u l=5u
+xdcascode dlink vdd dcascode 0 sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xdselect dcascode 0 0 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdsink dlink 0 0 0 sg13_hv_nmos w=64u l=0.45u as=21.76p ad=21.76p ps=128.68u pd=128.68u
+xwfs fs 0 cparasitic c=5f
+xwref ref 0 cparasitic c=5f
+xwpl pl 0 cparasitic c=20f
+xwrt rt 0 cparasitic c=20f
 xwbit bit 0 cparasitic c=200f
 
 .control
 * NETS OF THE CORE
 * Every net but the inner nodes of series stacks (VDD less an NMOS threshold below an
-* on device) and of the resistor strings and dummy links (between two defined ends).
+* on device) and of the resistor strings (between two defined ends).
 op
 let band = 0.1*v(vdd)
 let undefined = 0
@@ -50,6 +61,10 @@ end
 if v(ref) gt band and v(ref) lt v(vdd) - band
   let undefined = undefined + 1
   print v(ref)
+end
+if v(rt) gt band and v(rt) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(rt)
 end
 if v(bit) gt band and v(bit) lt v(vdd) - band
   let undefined = undefined + 1
@@ -114,6 +129,18 @@ end
 if v(xcore.xrefleg.thi) gt band and v(xcore.xrefleg.thi) lt v(vdd) - band
   let undefined = undefined + 1
   print v(xcore.xrefleg.thi)
+end
+if v(xcore.xrefleg.clo) gt band and v(xcore.xrefleg.clo) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.clo)
+end
+if v(xcore.xrefleg.cnom) gt band and v(xcore.xrefleg.cnom) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.cnom)
+end
+if v(xcore.xrefleg.chi) gt band and v(xcore.xrefleg.chi) lt v(vdd) - band
+  let undefined = undefined + 1
+  print v(xcore.xrefleg.chi)
 end
 if v(xcore.xlatch.strobe_b) gt band and v(xcore.xlatch.strobe_b) lt v(vdd) - band
   let undefined = undefined + 1

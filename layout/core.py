@@ -18,6 +18,7 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
+THICKGATEOX = (44, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 VIAS = {METAL1: (VIA1, METAL2), METAL2: (VIA2, METAL3), METAL3: (VIA3, METAL4), METAL4: (VIA4, METAL5)}
@@ -386,9 +387,9 @@ def resistors_refleg(layout):
     cell = layout.create_cell("resistors_refleg")
     unit = pcell(layout, "rppd", w="2u", l="1.655u")
     segment = pcell(layout, "rppd", w="2u", l="1.655u")   # R_REF
-    link = pcell(layout, "rsil", w="0.5u", l="13.5u")
     select = pcell(layout, "nmos", w="8u", l="0.13u", ng="1")
-    select_pair = pcell(layout, "nmos", w="16u", l="0.13u", ng="2")   # two 8 um fingers, shared source
+    cascode = pcell(layout, "nmosHV", w="20u", l="0.45u", ng="2")       # two 10 um fingers
+    isolation = pcell(layout, "nmosHV", w="40u", l="0.45u", ng="4")     # four 10 um fingers
     precharge = pcell(layout, "nmos", w="2u", l="0.13u", ng="1")
 
     # ARRAY PLAN
@@ -404,7 +405,7 @@ def resistors_refleg(layout):
                    (0, 8), (1, 8), (2, 8), (3, 8), (3, 10), (2, 10), (1, 10), (0, 10), "NC"]),
         # The first two, the first four and all eight R_REF units each have their centroid
         # at the array's centre.
-        ("REF", 1, [(1, 4), (2, 6), "TLO", (2, 4), (1, 6), "TNOM", (1, 3), (2, 7), (2, 3), (1, 7), "THI"]),
+        ("RT", 1, [(1, 4), (2, 6), "TLO", (2, 4), (1, 6), "TNOM", (1, 3), (2, 7), (2, 3), (1, 7), "THI"]),
     )
     for kind, (_, _, items) in zip("BCR", chains):
         units = [item for item in items if isinstance(item, tuple)]
@@ -423,16 +424,17 @@ def resistors_refleg(layout):
         return column_x0 + (position + 1) * pitch_x
 
     # LOAD PLAN
+    # A column per tap with its switch under its cascode, then the isolation replica over the
+    # precharge copy. Positions are the left edges of the devices' active areas.
     separator = column_x0 + (columns - 1) * pitch_x + 2.0 + 0.8
-    taps = {"TLO": "TAP_LO", "TNOM": "TAP_NOM", "THI": "TAP_HI"}   # drain net, gate port
-    tap_x = {node: separator + ring_width + 0.8 + 1.6 * k for k, node in enumerate(taps)}
-    precharge_x = tap_x["THI"] + 1.6
-    load_x = precharge_x + 1.6
-    link_pitch = 1.2                   # EXTBlock gap of 0.34 between links
-    pairs = 5                          # ten dummy bits
-    load_end = load_x + pairs * 2 * link_pitch
-    width = load_end + 0.81 + 0.8 + ring_width + 0.03
-    trunk_x = precharge_x + 0.15
+    taps = {"TLO": "TAP_LO", "TNOM": "TAP_NOM", "THI": "TAP_HI"}   # cascode drain net, switch gate port
+    finger_pitch = 0.83                # hv strips
+    cascode_pitch = 2.3
+    cascode_x = {node: separator + ring_width + 0.8 + cascode_pitch * k for k, node in enumerate(taps)}
+    isolation_x = cascode_x["THI"] + cascode_pitch
+    enable_x = isolation_x + 3.92      # gate contact right of the last finger
+    supply_x = isolation_x + 4.4
+    width = supply_x + 0.8 + ring_width + 0.03
 
     # NODES
     # A node joins heads in one channel. Channel k lies below row k.
@@ -455,8 +457,8 @@ def resistors_refleg(layout):
         row, position = head
         return column_x(position) + (1.55 if node["channel"] == row else 0.45)
 
-    exits = {"IB": 0.0, "NG": 0.0, "NC": 0.0, "REF": trunk_x}
-    exits.update((node, x + 0.15) for node, x in tap_x.items())
+    exits = {"IB": 0.0, "NG": 0.0, "NC": 0.0, "RT": isolation_x + 0.15}
+    exits.update((node, x + 0.15) for node, x in cascode_x.items())
     tracks = {channel: [] for channel in range(len(rows) + 1)}
     for node in nodes:
         (row, position), *others = node["heads"]
@@ -583,40 +585,18 @@ def resistors_refleg(layout):
         tie(x, edge + ring_width, x + ring_width, height - edge - ring_width)
     ring_top = edge + ring_width
 
-    # SELECT DEVICES
-    device_y = ring_top + 1.5
-
-    def gate_to_source(x, right):
-        """Gate poly tied to the source strip at 0.58-0.74 through a bar under the device."""
-        rect(cell, GATPOLY, x + 0.34, device_y - 0.6, x + right, device_y - 0.18)
-        rect(cell, CONT, x + 0.58, device_y - 0.5, x + 0.74, device_y - 0.34)
-        rect(cell, METAL1, x + 0.53, ring_top - 0.1, x + 0.79, device_y + 0.1)
-
-    link_y = device_y + 8.0 + 0.18 + 0.5 + 0.53
-    for pair in range(pairs):
-        x = load_x + pair * 2 * link_pitch
-        place(cell, select_pair, x, device_y)
-        gate_to_source(x, 0.98)
-        rect(cell, METAL1, x, device_y + 7.9, x + 0.3, link_y - 0.2)
-        rect(cell, METAL1, x + 1.09, device_y + 7.9, x + 1.39, link_y - 0.2)
-
-    # DUMMY LINKS
-    for index in range(2 * pairs):
-        place(cell, link, load_x - 0.1 + index * link_pitch, link_y)
-    bus_y = link_y + 13.57
-    rect(cell, METAL1, trunk_x - 0.3, bus_y, load_x - 0.1 + (2 * pairs - 1) * link_pitch + 0.48, bus_y + 0.5)
-
     # TAP SWITCHES
-    # Drain on the left strip, source strapped down to the ring. The gate is contacted
-    # under the drain to keep clear of the source strap.
+    # Drain on the left strip, under the cascode's middle strip, source strapped down to the
+    # ring. The gate is contacted under the drain to keep clear of the source strap.
+    device_y = ring_top + 1.5
+    hv_y = device_y + 8.0 + 0.92       # thick oxide 0.4 above the switches
+    hv_top = hv_y + 10.0
     for node, gate in taps.items():
-        x = tap_x[node]
+        x = cascode_x[node] + finger_pitch
         place(cell, select, x, device_y)
         rect(cell, METAL1, x + 0.53, ring_top - 0.1, x + 0.79, device_y + 0.1)
-        drain_x, y = exits[node], routed[node]["y"]
-        if y + 0.145 > device_y + 8.0:
-            rect(cell, METAL1, drain_x - 0.15, device_y + 7.9, drain_x + 0.15, y + 0.145)
-        via(cell, METAL1, drain_x, y)
+        drain_x = x + 0.15
+        rect(cell, METAL1, drain_x - 0.08, device_y + 7.9, drain_x + 0.08, hv_y + 0.1)
         rect(cell, GATPOLY, x - 0.01, device_y - 0.6, x + 0.47, device_y - 0.18)
         rect(cell, CONT, drain_x - 0.08, device_y - 0.5, drain_x + 0.08, device_y - 0.34)
         rect(cell, METAL1, drain_x - 0.145, device_y - 1.045, drain_x + 0.145, device_y - 0.29)
@@ -624,13 +604,82 @@ def resistors_refleg(layout):
         rect(cell, METAL2, drain_x - 0.25, 0.0, drain_x + 0.25, device_y - 0.755)
         pins[gate] = (METAL2, db.DBox(drain_x - 0.25, 0.0, drain_x + 0.25, 1.0))
 
-    # PRECHARGE COPY
-    place(cell, precharge, precharge_x, device_y)
-    gate_to_source(precharge_x, 0.81)
-    via(cell, METAL1, trunk_x, device_y + 1.0, cuts=(1, 2))
-    via(cell, METAL1, trunk_x, bus_y + 0.25, cuts=(2, 1))
-    rect(cell, METAL2, trunk_x - 0.25, device_y + 0.855, trunk_x + 0.25, height)
+    # HV DEVICES
+    # Strips of one net are joined on Metal2 across the fingers. A track below the devices
+    # reaches its strip on Metal1 past the lv row, one above them on Metal2.
+    def hv_strips(x, fingers):
+        return [x + 0.15 + k * finger_pitch for k in range(fingers + 1)]
+
+    def gate_bar(x, fingers, side, contact_x):
+        """Poly across every finger beyond the bottom (side -1) or top (+1), contacted at contact_x."""
+        edge = hv_top if side > 0 else hv_y
+        y = edge + side * 0.34
+        gates = [x + 0.34 + k * finger_pitch for k in range(fingers)]
+        for gate in gates:
+            rect(cell, GATPOLY, gate, min(edge, y + side * 0.15), gate + 0.45, max(edge, y + side * 0.15))
+        rect(cell, GATPOLY, min(gates[0], contact_x - 0.15), min(edge + side * 0.1, y + side * 0.15),
+             max(gates[-1] + 0.45, contact_x + 0.15), max(edge + side * 0.1, y + side * 0.15))
+        rect(cell, CONT, contact_x - 0.08, y - 0.08, contact_x + 0.08, y + 0.08)
+        rect(cell, METAL1, contact_x - 0.13, y - 0.13, contact_x + 0.13, y + 0.13)
+        return y
+
+    def join(xs, y):
+        for x in xs:
+            via(cell, METAL1, x, y)
+        rect(cell, METAL2, xs[0] - 0.145, y - 0.145, xs[-1] + 0.145, y + 0.145)
+
+    def to_track(net, x):
+        """Strip at x to its net's track, and the height inside the device to join the strips at."""
+        y = routed[net]["y"]
+        inside = min(max(y, hv_y + 0.4), hv_top - 0.4)
+        if y < hv_y:
+            rect(cell, METAL1, x - 0.08, y, x + 0.08, hv_y + 0.1)
+            via(cell, METAL1, x, y)
+        elif y > hv_top:
+            rect(cell, METAL2, x - 0.145, inside, x + 0.145, y)
+        return inside
+
+    # Cascodes, drain on the outer strips, gates on one Metal1 line to VDD
+    for node in taps:
+        x = cascode_x[node]
+        place(cell, cascode, x, hv_y)
+        outer = hv_strips(x, 2)[::2]
+        join(outer, to_track(node, outer[0]))
+        supply_y = gate_bar(x, 2, +1, x + 0.565)
+    rect(cell, METAL1, cascode_x["TLO"] + 0.565, supply_y - 0.13, supply_x, supply_y + 0.13)
+    via(cell, METAL1, supply_x, supply_y)
+    rect(cell, METAL2, supply_x - 0.145, supply_y - 0.25, width, supply_y + 0.25)
+    pins["VDD"] = (METAL2, db.DBox(width - 1.0, supply_y - 0.25, width, supply_y + 0.25))
+
+    # Isolation replica, RT on the outer and middle strips, REF on the other two, gate on EN
+    place(cell, isolation, isolation_x, hv_y)
+    strips = hv_strips(isolation_x, 4)
+    join(strips[::2], to_track("RT", strips[0]))
+    join(strips[1::2], hv_top - 0.4)
+    trunk_x = strips[3]
+    rect(cell, METAL2, trunk_x - 0.25, hv_top - 0.4, trunk_x + 0.25, height)
     pins["REF"] = (METAL2, db.DBox(trunk_x - 0.25, height - 1.0, trunk_x + 0.25, height))
+    enable_y = gate_bar(isolation_x, 4, -1, enable_x)
+    via(cell, METAL1, enable_x, enable_y)
+    rect(cell, METAL1, enable_x - 0.145, enable_y - 0.3, enable_x + 0.145, enable_y + 0.13)   # pad grown for M1.d
+    rect(cell, METAL2, enable_x - 0.25, 0.0, enable_x + 0.25, enable_y + 0.145)
+    pins["EN"] = (METAL2, db.DBox(enable_x - 0.25, 0.0, enable_x + 0.25, 1.0))
+    rt_x = strips[0]
+    rect(cell, METAL2, rt_x - 0.25, 0.0, rt_x + 0.25, routed["RT"]["y"])
+    pins["RT"] = (METAL2, db.DBox(rt_x - 0.25, 0.0, rt_x + 0.25, 1.0))
+
+    # One thick-oxide region over the hv devices and their gate contacts
+    rect(cell, THICKGATEOX, cascode_x["TLO"] - 0.27, hv_y - 0.52, enable_x + 0.25, hv_top + 0.52)
+
+    # PRECHARGE COPY
+    # Under the isolation replica's first REF strip, gate tied to the source through a bar
+    # under the device.
+    x, y = isolation_x + finger_pitch, hv_y - 0.92 - 2.0
+    place(cell, precharge, x, y)
+    rect(cell, GATPOLY, x + 0.34, y - 0.6, x + 0.81, y - 0.18)
+    rect(cell, CONT, x + 0.58, y - 0.5, x + 0.74, y - 0.34)
+    rect(cell, METAL1, x + 0.53, ring_top - 0.1, x + 0.79, y + 0.1)
+    rect(cell, METAL1, x + 0.07, y + 1.9, x + 0.23, hv_y + 0.1)
 
     # GROUND PIN
     for x in (3.0, 5.0):
@@ -1086,10 +1135,11 @@ def core(layout):
 
     # ENABLE
     enable_y, enable_x = -3.0, 82.0
-    x, y = drop(latch_pins["EN"])
-    vertical(METAL3, x, y, enable_y)
-    via(top, METAL3, x, enable_y)
-    horizontal(METAL4, enable_y, x, enable_x)
+    for pin in (refleg["EN"], latch_pins["EN"]):
+        x, y = drop(pin)
+        vertical(METAL3, x, y, enable_y)
+        via(top, METAL3, x, enable_y)
+    horizontal(METAL4, enable_y, centre(refleg["EN"]).x, enable_x)
     via(top, METAL3, enable_x, enable_y)
     bias_enable = centre(bias["EN"])
     vertical(METAL3, enable_x, enable_y, bias_enable.y)
@@ -1097,9 +1147,9 @@ def core(layout):
     via(top, METAL2, enable_x, bias_enable.y)
     port(METAL4, "EN", enable_x - 2.0, enable_y)
 
-    # STROBE, BIT, TAP LINES AND VREF
+    # STROBE, BIT, TAP LINES, RT AND VREF
     for block, net in ((latch_pins, "STROBE"), (latch_pins, "BIT"),
-                       (refleg, "TAP_LO"), (refleg, "TAP_NOM"), (refleg, "TAP_HI")):
+                       (refleg, "TAP_LO"), (refleg, "TAP_NOM"), (refleg, "TAP_HI"), (refleg, "RT")):
         x, y = drop(block[net])
         vertical(METAL3, x, y, -7.0)
         port(METAL3, net, x, -7.0)
@@ -1130,6 +1180,8 @@ def core(layout):
     via(top, METAL2, supply_x, supply_high, (1, 2))
     vertical(METAL3, supply_x, supply_low, supply_high, width=1.0)
     port(METAL3, "VDD", supply_x, 20.0, size=0.8)
+    cascode_gates = refleg["VDD"][1]
+    horizontal(METAL2, cascode_gates.center().y, cascode_gates.left + 0.2, supply_x, width=0.5)
     return top
 
 
