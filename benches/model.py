@@ -49,10 +49,12 @@ def run_deck(folder, name, body):
     """Writes a deck around the corner's header and netlist, runs it, returns its results."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    includes = "".join(f".include {ROOT}/circuits/{netlist}.spice\n" for netlist in NETLISTS)
     deck.write_text(
         f"Dulfuse model bench: {name}\n"
         f".include {environment('SIGNOFF_HEADER')}\n"
-        f".include {environment('SIGNOFF_NETLIST')}\n" "".join(f".include {ROOT}/circuits/{name}.spice\n" for name in NETLISTS) +
+        f".include {environment('SIGNOFF_NETLIST')}\n"
+        f"{includes}"
         f".include {STDCELLS}\n"
         f"{body}\n.end\n")
     with open(log, "w") as output:
@@ -190,15 +192,16 @@ echo "result r_b_hot $&r_b_hot"
     return r_b, r_refs, (r_b_hot / r_b - 1) / 10
 
 
-def select_switch(folder, vdd, temp, i_fuse):
-    """On-resistance of the fuse leg's switches (isolation, cascode and select) about a 1 kohm
-    link, carrying I_FUSE. Every gate follows VDD, so the law's threshold comes from VDD
+def select_switch(folder, vdd, temp, i_fuse, r_link, mode):
+    """On-resistance of the fuse leg's switches (isolation, cascode and select) below a link
+    of the mode's R_REF, carrying that mode's I_FUSE, so the isolation switch's source sits
+    where it does at the trip. Every gate follows VDD, so the law's threshold comes from VDD
     lowered by 0.1 V."""
     body = f"""
 vsupply vdd 0 {vdd}
 vqps vqps 0 {{vqps}}
 ifs 0 fs {i_fuse}
-xcolumn fs pl vdd vqps 0 vdd vbad vdd {' '.join(['0'] * 15)} 0 {' '.join(['0'] * 16)} dulfuse_column_open rblown=1k
+xcolumn fs pl vdd vqps 0 vdd vbad vdd {' '.join(['0'] * 15)} 0 {' '.join(['0'] * 16)} dulfuse_column_open rblown={r_link}
 xvddgood vqps vdd 0 vbad dulfuse_vddgood
 .control
 * results outlive each analysis's own plot only if declared first
@@ -206,22 +209,22 @@ let r_on = 0
 let r_on_low = 0
 let r_on_hot = 0
 op
-let r_on = v(fs) / {i_fuse} - 1000
+let r_on = v(fs) / {i_fuse} - {r_link}
 echo "result r_on $&r_on"
 alter vsupply dc = {vdd - 0.1}
 op
-let r_on_low = v(fs) / {i_fuse} - 1000
+let r_on_low = v(fs) / {i_fuse} - {r_link}
 echo "result r_on_low $&r_on_low"
 alter vsupply dc = {vdd}
 option temp={temp + 10}
 op
-let r_on_hot = v(fs) / {i_fuse} - 1000
+let r_on_hot = v(fs) / {i_fuse} - {r_link}
 echo "result r_on_hot $&r_on_hot"
 .endc"""
-    results = run_deck(folder, "switch", body)
+    results = run_deck(folder, f"switch_{mode}", body)
     r_on, r_on_low, r_on_hot = need(results, "r_on", "r_on_low", "r_on_hot")
     if not 0 < r_on < r_on_low:
-        raise BenchError(f"switch: R_on {r_on} ohm at VDD, {r_on_low} ohm 0.1 V lower")
+        raise BenchError(f"switch, {mode}: R_on {r_on} ohm at VDD, {r_on_low} ohm 0.1 V lower")
     # R_on = k / (VG - VTH) at two gate voltages
     v_th = (r_on * vdd - r_on_low * (vdd - 0.1)) / (r_on - r_on_low)
     return r_on, v_th, (r_on_hot / r_on - 1) / 10
@@ -458,12 +461,14 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     vref = float(environment("SIGNOFF_VREF"))
 
+    # The mirror's legs carry equal currents while FS is held at REF's level, so each mode's
+    # REF leg is V(REF) / I_FUSE, large-signal like the fuse leg's switches.
     leg_runs = {mode: legs(folder, vdd, mode) for mode in MODES}
     v_ref0, i_fuse, r_leg = leg_runs["normal"]
-    i_refs = {mode: v / r for mode, (v, _, r) in leg_runs.items()}
-    i_ref = i_refs["normal"]
+    i_refs = {mode: i for mode, (_, i, _) in leg_runs.items()}
     r_b, r_refs, tc_r = resistors(folder, temp, vref, i_refs)
-    r_on_sel, v_th_on, tc_on = select_switch(folder, vdd, temp, i_fuse)
+    switches = {mode: select_switch(folder, vdd, temp, i_refs[mode], r_refs[mode], mode) for mode in MODES}
+    _, v_th_on, tc_on = switches["normal"]
     v_threshold, v_os = latch_offset(folder, vdd, v_ref0, i_fuse, r_leg)
     t_dv, tau = latch_delay(folder, vdd, r_leg, v_threshold)
 
@@ -474,20 +479,23 @@ def main():
         "R_B": r_b,
         "TC_R": tc_r,
         "K_FUSE": i_fuse * r_b / vref,
-        "K_REF": i_ref * r_b / vref,
+        "K_REF": i_fuse * r_b / vref,
         "R_REF_LO": r_refs["low"],
         "R_REF": r_refs["normal"],
         "R_REF_HI": r_refs["high"],
-        "R_ON_SEL": r_on_sel,
-        "R_ON_REP_LO": leg_runs["low"][2] - r_refs["low"],
-        "R_ON_REP": r_leg - r_refs["normal"],
-        "R_ON_REP_HI": leg_runs["high"][2] - r_refs["high"],
+    }
+    for mode, suffix in PARAMETER_SUFFIX.items():
+        parameters["R_ON_SEL" + suffix] = switches[mode][0]
+    for mode, suffix in PARAMETER_SUFFIX.items():
+        v_mode, i_mode, _ = leg_runs[mode]
+        parameters["R_ON_REP" + suffix] = v_mode / i_mode - r_refs[mode]
+    parameters.update({
         "V_TH_ON": v_th_on,
         "TC_ON": tc_on,
         "V_OS": v_os,
         "T_DV": t_dv,
         "TAU": tau,
-    }
+    })
     r_model, t_read_blown = model_trip(folder, parameters, vdd, temp)
     r_transistors = transistor_trip(folder, vdd, guess=r_model)
     margins = {}
@@ -499,7 +507,6 @@ def main():
     for name, value in parameters.items():
         print(f"param_{name.lower()} = {value:.6g}")
     print(f"i_fuse_ua = {1e6 * i_fuse:.4f}")
-    print(f"i_ref_ua = {1e6 * i_ref:.4f}")
     print(f"v_os_mv = {1e3 * v_os:.4f}")
     print(f"t_read_blown_ns = {t_read_blown:.4f}")
     print(f"r_trip_transistors = {r_transistors:.2f}")

@@ -51,7 +51,7 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-save v(bit) v(vdd)
+save v(bit) v(vdd) v(xdut.fs) v(xdut.pl) v(xdut.xcolumn.xbit1.d) v(xdut.ref) v(xdut.rt) v(vqps)
 * Vectors outlive each analysis's own plot only if declared before the first one.
 let lo = 0
 let hi = 0
@@ -65,6 +65,15 @@ let r_trip_low = 0
 let r_trip_high = 0
 let window_lo = 0
 let window_hi = 0
+let i_leg = 0
+let r_on_iso = 0
+let r_on_iso_rep = 0
+let r_on_iso_low = 0
+let r_on_iso_rep_low = 0
+let r_on_iso_high = 0
+let r_on_iso_rep_high = 0
+let r_trip_vqps0 = 0
+let vqps_level = 0
 
 * NORMAL MODE
 let lo = 300
@@ -85,6 +94,42 @@ while step < 11
 end
 let r_trip = (lo + hi) / 2
 print r_trip
+
+* The isolation switch and its replica at the trip, settled. The mirror's legs carry equal
+* currents there, so the fuse link's current stands for both.
+alterparam rtest = $&r_trip
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r_trip
+let r_on_iso = (v(xdut.fs) - v(xdut.pl)) / i_leg
+let r_on_iso_rep = (v(xdut.ref) - v(xdut.rt)) / i_leg
+print r_on_iso r_on_iso_rep
+
+* VQPS AT 0 V
+* The off program driver leaks into PL while VQPS is up, and PL's junctions change with
+* it, so the normal trip is found again with the program supply down, in a window of
+* 80 ohm about the trip.
+let vqps_level = v(vqps)
+alter vqps dc = 0
+let lo = r_trip - 40
+let hi = r_trip + 40
+let step = 0
+while step < 6
+  let mid = (lo + hi) / 2
+  alterparam rtest = $&mid
+  reset
+  tran 0.2n 38n 0 0.25n
+  let last = length(v(bit)) - 1
+  if v(bit)[last] > 0.5 * v(vdd)[last]
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let r_trip_vqps0 = (lo + hi) / 2
+print r_trip_vqps0
+alter vqps dc = $&vqps_level
 
 * MR0
 * The 2-unit tap puts the trip near half the normal one. A window of 160 ohm about it takes
@@ -127,6 +172,16 @@ end
 let r_trip_low = (lo + hi) / 2
 print r_trip_low
 
+* The isolation switch and its replica at the trip, settled. The mirror's legs carry equal
+* currents there, so the fuse link's current stands for both.
+alterparam rtest = $&r_trip_low
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r_trip_low
+let r_on_iso_low = (v(xdut.fs) - v(xdut.pl)) / i_leg
+let r_on_iso_rep_low = (v(xdut.ref) - v(xdut.rt)) / i_leg
+print r_on_iso_low r_on_iso_rep_low
+
 * MR1
 * The 8-unit tap, near twice the normal trip, in eight steps of a 320 ohm window.
 alterparam tap_lo = 0
@@ -166,5 +221,15 @@ while pass < 2
 end
 let r_trip_high = (lo + hi) / 2
 print r_trip_high
+
+* The isolation switch and its replica at the trip, settled. The mirror's legs carry equal
+* currents there, so the fuse link's current stands for both.
+alterparam rtest = $&r_trip_high
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r_trip_high
+let r_on_iso_high = (v(xdut.fs) - v(xdut.pl)) / i_leg
+let r_on_iso_rep_high = (v(xdut.ref) - v(xdut.rt)) / i_leg
+print r_on_iso_high r_on_iso_rep_high
 .endc
 .end

@@ -5,7 +5,8 @@
 rlink PL D {rlink}
 
 * READ
-xcas D VCAS S VSS sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u    ; same devices as an intact bit
+xcas1 D VCAS S VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; same devices as an intact bit
+xcas2 D VCAS S VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xsel S SEL VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * PROGRAM SINK

@@ -10,9 +10,10 @@ BITS = 16
 MARGIN = (None, 700, 1600, 3000)
 # Column of the program bench: bit 7 is programmed, with bit 6 intact and bit 8 blown.
 PROGRAMMED = 7
-# Dummy bits on the reference leg's string: PL's sixteen, less what the string and the tap
-# branches already hang there (leg capacitance bench).
-REFERENCE_BITS = 15
+# Dummy bits on the reference leg's string: PL's sixteen, less what the string, the tap
+# branches and REF's longer route in the drawn core already add. The last one has no sink,
+# which brings C(REF) within about 1 % of C(FS) in every mode (leg capacitance bench, tt).
+REFERENCE_BITS = 14
 PROGRAM_PATTERN = 0x552A
 TAPS = ("TAP_LO", "TAP_NOM", "TAP_HI")
 HERE = pathlib.Path(__file__).parent
@@ -32,7 +33,8 @@ def column(name, title, links, heated=None):
     lines = [note(title),
              f".subckt {name} FS PL VDD VQPS VSS EN VBAD {words('SEL')} PRE {words('PSEL')} rblown=3k",
              "* ISOLATION",
-             "xiso FS EN PL VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u    ; keeps FS at or below VDD while PL is at the program level",
+             "xiso1 FS EN PL VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; four fingers, keep FS at or below VDD while PL is at the program level",
+             *[f"xiso{k} FS EN PL VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u" for k in (2, 3, 4)],
              "xpre FS PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; clears an open fuse's FS in c0",
              "", "* FUSE BITS"]
     for k, link in enumerate(links):
@@ -59,6 +61,10 @@ def reference_column():
              "* DUMMY BITS",
              "* Every select and sink held off, so only their capacitance and leakage reach RT."]
     lines += [f"xdbit{k} RT VDD VSS VSS VSS dulfuse_fuse_bit" for k in range(REFERENCE_BITS)]
+    lines += ["xdlink RT dd VSS rsil w=0.5u l=5u",
+              "xdcas1 dd VDD ds VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+              "xdcas2 dd VDD ds VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+              "xdsel ds VSS VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u"]
     lines += ["", "* DRIVER OUTPUT",
               "xdout RT VQPS VQPS VQPS dulfuse_driver_output    ; off copy of the program current source",
               "", "* WIRE LOAD", "xwire RT VSS cparasitic c=20f    ; as the column line", ".ends dulfuse_refcolumn"]

@@ -180,3 +180,37 @@ Layout
   planted faults that rebuild the GDS ran side by side, one deleted the other's file, that
   drawing found no rppd PCell, and the fault counted as not caught (CI run on 3ebfb27; the run
   on 1a0b9ca had passed by timing). Fix: `make gds` gives KLayout a temp folder inside the tree.
+
+Column and reference leg with the program path
+----------------------------------------------
+
+- **MR1 trip 180 ohm high after the links moved behind the isolation switch.** PL carries about
+  2 pF (the program driver's drain, sixteen sink and cascode drains), and the precharge grounded
+  FS and PL alone. FS then rose with a time constant of about R_fuse x 2 pF, while REF, never
+  cleared, stood at its level, so in the trip bench's 13 ns from PRE to STROBE a fuse near the
+  MR1 trip read low. The trip bench gave 2177 ohm in MR1 at tt against about 2000 before
+  (schematic core, first cut of the driver). Fix: the reference column clears REF with FS
+  through a copy of the precharge device, so both legs rise from VSS with matched capacitance
+  and cross at the trip whatever PL has settled to: 991.5, 496.4 and 1952.3 ohm in the three
+  modes at tt, same run otherwise.
+- **Leg capacitance 7.5 % apart.** With sixteen dummy bits on the reference string, C(REF) was
+  2266.6 fF against C(FS) 2138.8 fF in normal mode and 7.5 % apart in MR1 (leg capacitance
+  bench, tt, schematic core), because the string, the tap branches and REF's route also load
+  the reference leg. Fix: fourteen dummy bits and one without its sink, 2.19 % worst on the
+  extracted core at tt.
+- **Isolation replica 12 % below the switch at ss_cold.** The column's isolation switch and
+  cascodes were written as one 40 um and one 20 um finger, while the core draws them (and
+  extracts them) as 10 um fingers. The narrower fingers have a lower threshold, and with about
+  0.3 V of overdrive at ss_cold the trip bench gave R_on 256.8 ohm for the switch and 228.6 ohm
+  for its replica at the normal trip, 369.5 against 324.0 ohm in MR1 (extracted core). One 40 um
+  device against four of 10 um gives 253.2 against 225.1 ohm on the kit model alone (ss, -40 C,
+  1.08 V on the gate). Fix: every hv finger of the column and of the reference leg is its own
+  10 um instance, as drawn.
+- **Model margin agreement 5.1 %.** With the hv switches in both legs, R_on of the fuse leg moves
+  with its own level, and the reference leg's small-signal resistance is not its V/I. The model
+  bench took one R_on,sel at a 1 kohm link and R_on,rep from the small-signal leg resistance, so
+  the model put MR0's trip at 472.3 ohm against the transistors' 497.9 ohm at tt (schematic core).
+  Fix: R_on,sel is taken in each mode below a link of that mode's R_REF, and each reference leg's
+  switches as V(REF)/I_FUSE less R_REF, which the mirror's equal legs allow while FS is held at
+  REF's level. The model bench then gave 2.9 % in MR0 and 1.3 % in normal mode at tt on the
+  extracted core.

@@ -16,7 +16,9 @@ module dulfuse_model #(
     parameter real R_REF_LO   = 497.734,      // ohm, two rppd units, MR0 tap
     parameter real R_REF      = 995.467,      // ohm, four rppd units, normal tap
     parameter real R_REF_HI   = 1990.93,      // ohm, eight rppd units, MR1 tap
-    parameter real R_ON_SEL   = 75.7005,      // ohm, column select switch
+    parameter real R_ON_SEL_LO = 75.7005,     // ohm, fuse leg's switches at each mode's trip
+    parameter real R_ON_SEL   = 75.7005,
+    parameter real R_ON_SEL_HI = 75.7005,
     parameter real R_ON_REP_LO = 75.829,      // ohm, tap switches in the reference leg
     parameter real R_ON_REP   = 75.673,
     parameter real R_ON_REP_HI = 75.01,
@@ -45,12 +47,13 @@ module dulfuse_model #(
     // one too. Two or more taps share the leg's current in a way the model does not
     // follow, so such a read gives an unknown bit.
     logic leg_open, taps_clash;
-    real  r_ref_tap, r_on_rep_tap;
+    real  r_ref_tap, r_on_rep_tap, r_on_sel_tap;
 
     assign leg_open     = {tap_lo, tap_nom, tap_hi} == 3'b000;
     assign taps_clash   = tap_lo + tap_nom + tap_hi > 1;
     assign r_ref_tap    = tap_lo ? R_REF_LO : tap_hi ? R_REF_HI : R_REF;
     assign r_on_rep_tap = tap_lo ? R_ON_REP_LO : tap_hi ? R_ON_REP_HI : R_ON_REP;
+    assign r_on_sel_tap = tap_lo ? R_ON_SEL_LO : tap_hi ? R_ON_SEL_HI : R_ON_SEL;
 
     // LEG VOLTAGES
     // One mirrored current I = VREF / R_B feeds both legs, so the trip follows
@@ -63,7 +66,7 @@ module dulfuse_model #(
         i_bias    = VREF / (R_B * (1.0 + TC_R * dt));
         i_fuse    = K_FUSE * i_bias;
         i_ref     = K_REF * i_bias;
-        r_on_sel  = R_ON_SEL * overdrive * (1.0 + TC_ON * dt);
+        r_on_sel  = r_on_sel_tap * overdrive * (1.0 + TC_ON * dt);
         r_on_rep  = r_on_rep_tap * overdrive * (1.0 + TC_ON * dt);
         v_fs      = i_fuse * (r_fuse + r_on_sel);
         v_ref     = leg_open ? vdd : i_ref * (r_ref_tap * (1.0 + TC_R * dt) + r_on_rep);

@@ -15,7 +15,9 @@ module dulfuse_seq (
     output logic        strobe,
     output logic [15:0] data,        // shadow register
     output logic        done,
-    output logic        err          // launched with no mode, nothing read
+    output logic        err,         // launched with no mode, nothing read
+    output logic        prog_en,     // program driver, held off
+    output logic [15:0] prog_sel     // program sinks, held off
 );
 
     // MODES
@@ -41,6 +43,11 @@ module dulfuse_seq (
     logic                 closing;   // last bit captured, bias still on
     logic                 launch;
     logic                 reading;
+
+    // PROGRAM PATH
+    // Nothing is programmed from this sequencer, so the driver and every sink stay off.
+    assign prog_en  = 1'b0;
+    assign prog_sel = '0;
 
     // Start detection
     assign launch  = start && !start_last && !bias_en;

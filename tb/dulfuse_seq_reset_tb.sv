@@ -21,6 +21,8 @@ module dulfuse_seq_reset_tb;
     logic [15:0] data;
     logic        done;
     logic        err;
+    logic        prog_en;
+    logic [15:0] prog_sel;
 
     integer unknowns = 0;
     integer samples = 0;
@@ -30,18 +32,19 @@ module dulfuse_seq_reset_tb;
     dulfuse_seq dut (
         .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .bit_in(bit_in),
         .bias_en(bias_en), .tap_lo(tap_lo), .tap_nom(tap_nom), .tap_hi(tap_hi),
-        .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done), .err(err)
+        .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done), .err(err),
+        .prog_en(prog_en), .prog_sel(prog_sel)
     );
 
     integer read_cycles = dut.BIAS_WAIT + 16 * 4 + 1;
 
     // Each bit alone, so z counts as well as x
     task automatic sample(input string phase);
-        logic [39:0] outputs;
+        logic [56:0] outputs;
         integer found;
-        outputs = {bias_en, tap_lo, tap_nom, tap_hi, sel, pre, strobe, data, done, err};
+        outputs = {bias_en, tap_lo, tap_nom, tap_hi, sel, pre, strobe, data, done, err, prog_en, prog_sel};
         found = 0;
-        for (int i = 0; i < 40; i++)
+        for (int i = 0; i < 57; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 found = found + 1;
         if (found > 0)

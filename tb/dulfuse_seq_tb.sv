@@ -39,6 +39,8 @@ module dulfuse_seq_tb;
     logic [15:0] data;
     logic        done;
     logic        err;
+    logic        prog_en;
+    logic [15:0] prog_sel;
 
     real    fuse [16];                     // ohm
     integer fuse_version = 0;
@@ -57,7 +59,8 @@ module dulfuse_seq_tb;
     dulfuse_seq dut (
         .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .bit_in(bit_in),
         .bias_en(bias_en), .tap_lo(tap_lo), .tap_nom(tap_nom), .tap_hi(tap_hi),
-        .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done), .err(err)
+        .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done), .err(err),
+        .prog_en(prog_en), .prog_sel(prog_sel)
     );
 
     dulfuse_model model (
@@ -74,6 +77,12 @@ module dulfuse_seq_tb;
         failures = failures + 1;
         $display("FAIL at %0.3f ns: %s", $realtime, message);
     endtask
+
+    // PROGRAM PATH
+    // The driver and the sinks stay off through every read.
+    always @(posedge clk)
+        if (rst_n === 1'b1 && (prog_en !== 1'b0 || prog_sel !== '0))
+            fail($sformatf("program enable %b, program selects %h", prog_en, prog_sel));
 
     function automatic real trip_of(input logic [1:0] read_mode);
         case (read_mode)

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).parents[1]
 # Defaults of model/dulfuse_model.sv, the typical corner's
 TYPICAL = {
     "R_B": 4977.34, "K_FUSE": 0.999193, "K_REF": 0.9992,
-    "R_REF_LO": 497.734, "R_REF": 995.467, "R_REF_HI": 1990.93, "R_ON_SEL": 75.7005,
+    "R_REF_LO": 497.734, "R_REF": 995.467, "R_REF_HI": 1990.93, "R_ON_SEL_LO": 75.7005, "R_ON_SEL": 75.7005, "R_ON_SEL_HI": 75.7005,
     "R_ON_REP_LO": 75.829, "R_ON_REP": 75.673, "R_ON_REP_HI": 75.01,
     "V_OS": 0.218101e-3, "VREF": 0.25,
 }
@@ -24,7 +24,7 @@ def trip_from_equations(p, mode="normal"):
     mode's tap in R_REF and R_on,rep."""
     i_bias = p["VREF"] / p["R_B"]
     v_ref = p["K_REF"] * i_bias * (p["R_REF" + SUFFIX[mode]] + p["R_ON_REP" + SUFFIX[mode]])
-    return (v_ref + p["V_OS"]) / (p["K_FUSE"] * i_bias) - p["R_ON_SEL"]
+    return (v_ref + p["V_OS"]) / (p["K_FUSE"] * i_bias) - p["R_ON_SEL" + SUFFIX[mode]]
 
 
 # MODEL TRIP SEARCH

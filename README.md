@@ -6,10 +6,19 @@ main figure is an untrimmed trip resistance between 650 ohm and 1.5 kohm at ever
 weakly blown fuse never reads as intact.
 
 Both legs carry one mirrored current, I = VREF/R_B (50 uA). The fuse leg sits at
-I(R_fuse + R_on,sel) and the reference leg at I(R_tap + R_on,replica), so BIT flips where the
+I(R_fuse + R_on) and the reference leg at I(R_tap + R_on,replica), so BIT flips where the
 fuse equals the reference string up to the tap in use. R_B (20 units) and the reference string
-(8 units) are one rppd unit resistor, and each tap's switch equals the column's select switch,
-so the trip point follows the rppd material and not the absolute current.
+(8 units) are one rppd unit resistor, and the reference leg holds a copy of every switch of the
+fuse leg in the same order (isolation switch, cascode, select), so the trip point follows the
+rppd material and not the absolute current or the switches.
+
+A link is blown from the program supply VQPS (3.15 to 3.45 V while programming, anywhere from
+0 to 3.45 V otherwise, in any order with VDD) by a regulated 8 mA pulse of 10 us. The kit
+publishes no fuse programming figure, so 8 mA is the project's assumption, set by one resistor
+ratio in the driver. The links are 0.5 by 5 um, short enough that the driver keeps its
+compliance with a hot link. While reading, an hv isolation switch joins FS to the links' common
+line PL and an hv cascode holds each lv select below VDD; while programming, the isolation
+switch is off and PL rises to about 2.5 V.
 
 The reference string has three taps, one a read mode, so a tester can find a weak fuse before
 it misreads in the field:
@@ -26,18 +35,23 @@ it misreads in the field:
     |                                                   clk rst_n start mode[1:0] bit -> data[15:0] done err
  [ dulfuse_bias: 5T OTA -> NMOS -> mirror master, R_B = 20 rppd units, start-up ]   |
     | NG NC                              bias_en tap_lo tap_nom tap_hi sel[15:0] pre strobe
- [ dulfuse_mirror: LV PMOS cascode, IB  IREF 50 uA  IFUSE 50 uA  ITAIL ]  kit buffers sg13g2_buf_*
-    | IREF                         | IFUSE                                           |
- [ dulfuse_refleg:               FS [ dulfuse_column: 16 x (rsil link -> select NMOS),
-   8 rppd units, taps after 2,      precharge NMOS ]                                 |
-   4 and 8, a select replica per                                                     |
-   tap (TAP_LO, TAP_NOM, TAP_HI),                                                    |
-   ten dummy bits ]                                                                  |
-    | REF                          | FS                                              |
+ [ dulfuse_mirror: LV PMOS cascode, IB  IREF 50 uA  IFUSE 50 uA  ITAIL ]   prog_en prog_sel[15:0] (held low)
+    | IREF                          | IFUSE                              kit buffers sg13g2_buf_*
+    | REF                           | FS                                                 |
     +---> [ dulfuse_latch: PMOS input pair into NMOS regeneration, decision stage,
-            NAND SR latch cleared by EN ] -> BIT (200 fF of wire and the shadow flip-flop)
+    |       NAND SR latch cleared by EN ] -> BIT (200 fF of wire and the shadow flip-flop)
+    |                               |
+ [ dulfuse_refleg: hv isolation     [ dulfuse_column: precharge NMOS, hv isolation NMOS
+   replica (EN), RT, 8 rppd units,    (EN) to PL; 16 x (rsil link 0.5u x 5u -> D;
+   taps after 2, 4 and 8, each an     hv cascode (VDD) -> lv select; hv program sink
+   hv cascode and a select replica ]  from D, gate from a VDD-to-VQPS shifter) ]
+    | RT                            | PL
+ [ dulfuse_refcolumn: REF's          [ dulfuse_driver: hv PMOS mirror from VQPS, its
+   precharge copy, 15 dummy bits,      reference VREF/R_P made in the VDD domain,
+   an off copy of the driver's         enable shifter; dulfuse_vddgood: VBAD holds every
+   output device ]                     shifter off without VDD ]          VQPS 3.15 to 3.45 V
  dulfuse_core = bias + mirror + reference leg + latch, drawn by layout/core.py
- dulfuse_analog = core + column + buffers
+ dulfuse_analog = core + column + reference column + driver + buffers
 ```
 
 While EN is low, NG and NC sit at VDD and the OTA's tail and D1, FS, REF and the latch's tail
@@ -53,18 +67,22 @@ Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
 | block | port | direction | what it does |
 |---|---|---|---|
 | dulfuse_analog | VDD, VSS | supply | 1.08 to 1.32 V |
+| | VQPS | supply | program supply, 3.15 to 3.45 V while programming, 0 to 3.45 V otherwise |
 | | VREF | input | 0.25 V from the chip's reference |
 | | BIAS_EN | input | bias on; low clears BIT and pulls every core net to a rail |
 | | TAP_LO, TAP_NOM, TAP_HI | input | one-hot reference tap: MR0, normal, MR1 |
 | | SEL0 to SEL15 | input | one-hot fuse select |
-| | PRE | input | grounds FS for one cycle before a fuse settles |
+| | PRE | input | grounds FS and REF for one cycle before a fuse settles |
 | | STROBE | input | the latch decides on its rising edge |
+| | PROG_EN | input | program driver on (needs VDD, VQPS and BIAS_EN low) |
+| | PSEL0 to PSEL15 | input | program sink of one fuse on |
 | | BIT | output | 1 for a blown fuse |
 | dulfuse_seq | clk, rst_n | input | 40 MHz; asynchronous reset, active low |
 | | start, mode[1:0] | input | a rising edge starts a read in the mode sampled with it |
 | | bit_in | input | BIT |
 | | bias_en, tap_lo, tap_nom, tap_hi, sel[15:0], pre, strobe | output | to the analog block |
 | | data[15:0], done, err | output | shadow register; high after a read; high with done after a start with mode 11 |
+| | prog_en, prog_sel[15:0] | output | to PROG_EN and PSEL0 to PSEL15, held low (no program mode yet) |
 
 The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence.
 
