@@ -202,9 +202,11 @@ Operating conditions
      - 0.250
      - 3.45
 
-A blown fuse is taken as 3 kohm or more and an intact link as 200 ohm. VQPS is the fuse program
-supply of the program path that comes next; the read path draws nothing from it yet, and the
-corners give its level for the benches that will.
+A blown fuse is taken as 3 kohm or more and an intact link as 85 ohm (rsil 0.5u x 5u at tt).
+VQPS is the fuse program supply. Every read bench supplies it at the corner's level, because the
+off program driver and the sinks' level shifters sit on it while a read runs. While programming
+it must lie between 3.15 and 3.45 V, and at any other time anywhere from 0 to 3.45 V, in any
+order with VDD.
 
 Read sequence
 -------------
