@@ -6,29 +6,29 @@ module dulfuse_model #(
     // PARAMETER SET
     // Every parameter holds at T_SET and VDD_SET. The defaults are the typical corner's,
     // typed in from the model bench at tt on the extracted core.
-    parameter real T_SET      = 27.0,     // C
-    parameter real VDD_SET    = 1.20,     // V
-    parameter real VREF       = 0.250,    // V
-    parameter real R_B        = 4977.34,  // ohm, bias resistor
-    parameter real TC_R       = 1.58719e-05,// 1/K, rppd units of R_B and R_REF, heads included
-    parameter real K_FUSE     = 0.999123, // I_FUSE / (VREF / R_B)
-    parameter real K_REF      = 0.999123, // I_REF / (VREF / R_B)
-    parameter real R_REF_LO   = 497.734,  // ohm, two rppd units, MR0 tap
-    parameter real R_REF      = 995.467,  // ohm, four rppd units, normal tap
-    parameter real R_REF_HI   = 1990.93,  // ohm, eight rppd units, MR1 tap
-    parameter real R_ON_SEL_LO = 434.674, // ohm, fuse leg's switches at each mode's trip
+    parameter real T_SET      = 27.0,         // C
+    parameter real VDD_SET    = 1.20,         // V
+    parameter real VREF       = 0.250,        // V
+    parameter real R_B        = 4977.34,      // ohm, bias resistor
+    parameter real TC_R       = 1.58719e-05,  // 1/K, rppd units of R_B and R_REF, heads included
+    parameter real K_FUSE     = 0.999123,     // I_FUSE / (VREF / R_B)
+    parameter real K_REF      = 0.999123,     // I_REF / (VREF / R_B)
+    parameter real R_REF_LO   = 497.734,      // ohm, two rppd units, MR0 tap
+    parameter real R_REF      = 995.467,      // ohm, four rppd units, normal tap
+    parameter real R_REF_HI   = 1990.93,      // ohm, eight rppd units, MR1 tap
+    parameter real R_ON_SEL_LO = 434.674,     // ohm, fuse leg's switches at each mode's trip
     parameter real R_ON_SEL   = 443.796,
     parameter real R_ON_SEL_HI = 466.782,
-    parameter real R_ON_REP_LO = 434.677, // ohm, reference leg's switches in each mode
+    parameter real R_ON_REP_LO = 434.677,     // ohm, reference leg's switches in each mode
     parameter real R_ON_REP   = 443.802,
     parameter real R_ON_REP_HI = 466.802,
-    parameter real V_TH_ON    = 0.701687, // V, switch threshold in the R_on law
-    parameter real TC_ON      = 0.00318615,// 1/K, R_on
-    parameter real V_OS       = -0.000501028,// V, latch systematic offset, V(FS) - V(REF)
-    parameter real T_DV       = 5.60976,  // ns, strobe to BIT at |dv| = DV_DELAY
-    parameter real TAU        = 0.641987, // ns, regeneration time constant
-    parameter real DV_DELAY   = 10.0e-3,  // V
-    parameter real DV_FULL    = 0.15      // V, difference that steers the whole tail
+    parameter real V_TH_ON    = 0.701687,     // V, switch threshold in the R_on law
+    parameter real TC_ON      = 0.00318615,   // 1/K, R_on
+    parameter real V_OS       = -0.000501028, // V, latch systematic offset, V(FS) - V(REF)
+    parameter real T_DV       = 5.60976,      // ns, strobe to BIT at |dv| = DV_DELAY
+    parameter real TAU        = 0.641987,     // ns, regeneration time constant
+    parameter real DV_DELAY   = 10.0e-3,      // V
+    parameter real DV_FULL    = 0.15          // V, difference that steers the whole tail
 ) (
     input  real  r_fuse,                   // ohm, selected fuse link
     input  real  vdd,                      // V
