@@ -22,13 +22,15 @@ MODES = {
 TAPS = ("tap_lo", "tap_nom", "tap_hi")
 NETLISTS = ("dulfuse_column", "dulfuse_column_open", "dulfuse_analog", "dulfuse_refcolumn",
             "dulfuse_shifter", "dulfuse_vddgood", "dulfuse_driver")
-# Program path at rest, on FS's and REF's far sides as in the whole block.
-PROGRAM_IDLE = """vqps vqps 0 {vqps}
+# REF's far side as in the whole block, and the program path at rest on PL where a column
+# is there. The leg runs have no column, so they take no driver, whose PL would float.
+REFERENCE_COLUMN = """vqps vqps 0 {vqps}
 xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn
-xvddgood vqps vdd 0 vbad dulfuse_vddgood
-xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver
 xwfs fs 0 cparasitic c=5f
 xwref ref 0 cparasitic c=5f"""
+PROGRAM_IDLE = REFERENCE_COLUMN + """
+xvddgood vqps vdd 0 vbad dulfuse_vddgood
+xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver"""
 PARAMETER_SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 
 
@@ -113,7 +115,7 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 1k
 vpre pre 0 0
 xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref rt bit dulfuse_core
-{PROGRAM_IDLE}
+{REFERENCE_COLUMN}
 vfs fs_src 0 0.05
 rfs fs_src fs 1m
 vrp ref_src 0 0
