@@ -9,7 +9,7 @@ CONFIG := signoff/dulfuse.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_lv,fs_hot_hv,ff_wcs_hot_lv,ff_wcs_hot_hv,ss_bcs_cold_lv,ss_bcs_cold_hv
 
-.PHONY: all netlists cosim gds plots read test crossings noise margin-offset clean
+.PHONY: all netlists cosim gds plots read test crossings noise margin-offset compliance clean
 
 all: netlists cosim gds
 
@@ -83,6 +83,10 @@ test: all
 # Once, outside CI, on the schematic; the table is in doc/crossings.rst.
 crossings: cosim
 	signoff sim benches/crossings.toml bias_loop startup offstate delay trip --corner $(CROSSINGS) --schematic -j 4 --out build/crossings
+
+# The program driver's compliance against the link's resistance, every corner.
+compliance:
+	signoff sim benches/compliance.toml compliance
 
 # The latch's input-referred noise, an estimate from .noise, at tt on the extracted core.
 noise: gds

@@ -5,19 +5,31 @@ Dulfuse is the 16-bit eFuse read path of an IHP SG13G2 image-sensor chip. At wak
 the sixteen fuses that hold the pixel columns' offset and gain trim into a shadow register. A
 fuse reads as blown (BIT = 1) when its resistance lies above the trip resistance, which stays
 between 650 ohm and 1.5 kohm at every corner without trimming. Two margin-read modes for the
-tester move the trip to about half (MR0) and twice (MR1) its normal value.
+tester move the trip to about half (MR0) and twice (MR1) its normal value. A program path
+blows a link with a regulated 8 mA pulse from the program supply VQPS.
 
 Design
 ------
 
 Both legs carry one mirrored current, I = VREF/R_B, about 50 uA. The fuse leg sits at
 I(R_fuse + R_on,sel) and the reference leg at I(R_REF + R_on,rep), so BIT flips where the fuse
-equals R_REF plus the difference of the two switches. R_REF is the reference string up to the
-tap of the read mode: 2, 4 or 8 units. R_B (20 units) and the string (8 units) are one rppd
-unit resistor of one common-centroid array, and each tap's switch is the column's select
-device, so the trip follows R_REF/R_B and neither the absolute current nor VREF. Exactly one tap
-switch is on, so the reference leg always holds one switch equal to the select, and the string's
-units past the tap hang from it and carry no current.
+equals R_REF plus the difference of the two legs' switches. R_REF is the reference string up to
+the tap of the read mode: 2, 4 or 8 units. R_B (20 units) and the string (8 units) are one rppd
+unit resistor of one common-centroid array, so the trip follows R_REF/R_B and neither the
+absolute current nor VREF.
+
+The fuse leg runs from FS through an hv isolation switch (gate EN) to PL, the top of the sixteen
+links, then through the selected link, an hv cascode (gate VDD) and the lv select to VSS. The
+reference leg holds the same devices in the same order: an isolation replica from REF to the
+string's top (RT), the string, and below each tap a cascode replica above that tap's switch.
+Exactly one tap switch is on, so the reference leg always holds one copy of each switch of the
+fuse leg, with its sources at the same potentials at the trip, and the string's units past the
+tap carry no current. Every hv finger is 10 um wide in both legs, as drawn.
+
+The program path blows one link at a time. The driver, an hv PMOS mirror from VQPS, sources a
+regulated current into PL. The selected bit's hv sink pulls the link's lower end to VSS through
+its gate at VQPS, and the isolation switch is off, so FS stays at or below VDD while PL rises to
+about 2.5 V. Each unselected bit's cascode holds its lv select's drain below VDD - Vt.
 
 .. list-table::
    :header-rows: 1
@@ -32,23 +44,32 @@ units past the tap hang from it and carry no current.
      - copies I into the reference leg, the fuse leg and the latch tail
      - low-voltage PMOS cascode, 10u/2u units four to a branch, interdigitated with dummies
    * - dulfuse_refleg
-     - the reference string with its three tap switches; dummy load equal to the column's
-     - 8 rppd units with taps after 2, 4 and 8 (498, 995 and 1991 ohm at tt, model bench of the
-       CI run in Results), three 8u/0.13u NMOS, ten rsil links with off switches and an idle
-       precharge device
+     - the reference string with its three tap branches, in the fuse leg's order
+     - hv isolation replica 4 x 10u/0.45u, 8 rppd units with taps after 2, 4 and 8 (498, 995 and
+       1991 ohm at tt, model bench of the CI run in Results), per tap an hv cascode 2 x
+       10u/0.45u over an 8u/0.13u NMOS, and an idle precharge device
    * - dulfuse_latch
      - compares FS with REF on STROBE; holds BIT in a NAND SR latch cleared by EN
      - 24u/0.5u PMOS input pair, 4u/1u NMOS regeneration pair, NMOS decision stage with weak keepers
    * - dulfuse_column (outside the core)
-     - sixteen fuse bits and the precharge device on FS
-     - rsil link (200 ohm) and 8u/0.13u select NMOS per bit
+     - the isolation switch, the precharge device on FS, sixteen fuse bits and their sink shifters
+     - hv isolation NMOS 4 x 10u/0.45u; per bit an rsil link 0.5u x 5u (85 ohm), an hv cascode
+       2 x 10u/0.45u, an 8u/0.13u select NMOS, an hv sink 64u/0.45u and a level shifter
+   * - dulfuse_refcolumn (outside the core)
+     - PL's load on RT, and REF's precharge
+     - fourteen dummy bits and one without its sink, an off copy of the driver's output device,
+       a copy of the precharge device on REF
+   * - dulfuse_driver, dulfuse_shifter, dulfuse_vddgood (outside the core)
+     - regulated program current into PL; VDD-to-VQPS level shifters; VDD-good detector
+     - hv PMOS mirror 402u/1u over 5u/1u with a regulated drain, OTA and R_P of 10 rppd units in
+       the VDD domain; hv latch shifters with a clamp on VBAD
    * - dulfuse_seq
      - takes the read mode, selects its tap, steps the sixteen addresses, strobes the latch, shifts BIT into the shadow register
      - SystemVerilog, sg13g2_stdcell, 40 MHz
 
 The core (bias, mirror, reference leg and latch) is drawn by layout/core.py with IHP's PCells:
-10604 um2, DRC clean and LVS matched. The column, the kit buffers on the logic inputs and the
-sequencer are not drawn here.
+10604 um2, DRC clean and LVS matched. The column, the reference column, the program driver, the
+kit buffers on the logic inputs and the sequencer are not drawn here.
 
 Departures from the specification's architecture
 ------------------------------------------------
@@ -58,7 +79,7 @@ Departures from the specification's architecture
   pair leaves saturation first. The classical StrongARM gave 6.8 mV offset sigma over 40 samples
   on the whole read path (offset bench, schematic, the first cut), against the 4 mV limit. The
   input pair now drains straight into the NMOS regeneration pair, with the equalise and reset
-  switches kept: 0.96 mV sigma at tt on the extracted core (offset bench, the CI run in
+  switches kept: {{latch_offset_sigma.max:2}} mV sigma at tt on the extracted core (offset bench, the CI run in
   Results), with the 24u/0.5u pair that MR0's spread at ss_cold asked for.
 - **Decision stage.** The first stage's winner stops at 0.6 to 0.85 V, so it drives the gates of
   two NMOS pull-downs on nodes precharged while STROBE is low, held by weak PMOS keepers, in place
@@ -74,6 +95,20 @@ Departures from the specification's architecture
   bench). FS is driven from a source
   through the leg's impedance and REF stays on its own leg, a Norton source of that same
   impedance: +0.57 mV and 0.175 %.
+- **REF is precharged with FS.** The plan grounds FS alone. With the links behind the
+  isolation switch, PL adds about 2 pF to FS, and a fuse near the MR1 trip rose too slowly for
+  the trip bench's strobe: 2177 ohm in MR1 at tt against about 2000 (schematic core, before the
+  fix). A copy of the precharge device in the reference column grounds REF with FS, so both legs
+  rise from VSS with matched capacitance: 1952.3 ohm, same run otherwise.
+- **The dummy load moved out of the core.** The ten dummy bits that matched C(REF) to C(FS) sat
+  on REF inside the core. The links now hang from PL behind the isolation switch, so their
+  copies hang from RT behind the replica, in the reference column outside the drawn core with
+  the rest of the column: fourteen dummy bits, one without its sink, and an off copy of the
+  driver's output device, which also matches the driver's leakage into PL.
+- **The program driver's mirror has a regulated drain.** A plain mirror loses its ratio as the
+  hot link pushes the output device towards triode, and the rppd corners and VREF already take
+  about 13 % of the 15 % window. A follower holds the reference device's drain at PL, so both
+  devices see the same Vsg and Vsd (prog_current, the CI run in Results).
 - **bias_en falls one cycle after the last capture**, because EN clears the SR latch and the
   capture edge would otherwise have about 0.6 ns of hold at ss, 1.08 V and -40 C (the
   latch's review, schematic).
@@ -81,7 +116,7 @@ Departures from the specification's architecture
 Ports
 -----
 
-The analog block (dulfuse_analog: core, column and input buffers):
+The analog block (dulfuse_analog: core, column, reference column, program driver and input buffers):
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +127,10 @@ The analog block (dulfuse_analog: core, column and input buffers):
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
+   * - VQPS
+     - supply
+     - program supply, 3.15 to 3.45 V while programming, 0 to 3.45 V otherwise, in any order
+       with VDD
    * - VREF
      - input
      - 0.25 V +-2 % from the chip's reference; drives a PMOS gate
@@ -107,10 +146,16 @@ The analog block (dulfuse_analog: core, column and input buffers):
      - one-hot fuse select (sg13g2_buf_1 each)
    * - PRE
      - input
-     - grounds FS for one cycle before a fuse settles (sg13g2_buf_1)
+     - grounds FS and REF for one cycle before a fuse settles (sg13g2_buf_1)
    * - STROBE
      - input
      - latch decides on its rising edge and resets while it is low (sg13g2_buf_2)
+   * - PROG_EN
+     - input
+     - turns the program driver on; needs VDD and VQPS, and BIAS_EN low (sg13g2_buf_1)
+   * - PSEL0 to PSEL15
+     - input
+     - turns fuse k's program sink on (sg13g2_buf_1 each); at most one high
    * - BIT
      - output
      - 1 for a blown fuse; drives 200 fF of wire and the shadow flip-flop
@@ -152,6 +197,9 @@ The sequencer (dulfuse_seq):
      - output
      - high with done after a start with mode 11, which reads nothing; cleared by the next
        start with a mode
+   * - prog_en, prog_sel[15:0]
+     - output
+     - to PROG_EN and PSEL0 to PSEL15, held low: the sequencer has no program mode yet
 
 Operating conditions
 --------------------
@@ -227,7 +275,7 @@ A rising edge on start with a mode raises bias_en and the mode's tap line. After
      - sel[k] rises
      - high
      - low
-     - FS is grounded
+     - FS and REF are grounded
    * - c1, c2
      - sel[k]
      - low
@@ -237,7 +285,7 @@ A rising edge on start with a mode raises bias_en and the mode's tap line. After
      - sel[k]
      - low
      - high
-     - the latch decides; BIT is valid 6.72 ns after the edge at worst
+     - the latch decides; BIT is valid {{strobe_to_valid.max:2}} ns after the edge at worst
    * - next c0
      - sel[k+1] rises
      - high
@@ -255,7 +303,7 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-1a0b9ca, with an empty HOME, on 8 cores (44 minutes; SIGNOFF PASS for both configurations),
+1ca0154, with an empty HOME, on 8 cores (@@V_RUNMIN@@ minutes; SIGNOFF PASS for both configurations),
 unless a line says otherwise. The plots below are drawn from that run's spec folder by
 doc/plots/plot_results.py (`make plots RUN=...`).
 
@@ -277,86 +325,86 @@ Rows of the specification:
      - Netlist
    * - read_typical
      - 0 bits
-     - 0
+     - {{read_typical.max:0}}
      - tt
      - extracted core, sequencer in d_cosim
    * - read_every_corner
      - 0 bits
-     - 0 in all 10 runs
+     - {{read_every_corner.max:0}} in all {{read_every_corner.n}} runs
      - 5 corners at -40 C and 85 C
      - extracted core, sequencer in d_cosim
    * - trip_resistance
      - 650 to 1500 ohm
-     - 912.4 to 1086.4
-     - ff_hot to ss_cold
+     - {{trip_resistance.range}}
+     - {{trip_resistance.mincorner}} to {{trip_resistance.maxcorner}}
      - extracted core
    * - trip_resistance_stretch
      - 800 to 1250 ohm
-     - 912.4 to 1086.4
-     - ff_hot to ss_cold
+     - {{trip_resistance_stretch.range}}
+     - {{trip_resistance_stretch.mincorner}} to {{trip_resistance_stretch.maxcorner}}
      - extracted core
    * - latch_offset_sigma
      - at most 4 mV
-     - 0.96
+     - {{latch_offset_sigma.max:2}}
      - tt, 40 samples
      - extracted core
    * - latch_offset_sigma_stretch
      - at most 2.5 mV
-     - 0.96
+     - {{latch_offset_sigma_stretch.max:2}}
      - tt, 40 samples
      - extracted core
    * - strobe_to_valid
      - at most 20 ns
-     - 6.72
-     - ss_cold
+     - {{strobe_to_valid.max:2}}
+     - {{strobe_to_valid.maxcorner}}
      - extracted core
    * - supply_current
      - at most 320 uA
-     - 214.8
+     - {{supply_current.max:1}}
      - tt
      - extracted core
    * - bias_phase_margin
      - at least 60 deg
-     - 70.4 to 76.9
-     - worst fs_cold
+     - {{bias_phase_margin.range}}
+     - worst {{bias_phase_margin.mincorner}}
      - schematic bias and mirror
    * - bias_startup
      - at most 1 us
-     - 0.18 to 0.26
-     - worst sf_hot
+     - {{bias_startup.range:2}}
+     - worst {{bias_startup.maxcorner}}
      - extracted core
    * - model_trip_agreement
      - at most 10 %
-     - 0.062 to 0.173
-     - worst ss_cold
+     - {{model_trip_agreement.range:3}}
+     - worst {{model_trip_agreement.maxcorner}}
      - model against extracted core
    * - logic_bench_failures
      - 0 checks
-     - 0
+     - {{logic_bench_failures.max:0}}
      - 109 reads and 4 starts with mode 11, Icarus
-     - logic (RTL) and model
+     - RTL and model
    * - logic_reset_unknowns
      - 0 outputs
-     - 0
+     - {{logic_reset_unknowns.max:0}}
      - Icarus
-     - logic (RTL)
+     - RTL
    * - flow_route_violations
      - 0
-     - 0
+     - {{flow_route_violations.max:0}}
      - ORFS, ihp-sg13g2
-     - logic (routed)
+     - routed sequencer
    * - flow_setup_slack
      - at least 0 ns
-     - 3.54
+     - {{flow_setup_slack.min:2}}
      - slow corner, 5 % derate
-     - logic (routed, extracted)
+     - routed sequencer
    * - flow_hold_slack
      - at least 0 ns
-     - 0.118
+     - {{flow_hold_slack.min:3}}
      - fast corner, 5 % derate
-     - logic (routed, extracted)
+     - routed sequencer
 
-Project rows, from the design reviews and the margin-read modes:
+Project rows, from the design reviews, the margin-read modes and the program path:
 
 .. list-table::
    :header-rows: 1
@@ -366,160 +414,100 @@ Project rows, from the design reviews and the margin-read modes:
      - Figure
      - Where
      - Netlist
+   * - model_trip
+     - 650 to 1500 ohm
+     - {{model_trip.range}}
+     - {{model_trip.mincorner}} to {{model_trip.maxcorner}}
+     - model
    * - trip_others_open
      - 650 to 1500 ohm
-     - 924.2 to 1091.7
-     - ff_hot to ss_cold
+     - {{trip_others_open.range}}
+     - {{trip_others_open.mincorner}} to {{trip_others_open.maxcorner}}
      - extracted core
    * - trip_others_intact
      - 650 to 1500 ohm
-     - 913.7 to 1085.1
-     - ff_hot to ss_cold
+     - {{trip_others_intact.range}}
+     - {{trip_others_intact.mincorner}} to {{trip_others_intact.maxcorner}}
      - extracted core
    * - decision_level
      - at most 10 %
-     - 0.080 worst
-     - ff_hot, 1.32 V; every corner at 1.08 and 1.32 V
+     - {{decision_level.max:3}} worst
+     - {{decision_level.maxat}}; every corner at 1.08 and 1.32 V
      - extracted core
    * - off_state_defined
      - 0 nets
-     - 0
+     - {{off_state_defined.max:0}}
      - every corner at 1.08 and 1.32 V
      - extracted core, kit devices as the column's load
    * - trip_spread
      - 650 to 1500 ohm
-     - 853.8 to 1158.2
-     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
+     - {{trip_spread.range}}
+     - mean -3 sigma {{trip_spread.mincorner}}, +3 sigma {{trip_spread.maxcorner}}, 40 samples
      - extracted core
-   * - model_trip
-     - 650 to 1500 ohm
-     - 911.7 to 1084.5
-     - ff_hot to ss_cold
-     - model
    * - trip_margin_low
      - 300 to 650 ohm
-     - 460.6 to 545.1
-     - ff_hot to ss_cold
+     - {{trip_margin_low.range}}
+     - {{trip_margin_low.mincorner}} to {{trip_margin_low.maxcorner}}
      - extracted core
    * - trip_margin_high
      - 1500 to 2800 ohm
-     - 1827.9 to 2167.2
-     - ff_hot to ss_cold
+     - {{trip_margin_high.range}}
+     - {{trip_margin_high.mincorner}} to {{trip_margin_high.maxcorner}}
      - extracted core
    * - trip_margin_low_spread
      - 300 to 650 ohm
-     - 398.5 to 610.0
-     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
+     - {{trip_margin_low_spread.range}}
+     - mean -3 sigma {{trip_margin_low_spread.mincorner}}, +3 sigma {{trip_margin_low_spread.maxcorner}}, 40 samples
      - extracted core
    * - trip_margin_high_spread
      - 1500 to 2800 ohm
-     - 1770.9 to 2255.3
-     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
+     - {{trip_margin_high_spread.range}}
+     - mean -3 sigma {{trip_margin_high_spread.mincorner}}, +3 sigma {{trip_margin_high_spread.maxcorner}}, 40 samples
      - extracted core
    * - leg_capacitance_match
      - at most 4 %
-     - 3.17 worst
-     - sf_hot; every corner, worst of the three modes
+     - {{leg_capacitance_match.max:2}} worst
+     - {{leg_capacitance_match.maxcorner}}; every corner, worst of the three modes
      - extracted core
    * - margin_read_errors
      - 0 bits
-     - 0 (0 in each mode)
+     - {{margin_read_errors.max:0}} in each mode
      - tt
      - extracted core, sequencer in d_cosim
    * - model_margin_agreement
      - at most 10 %
-     - 0.115 to 0.949
-     - worst ff_hot
+     - {{model_margin_agreement.range:3}}
+     - worst {{model_margin_agreement.maxcorner}}
      - model against extracted core
    * - read_time
      - at most 2.3 us
-     - 2.1587 in all 10 runs
+     - {{read_time.range:4}} in all {{read_time.n}} runs
      - 5 corners at -40 C and 85 C
-     - sequencer in d_cosim
+     - sequencer in d_cosim, extracted core
+   * - prog_current
+     - 6.8 to 9.2 mA
+     - {{prog_current.range:3}}
+     - {{prog_current.minat}} to {{prog_current.maxat}}; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V
+     - extracted core, schematic column and driver
+   * - prog_unselected
+     - at most 10 uA
+     - {{prog_unselected.max:3}} worst
+     - {{prog_unselected.maxat}}; the same 20 runs
+     - extracted core, schematic column and driver
+   * - prog_lv_stress
+     - at most 1.452 V
+     - {{prog_lv_stress.max:3}} worst
+     - {{prog_lv_stress.maxat}}; the same 20 runs
+     - extracted core, schematic column and driver
+   * - prog_powerup
+     - at most 10 uA
+     - {{prog_powerup.max:3}} worst
+     - {{prog_powerup.maxat}}; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways
+     - extracted core, schematic column and driver
 
 Figures at each corner (extracted core, model for the model lines):
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_hot
-     - fs_cold
-   * - trip resistance (ohm)
-     - 999.4
-     - 1086.4
-     - 912.4
-     - 1002.0
-     - 999.4
-   * - trip, other fifteen fuses open (ohm)
-     - 1006.0
-     - 1091.7
-     - 924.2
-     - 1007.3
-     - 1004.7
-   * - trip, other fifteen fuses intact (ohm)
-     - 999.4
-     - 1085.1
-     - 913.7
-     - 1002.0
-     - 999.4
-   * - bias phase margin (deg, schematic)
-     - 73.9
-     - 72.4
-     - 74.3
-     - 76.9
-     - 70.4
-   * - bias start-up to 1 % (us)
-     - 0.206
-     - 0.245
-     - 0.183
-     - 0.260
-     - 0.193
-   * - decision level, worst of 1.08 and 1.32 V (% of VDD)
-     - 0.001
-     - 0.000
-     - 0.080
-     - 0.008
-     - 0.000
-   * - nets undefined with EN low, 1.08 and 1.32 V
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - model trip (ohm)
-     - 999.8
-     - 1084.5
-     - 911.7
-     - 1001.5
-     - 1000.0
-   * - model against transistors (%)
-     - 0.063
-     - 0.173
-     - 0.069
-     - 0.062
-     - 0.063
-   * - model MR0 trip (ohm)
-     - 502.2
-     - 544.2
-     - 456.9
-     - 503.1
-     - 502.1
-   * - model MR1 trip (ohm)
-     - 1994.6
-     - 2164.6
-     - 1821.0
-     - 1997.6
-     - 1995.5
-   * - model against transistors, MR0 / MR1 (%)
-     - 0.125 / 0.031
-     - 0.115 / 0.087
-     - 0.949 / 0.376
-     - 0.124 / 0.094
-     - 0.125 / 0.031
+@@T_CORNERS@@
 
 The trip follows R_REF, whose rppd sheet is 10 % low at ff_hot (bcs) and 10 % high at ss_cold
 (wcs); sf_hot and fs_cold use typical resistors and stay within 3 ohm of tt. The other fifteen
@@ -535,33 +523,7 @@ MR0 lies above an intact link at its highest and below the normal window, MR1 ab
 window and below a 3 kohm blown link. A fuse that reads 1 in MR1 at test therefore reads 1 in
 normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode at every corner.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Trip (ohm)
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_hot
-     - fs_cold
-   * - MR0, 2 units (300 to 650)
-     - 501.6
-     - 545.1
-     - 460.6
-     - 504.1
-     - 501.6
-   * - normal, 4 units (650 to 1500)
-     - 999.4
-     - 1086.4
-     - 912.4
-     - 1002.0
-     - 999.4
-   * - MR1, 8 units (1500 to 2800)
-     - 1994.4
-     - 2167.2
-     - 1827.9
-     - 1999.7
-     - 1995.7
+@@T_TRIPS@@
 
 The whole read of the margin column (an intact link and 700, 1600 and 3000 ohm fuses, repeated)
 read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong in any mode
@@ -572,44 +534,120 @@ read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong i
 C(FS) and C(REF) near the trip, from the AC impedance of each leg at 1 MHz on the extracted core
 (legcap bench; fuse 1 selected at 1 kohm, 500 ohm in MR0 and 2 kohm in MR1):
 
+@@T_CAPS@@
+
+C(FS) carries the precharge device, the isolation switch, the latch input and the route, and
+behind the switch PL with its sixteen links, cascodes and sinks and the driver's output device.
+C(REF) carries the isolation replica, the string, the three tap branches, the precharge copy,
+the latch input and REF's longer route in the core, and behind the replica the reference
+column on RT. Both rise with the tap and the fuse, because more of the leg then lies between
+the latch input and the switch that is on.
+
+The off program driver leaks into PL while VQPS is up, and PL's junctions change with VQPS. The
+trip bench finds the normal trip again with VQPS at 0 V, and R_on of the isolation switch and of
+its replica at each mode's trip (settled operating point, the fuse link's current standing for
+both legs' equal currents):
+
+@@T_VQPS@@
+
+Program path
+~~~~~~~~~~~~
+
+A link is blown by a current pulse from VQPS: the sink of the selected bit is turned on through
+its PSEL input, then PROG_EN turns the driver on for the pulse, with BIAS_EN low. The kit
+publishes no fuse programming figure, so the project designs for I_PROG = 8 mA +-15 % held for
+10 us, an assumption that silicon must confirm. The current is
+
+    I_PROG = 80.4 VREF / R_P
+
+where R_P is ten rppd units (2.5 kohm) held at VREF by an OTA in the VDD domain, and 80.4 is the
+width ratio of the output device (402u/1u) to the reference device (5u/1u). To change I_PROG,
+change R_P's unit count n (I_PROG = 80.4 x 0.25 V / (n x 250 ohm)), and the follower's bias
+resistor with it, which is 10 R_P. The rppd corners and VREF take about 13 % of the window, so
+the mirror has a regulated drain: a PMOS follower from PL sets the gate of a device that holds
+the reference device's drain at PL, and both mirror devices see the same Vsg and Vsd even where
+the hot link leaves the output in triode.
+
+The link is rsil 0.5u x 5u, short enough for the driver's compliance (design review, finding 20).
+The kit's model alone (sw_et=1, a 9.2 mA pulse of 10 us from 0, 85 C, rsil at wcs) needs:
+
 .. list-table::
    :header-rows: 1
 
-   * - Capacitance (fF)
+   * - Link length (um)
+     - 4
+     - 4.5
+     - 5
+     - 5.5
+     - 6
+     - 13.5
+   * - V at the end of the pulse (V)
+     - 1.85
+     - 2.03
+     - 2.21
+     - 2.39
+     - 2.57
+     - 5.25
+
+At 5 um the link leaves 0.94 V of VQPS's lowest 3.15 V for the driver and the sink, whose 64u
+device drops about 0.3 V at 9.2 mA. The driver holds its current within 1 % of its value into
+100 ohm up to these link resistances, VQPS at 3.15 V (`make compliance`: the driver alone into a
+plain resistor over one sink, dc sweep, no self-heating, at each corner's process and
+temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compliance
      - tt
      - ss_cold
      - ff_hot
      - sf_hot
      - fs_cold
-   * - normal: C(FS) / C(REF)
-     - 234.6 / 233.2
-     - 238.0 / 236.5
-     - 231.2 / 230.1
-     - 238.5 / 236.6
-     - 233.1 / 232.0
-   * - MR0: C(FS) / C(REF)
-     - 235.3 / 228.2
-     - 238.7 / 231.5
-     - 232.1 / 225.2
-     - 239.4 / 231.8
-     - 233.7 / 227.0
-   * - MR1: C(FS) / C(REF)
-     - 233.4 / 239.2
-     - 237.1 / 242.7
-     - 229.8 / 235.9
-     - 237.2 / 242.7
-     - 232.1 / 238.1
-   * - worst mismatch (%)
-     - 2.99
-     - 3.02
-     - 2.98
-     - 3.17
-     - 2.87
+   * - current into 100 ohm (mA)
+     - 7.87
+     - 7.03
+     - 8.91
+     - 7.89
+     - 7.79
+   * - highest link resistance within 1 % (ohm)
+     - 343.4
+     - 398.0
+     - 288.2
+     - 332.0
+     - 357.3
+   * - PL there (V)
+     - 2.86
+     - 2.91
+     - 2.77
+     - 2.82
+     - 2.89
 
-C(FS) carries the sixteen links and select drains, the precharge device, the latch input and
-the route; C(REF) carries the string, the three tap switches, ten dummy bits, an idle precharge
-device, the latch input and REF's longer route. C(REF) rises with the tap, because more of
-the string lies between REF and the switch that is on.
+The program bench below holds its current with the heated link at every corner, so the heated
+link stays under these resistances.
+
+Without VDD there is no reference, and PG, the mirror's gate, is then held at VQPS by a PMOS
+that the driver's enable shifter turns on. Each VDD-to-VQPS level shifter is a latch with hv
+NMOS pull-downs from the VDD domain, and it has a state that needs no VDD: VBAD from the
+VDD-good detector (high while VDD is absent or low) clamps its output low through a long hv NMOS,
+and the latch follows. The detector draws about 1 uA from VQPS while VDD is up (0.91 to 1.17 uA
+over the corners, driver's bench by hand), and the off driver 5 nA (ff, 85 C, 3.45 V).
+
+The program bench programs bit 7, with bit 6 intact and bit 8 blown, at every corner at -40 and
+85 C and VQPS at 3.15 and 3.45 V, with the kit's self-heating on in bit 7's link alone. The core
+is extracted and the column and driver are schematics:
+
+@@T_PROGRAM@@
+
+.. image:: plots/program_current.png
+
+The power-up bench ramps VQPS at 3.3 V/us and VDD in 1 us, VDD first and VQPS first, with every
+input low. Each run starts from an operating point with VQPS at 1 V and VDD absent, every
+shifter's latch forced by .ic, once to the off state and once to the on state, and the driver's
+gate forced to VQPS. Ten mismatch samples run at each of tt, ff_hot and fs_cold, where the
+driver's runs by hand at all five corners gave the largest link currents:
+
+@@T_POWERUP@@
 
 Trip spread with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -617,8 +655,8 @@ Trip spread with mismatch
 The offset bench searches the trip of each of 40 fixed-seed mismatch samples in normal mode and
 takes the input offset V(FS) - V(REF) at it. Then it searches MR0 and MR1 from that sample's own
 normal trip: a window of half and twice it, 7 and 8 steps, and the whole range only for a trip
-outside its window. The spread covers the latch, the mirror, R_REF against R_B and the tap
-switches against the column's select.
+outside its window. The spread covers the latch, the mirror, R_REF against R_B and the reference
+leg's switches against the fuse leg's.
 
 .. list-table::
    :header-rows: 1
@@ -631,30 +669,7 @@ switches against the column's select.
      - MR1 mean, sigma (ohm)
      - MR1 -3 to +3 sigma (ohm)
      - Offset mean, sigma (mV)
-   * - tt
-     - 1005.6, 21.2
-     - 942.0 to 1069.1
-     - 504.3, 20.3
-     - 443.4 to 565.3
-     - 2008.6, 22.9
-     - 1940.0 to 2077.2
-     - +0.11, 0.96
-   * - ss_cold
-     - 1092.9, 21.8
-     - 1027.6 to 1158.2
-     - 548.4, 20.5
-     - 486.9 to 610.0
-     - 2181.7, 24.5
-     - 2108.2 to 2255.3
-     - +0.15, 0.87
-   * - ff_hot
-     - 920.1, 22.1
-     - 853.8 to 986.4
-     - 461.4, 21.0
-     - 398.5 to 524.3
-     - 1838.7, 22.6
-     - 1770.9 to 1906.5
-     - +0.10, 1.14
+@@T_SPREAD@@
 
 The project rows trip_spread, trip_margin_low_spread and trip_margin_high_spread hold mean -/+
 3 sigma within each mode's window at ff_hot and ss_cold. The tt line and the offset column were
@@ -666,7 +681,8 @@ is the tightest, at ss_cold, where I is lowest (design failures, "MR0's spread a
 
 The latch's offset at the common mode of each margin mode, from `make margin-offset` (40
 fixed-seed samples at tt on the extracted core, whole-range MR0 and MR1 searches and the leg
-difference at each trip, outside CI, run on the tree of commit 1a0b9ca):
+difference at each trip, outside CI, run on the tree of commit 1a0b9ca, before the program
+path's switches joined both legs; not run again since):
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +707,7 @@ pair's threshold mismatch (design failures, "MR0's spread at ss_cold").
 Strobe to valid
 ~~~~~~~~~~~~~~~
 
-BIT is valid 6.72 ns after STROBE at ss_cold with the shadow flip-flop and 200 fF as load,
+BIT is valid {{strobe_to_valid.max:2}} ns after STROBE at {{strobe_to_valid.maxcorner}} with the shadow flip-flop and 200 fF as load,
 against 20 ns, and the capture edge comes 25 ns after STROBE. The wider input pair of the
 margin-read work added about 1 ns there (5.66 ns with the 8u/0.5u pair). The nodes driving the
 SR latch sit within 0.080 % of VDD of their rails 20 ns after each strobe, at every corner and
@@ -702,11 +718,11 @@ at both supply ends.
 Bias start-up and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The leg current is within 1 % of its final value 0.26 us after EN at worst (sf_hot), and from
+The leg current is within 1 % of its final value {{bias_startup.max:2}} us after EN at worst ({{bias_startup.maxcorner}}), and from
 power-up with EN high alike. The sequencer waits 525 ns, twice that and the rest of a cycle.
-Reading continuously at 10 MHz, the analog block draws 214.8 uA at tt (four 50 uA branches, the
+Reading continuously at 10 MHz, the analog block draws {{supply_current.max:1}} uA at tt (four 50 uA branches, the
 OTA and the switching), against 320 uA. With EN low every core net sits within 10 % of a rail.
-A read takes 2.1587 us from start to done at every corner and temperature (read_time), the
+A read takes {{read_time.max:4}} us from start to done at every corner and temperature (read_time), the
 same everywhere because the sequencer counts clock cycles.
 
 .. image:: plots/bias_startup.png
@@ -716,8 +732,8 @@ Input-referred noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is
 an estimate from .noise, not a figure of a transient run. It comes from `make noise`
-(benches/noise.sp at tt on the extracted core, run on the tree of commit 1a0b9ca outside CI,
-with the 24u/0.5u input pair). A one-off
+(benches/noise.sp at tt on the extracted core with the column, reference column and idle
+driver, run on the tree of commit 1ca0154 outside CI). A one-off
 deck, not kept, first checked that the kit's poly resistors make thermal noise in .noise: four
 rppd units (995.5 ohm) gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil link (199.7 ohm)
 1.820 against 1.820.
@@ -729,24 +745,24 @@ rppd units (995.5 ohm) gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil li
      - Estimate (uV rms)
      - Method
    * - legs, V(FS) - V(REF), 1 kHz to 100 GHz
-     - 277
+     - 260
      - .noise at the trip, STROBE low; essentially kT/C of FS and REF
    * - legs, seen by the latch
-     - 115
+     - 84
      - the same, weighted by the latch's integration window of 1.89 ns
    * - latch, input-referred
      - 310
      - .noise of the latch balanced with STROBE high on ideal inputs, referred to its input, weighted by the same window
    * - total at the latch input
-     - 331
+     - 321
      - root-sum-square of the two lines above
 
 The window is the time the input pair takes to charge the outputs from ground to the balanced
 level. The latch line errs high, by up to the square root of 2, because the regeneration pair is
-counted at its balanced bias during the whole window. 331 uV rms is 7 ohm rms of trip
-resistance at 50 uA, against the 21 ohm sigma of mismatch at tt. The 8u/0.5u pair gave
-511 uV rms (commit 460ae38); the wider pair lowers the latch's own noise and lengthens the
-window.
+counted at its balanced bias during the whole window. 321 uV rms is 6 ohm rms of trip
+resistance at 50 uA, against the @@V_TRIPSIG@@ ohm sigma of mismatch at tt. The 8u/0.5u pair gave
+511 uV rms (commit 460ae38), and the core before the program path 331 uV rms (commit 1a0b9ca):
+PL's 2 pF behind the isolation switch lowers the legs' kT/C.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -759,25 +775,36 @@ Planted faults
      - Caught by
    * - select_tenth_width
      - the column's select NMOS at a tenth of its width (SPICE)
-     - trip_resistance: 300.7 ohm, the edge of the trip bench's search, at every corner
+     - trip_resistance: @@FX_SEL@@
    * - select_tenth_width_model
      - the same patch
-     - model_trip: -221.21 to 148.07 ohm at the five corners, every one outside
+     - model_trip: @@FX_SELMODEL@@
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
-     - trip_resistance: 1819.4 to 2155.6 ohm at the five corners, every one outside
+     - trip_resistance: @@FX_REFHALF@@
    * - ref_missing_contact
-     - one reference unit's contact left out of core.py
+     - the via between RT's track and the first R_REF unit left out of core.py
      - LVS in core.toml
    * - capture_on_strobe
      - the shadow register captures BIT on strobe's own rising edge
-     - logic_bench_failures: 8699 failed checks
+     - logic_bench_failures: @@FX_CAPTURE@@ failed checks
    * - mr1_tap_at_six
      - the MR1 tap taken after six units instead of eight (SPICE and core.py, GDS rebuilt)
-     - trip_margin_high: 1372.3 to 1626.2 ohm, below 1500 at ff_hot, tt and fs_cold
+     - trip_margin_high: @@FX_MR1SIX@@
    * - mode_swapped
      - MR0 and MR1 decoded the wrong way round in the sequencer
-     - logic_bench_failures: 7929 failed checks
+     - logic_bench_failures: @@FX_SWAPPED@@ failed checks
+   * - cascode_gate_vqps
+     - every bit's cascode gate on VQPS instead of VDD (column netlists and their generator)
+     - prog_lv_stress: @@FX_CASCODE@@
+   * - shifter_no_default
+     - the VBAD clamp taken out of the level shifter, the cell of every sink's and the driver
+       enable's shifter
+     - prog_powerup: @@FX_DEFAULT@@
+   * - sink_shifter_vdd
+     - the sixteen sink shifters supplied from VDD instead of VQPS (column netlists and their
+       generator)
+     - prog_current: @@FX_SINKVDD@@
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search and the transistors' both run
@@ -790,10 +817,12 @@ model/dulfuse_model.sv takes the fuse resistance, the supply, the temperature an
 tap lines and gives the bit and the read delay. It is written as the circuit's equations:
 
 - I_B = VREF / (R_B (1 + TC_R dT)), I_FUSE = K_FUSE I_B and I_REF = K_REF I_B
-- R_on = R_ON (VDD_SET - V_TH_ON) / (VDD - V_TH_ON) (1 + TC_ON dT) for either switch
+- R_on = R_ON (VDD_SET - V_TH_ON) / (VDD - V_TH_ON) (1 + TC_ON dT) for either leg's switches
+  (isolation switch, cascode and select)
 - V(FS) = I_FUSE (R_fuse + R_on,sel) and V(REF) = I_REF (R_REF (1 + TC_R dT) + R_on,rep), with
-  R_REF and R_on,rep those of the tap that is on (R_REF_LO and R_ON_REP_LO for MR0, R_REF_HI
-  and R_ON_REP_HI for MR1)
+  R_REF, R_on,sel and R_on,rep those of the mode (R_REF_LO, R_ON_SEL_LO and R_ON_REP_LO for MR0,
+  the _HI ones for MR1). The hv switches' R_on moves with the level of their sources, which at
+  the trip is the mode's
 - with no tap on, REF rises to VDD and every fuse reads 0; with two or more on, the bit is
   unknown
 - BIT = 1 where V(FS) - V(REF) > V_OS
@@ -808,13 +837,16 @@ the bit unknown.
 The model bench (benches/model.py, a command bench of signoff/dulfuse.toml) takes every
 parameter from block runs at the same corner, driven and read at ports only:
 
-- I_FUSE from a source holding FS at REF's level, and R_REF + R_on,rep and I_REF from REF held
-  5 mV above and below its own level (the extracted core).
+- I_FUSE from a source holding FS at REF's level in each mode (the extracted core, with the
+  reference column and the idle driver). The mirror's legs then carry equal currents, so
+  I_REF = I_FUSE and each mode's REF leg is V(REF)/I_FUSE.
 - R_B and each tap's R_REF from strings of 20, and 2, 4 and 8, kit rppd units at their
-  operating voltage and current, at the corner's temperature and 10 K above it. Each tap's
-  R_on,rep is its REF leg, taken in its own mode, less its R_REF.
-- R_on,sel from the fuse bit's own netlist carrying I_FUSE through a 1 kohm link, at VDD, at
-  VDD - 0.1 V and 10 K higher.
+  operating voltage and current, at the corner's temperature and 10 K above it. Each mode's
+  R_on,rep is its REF leg less its R_REF.
+- Each mode's R_on,sel from the column's netlist (dulfuse_column_open) carrying that mode's
+  I_FUSE through a link equal to its R_REF, so the isolation switch's source sits where it does
+  at the trip; V_TH_ON and TC_ON from the normal mode's at VDD, at VDD - 0.1 V on every gate and
+  10 K higher.
 - V_OS from the latch with FS driven by a source through the leg's impedance and REF on its own
   leg, by bisection on the source; never from a fuse trip.
 - T_DV and TAU from strobe to BIT at 20 mV and 2 mV beyond the threshold.
@@ -936,25 +968,29 @@ model.margin_error_pct (the worse of MR0 and MR1).
      - 1000.0 / 502.1 / 1995.5
 
 - The model's default parameters are the tt column, typed in from the model bench at tt
-  (`signoff sim signoff/dulfuse.toml model --corner tt` on the extracted core, run on the tree
-  that became commit 6aad29d); the CI run above gave the same values. The sequencer's
-  testbench runs the model on these defaults.
-- V_TH_ON is the fit of the R_on law at two gate voltages, not the device's threshold. At ff_hot,
-  85 C, R_on hardly changes with overdrive, so the fit comes out negative. It only scales R_on
-  and the delay away from VDD_SET.
-- The three tap switches are alike, but each carries its own tap's current at its own drain
-  voltage, so R_on,rep differs by up to 1 ohm between the modes.
-- The model's V_OS (+0.22 mV at tt) lies within the spread of the offset taken in place at the
-  trip (+0.11 mV mean, 0.96 mV sigma over 40 samples), though it is measured without a fuse.
-- The model's t_read (4.1 ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
-  specification's strobe_to_valid (6.72 ns at ss_cold) is the transistors' own figure.
+  of the CI run above. The sequencer's testbench runs the model on these defaults.
+- V_TH_ON is the fit of the R_on law at two gate voltages, not a device's threshold. It only
+  scales R_on and the delay away from VDD_SET.
+- Both legs' switches now include the hv isolation switch and cascode, whose R_on grows with
+  the potential of their sources, so R_on,sel and R_on,rep grow with the mode's trip. The two
+  legs' figures agree within @@V_RONDIFF@@ ohm in every mode and corner, because the reference leg
+  holds the same devices in the same order.
+- The model's V_OS (@@V_MODELVOS@@ mV at tt) differs from the offset taken in place at the trip
+  (@@V_VOSMEAN@@ mV mean, @@V_VOSSIG@@ mV sigma over 40 samples). The trip benches strobe 13 ns
+  after PRE falls, about four time constants of a leg with PL's 2 pF, and the model's fixture
+  drives FS from a source through the leg's small-signal resistance, whose rise differs a little
+  from the leg's own. That difference is the model's whole error against the transistors'
+  trip. The sequencer strobes 50 ns after PRE falls, where both legs have settled.
+- The model's t_read (@@V_TREAD@@ ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
+  specification's strobe_to_valid ({{strobe_to_valid.max:2}} ns at {{strobe_to_valid.maxcorner}}) is the transistors' own figure.
 
 The sequencer
 -------------
 
 rtl/dulfuse_seq.sv runs at 40 MHz. Its self-checking testbench (tb/dulfuse_seq_tb.sv, Icarus, a
 fixed seed) puts the model in place of the analog block, with the model's default trips of
-1000, 502 and 1995 ohm, and runs 109 reads and 4 starts with mode 11:
+989, 491 and 1984 ohm, and runs 109 reads and 4 starts with mode 11, with prog_en and
+prog_sel checked low at every cycle:
 
 - in normal mode, random fuse patterns on both sides of the trip (150 ohm to 0.8 times the
   trip and 1.3 times the trip to 5 kohm, a quarter within 2 % of those bounds) and open fuses

@@ -330,17 +330,18 @@ them are open and name the work that will close them.
    * - 20: a 13.5 um link leaves the program driver no compliance at 85 C with rsil at wcs,
        and a retry is weaker than the first pulse.
      - Serious
-     - Open: the program path. The link's length comes from the compliance budget, and each
-       retry doubles the pulse.
-     - prog_current at every corner, temperature and VQPS, once built; the read and trip rows
-       on the new link.
+     - Closed by this work for the link and the driver. The link is 0.5u x 5u: the kit's model
+       alone needs 2.21 V at 9.2 mA, 85 C and rsil wcs after 10 us, which leaves 0.94 V for the
+       driver and the sink. The retries with a doubled pulse belong to the sequencer's program
+       mode, which comes next.
+     - prog_current @@F20@@; the read and trip rows on the new link; `make compliance`.
    * - 21: an isolation replica beside each tap's select replica sits near VSS, where the real
        switch's source sits on PL, so MR0 at ss_cold would keep 23 ohm.
      - Serious
-     - Open: the program path. One isolation replica between REF and the top of the string,
-       and a cascode replica above each tap's select replica.
-     - trip_margin_low and trip_margin_high at every corner; R_on of the isolation switch and
-       its replica at ss_cold in each mode, once built.
+     - Closed by this work. One isolation replica between REF and the top of the string, and a
+       cascode replica above each tap's select replica, each finger 10 um wide as drawn.
+     - trip_margin_low and trip_margin_high at every corner; the trip bench's R_on of the
+       isolation switch and its replica @@F21@@.
    * - 22: a drawn column brings every link back intact in the extraction and takes the blown
        fuse model out of every read bench.
      - Serious
@@ -348,10 +349,11 @@ them are open and name the work that will close them.
      - The read, trip and offset benches on the drawn column, once built.
    * - 23: the power-up row can't show that the level shifters come up off.
      - Serious
-     - Open: the program path. A driver with no reference without VDD, and shifters with a
-       state that needs no VDD.
-     - prog_powerup in both supply orders, latches forced both ways, with mismatch samples,
-       once built.
+     - Closed by this work. The driver's reference is made in the VDD domain, its gate is held
+       at VQPS by the enable shifter, and every shifter's output is clamped low by VBAD from a
+       VDD-good detector in the VQPS domain.
+     - prog_powerup in both supply orders, latches forced both ways, 10 samples @@F23@@; the
+       fault shifter_no_default.
    * - 24: the CI budget is spent before the program path.
      - Serious
      - Closed by this work. The offset bench was profiled first: a sample's time is almost all
@@ -365,10 +367,10 @@ them are open and name the work that will close them.
    * - 25: PL adds 1 to 2 pF to FS behind the isolation switch, and the off program PMOS leaks
        into it at ff, 85 C and 3.45 V.
      - Moderate
-     - Open: the program path. C(FS) and C(REF) from the extraction and the trip at VQPS 0 V and
-       3.45 V go in the datasheet; a dummy or a bleed follows if the trip rows move.
-     - leg_capacitance_match, which already compares C(FS) with C(REF) in each mode; the trip
-       at VQPS 0 V at ff_hot, once built.
+     - Closed by this work. The reference column carries PL's load on RT, with an off copy of
+       the driver's output device for its leakage, and REF is precharged with FS. No bleed was
+       needed.
+     - leg_capacitance_match @@F25A@@; the trip at VQPS 0 V @@F25B@@.
 
 The margin modes themselves (plan, "Margin-read modes for the tester") are covered by these
 rows and runs:
@@ -398,3 +400,25 @@ rows and runs:
      - read_time at every corner at -40 C and 85 C
    * - the latch's offset at MR0's and MR1's common mode
      - `make margin-offset`, outside CI (datasheet)
+
+The program path (plan, "Program path") is covered by these rows and runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case of the plan
+     - Row or run
+   * - 6.8 to 9.2 mA at the end of the pulse at every corner, -40 and 85 C, VQPS 3.15 and 3.45 V
+     - prog_current (program bench, bit 7's link with self-heating on); fault sink_shifter_vdd
+   * - the other fifteen links carry at most 10 uA
+     - prog_unselected
+   * - no lv terminal above 1.32 V + 10 % while programming
+     - prog_lv_stress, with the node that reached it; fault cascode_gate_vqps
+   * - no link current while VQPS and VDD ramp in either order
+     - prog_powerup (latches forced both ways, 10 samples at tt, ff_hot and fs_cold); fault
+       shifter_no_default
+   * - the highest link resistance at which 8 mA is still held
+     - `make compliance`, outside CI (datasheet)
+   * - every read row with the new link, column and reference leg, VQPS at the corner's level
+     - every read, trip, offset, delay, start-up and model row of signoff/dulfuse.toml

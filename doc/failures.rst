@@ -214,3 +214,28 @@ Column and reference leg with the program path
   switches as V(REF)/I_FUSE less R_REF, which the mirror's equal legs allow while FS is held at
   REF's level. The model bench then gave 2.9 % in MR0 and 1.3 % in normal mode at tt on the
   extracted core.
+
+Program driver and level shifters
+---------------------------------
+
+- **5.2 mA from the first cut.** The first driver regulated its 50 uA reference with an hv NMOS,
+  whose gate needs 1.06 V (tt) to 1.15 V (ss_cold) above VSS for that current, outside the OTA's
+  output range at 1.08 V, and its plain mirror lost its ratio with PL at 0.79 V (program pulse
+  at tt and 85 C, schematic core, by hand). Fix: a wide lv NMOS (100u/0.5u) regulates R_P at
+  VREF, with its gate at 0.57 V at ss_cold, under an hv cascode whose gate sits at VQPS/2; and
+  the mirror's drain is regulated.
+- **Follower offset.** The follower that sets the regulated drain's gate left the reference
+  device's drain 40 mV above PL with a 4u device (+3 % at a 250 ohm link, ff, 85 C) and 20 mV
+  below with 3u (-1.3 %). Fix: 3.5u, at the same current density as the regulating device,
+  about +-1 % (driver alone, dc, by hand).
+- **OTA error on R_P.** A 8u/2u input pair with 1u/5u loads gave V(R_P) up to 12 % high at
+  sf_hot, and a 16u/2u pair up to 7 % (driver alone, five corners). Fix: a 24u/2u pair near weak
+  inversion with 4u/8u loads: -1.3 % to +1.6 %.
+- **Clamp edge coupled into the links.** A 2u/0.45u clamp on VBAD cleared a shifter forced high
+  in under 1 ns, and the edge on sixteen sink gates coupled 37 to 50 uA into the links through
+  the sinks' drains (power-up bench, schematic). Fix: a 2u/2u clamp, which clears a sink gate in
+  about 10 ns.
+- **VBAD dipped while VQPS rose.** The first VDD-good detector let VBAD fall to 0 V while VQPS
+  rose between about 1.2 and 1.55 V with VDD absent, which released every clamp (power-up
+  bench, schematic). Fix: a feedback PMOS (xkeep) holds the detector's node at VQPS until VDD
+  turns the sense device on, and both output inverters lean towards VBAD high.

@@ -19,14 +19,14 @@ module dulfuse_model #(
     parameter real R_ON_SEL_LO = 434.674,     // ohm, fuse leg's switches at each mode's trip
     parameter real R_ON_SEL   = 443.796,
     parameter real R_ON_SEL_HI = 466.782,
-    parameter real R_ON_REP_LO = 434.677,     // ohm, reference leg's switches in each mode
-    parameter real R_ON_REP   = 443.802,
-    parameter real R_ON_REP_HI = 466.802,
+    parameter real R_ON_REP_LO = 434.675,     // ohm, reference leg's switches in each mode
+    parameter real R_ON_REP   = 443.796,
+    parameter real R_ON_REP_HI = 466.782,
     parameter real V_TH_ON    = 0.701687,     // V, switch threshold in the R_on law
     parameter real TC_ON      = 0.00318615,   // 1/K, R_on
-    parameter real V_OS       = -0.000501028, // V, latch systematic offset, V(FS) - V(REF)
-    parameter real T_DV       = 5.60976,      // ns, strobe to BIT at |dv| = DV_DELAY
-    parameter real TAU        = 0.641987,     // ns, regeneration time constant
+    parameter real V_OS       = -0.000328869, // V, latch systematic offset, V(FS) - V(REF)
+    parameter real T_DV       = 5.60191,      // ns, strobe to BIT at |dv| = DV_DELAY
+    parameter real TAU        = 0.638044,     // ns, regeneration time constant
     parameter real DV_DELAY   = 10.0e-3,      // V
     parameter real DV_FULL    = 0.15          // V, difference that steers the whole tail
 ) (

@@ -22,9 +22,9 @@ module dulfuse_seq_tb;
     localparam logic [1:0] MODE_MR0 = 2'b01;
     localparam logic [1:0] MODE_MR1 = 2'b10;
     localparam logic [1:0] MODE_NONE = 2'b11;
-    localparam real TRIP_NORMAL = 985.0;  // ohm
-    localparam real TRIP_MR0 = 488.0;
-    localparam real TRIP_MR1 = 1981.0;
+    localparam real TRIP_NORMAL = 989.0;  // ohm
+    localparam real TRIP_MR0 = 491.0;
+    localparam real TRIP_MR1 = 1984.0;
 
     logic        clk = 1'b0;
     logic        rst_n;

@@ -13,8 +13,8 @@ ROOT = pathlib.Path(__file__).parents[1]
 TYPICAL = {
     "R_B": 4977.34, "K_FUSE": 0.999123, "K_REF": 0.999123,
     "R_REF_LO": 497.734, "R_REF": 995.467, "R_REF_HI": 1990.93, "R_ON_SEL_LO": 434.674, "R_ON_SEL": 443.796, "R_ON_SEL_HI": 466.782,
-    "R_ON_REP_LO": 434.677, "R_ON_REP": 443.802, "R_ON_REP_HI": 466.802,
-    "V_OS": -0.000501028, "VREF": 0.25,
+    "R_ON_REP_LO": 434.675, "R_ON_REP": 443.796, "R_ON_REP_HI": 466.782,
+    "V_OS": -0.000328869, "VREF": 0.25,
 }
 SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 

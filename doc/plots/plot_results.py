@@ -267,6 +267,41 @@ def plot_margin(spec, values, limits):
     return "margin_trips.png", figure
 
 
+# PROGRAM CURRENT
+
+def plot_program(values, limits):
+    """Current through the programmed link at the end of the pulse, against VQPS."""
+    low, high = limit(limits, "prog_current", "min"), limit(limits, "prog_current", "max")
+    lines = {}
+    for where, value in row_values(values, "prog_current"):
+        found = re.fullmatch(r"(\w+) temp=(\S+) vqps=(\S+)", where)
+        if not found:
+            raise PlotError(f"values.csv: prog_current at {where!r}, not 'CORNER temp=T vqps=V'")
+        corner, temp, vqps = found.group(1), number(found.group(2), where), number(found.group(3), where)
+        lines.setdefault((corner, temp), []).append((vqps, value))
+
+    figure = Figure(figsize=SIZE)
+    axes = figure.subplots()
+    axes.axhspan(low, high, color="tab:green", alpha=0.08)
+    for level in (low, high):
+        axes.axhline(level, color="tab:green", linewidth=0.8)
+    colours = dict(zip(("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"),
+                       ("tab:blue", "tab:purple", "tab:red", "tab:orange", "tab:cyan")))
+    for (corner, temp), points in sorted(lines.items()):
+        points.sort()
+        axes.plot([vqps for vqps, _ in points], [value for _, value in points],
+                  "o-" if temp > 0 else "s--", color=colours.get(corner, "black"), markersize=4,
+                  label=f"{corner}, {temp:g} C")
+    axes.set_xlabel("VQPS (V)")
+    axes.set_ylabel("link current at the end of 10 us (mA)")
+    axes.set_ylim(low - 0.4, high + 0.4)
+    axes.set_title("Program current, bit 7 with its self-heating on; extracted core, "
+                   "schematic column and driver", fontsize=9)
+    axes.legend(loc="center right", fontsize=7, ncol=2)
+    figure.tight_layout()
+    return "program_current.png", figure
+
+
 # LATCH OFFSET
 
 def plot_offset(spec, values, limits):
@@ -383,7 +418,8 @@ def main(arguments=None):
     project = read_limits(PROJECT)
     figures = [plot_trip(options.spec, values, limits), plot_offset(options.spec, values, limits),
                plot_delay(options.spec, values), plot_startup(options.spec, values),
-               plot_margin(options.spec, values, {**limits, **project})]
+               plot_margin(options.spec, values, {**limits, **project}),
+               plot_program(values, project)]
 
     # Written only once every plot has its data, so a failed run leaves the old set whole.
     for name, figure in figures:

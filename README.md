@@ -94,7 +94,7 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
   the decision, and the classical StrongARM gave 6.8 mV offset sigma over 40 samples on the
   whole read path against the 4 mV limit (offset bench, schematic, the first cut's latch). The
   input pair therefore drains straight into the NMOS regeneration pair, with equalise and reset
-  switches as planned (0.96 mV sigma on the extracted core with a 24u/0.5u pair, the CI run of
+  switches as planned ({{latch_offset_sigma.max:2}} mV sigma on the extracted core with a 24u/0.5u pair, the CI run of
   the results below).
 - **The decision reaches the SR latch through a decision stage, not inverters.** The first stage's
   winner stops at 0.6 to 0.85 V (schematic), so it drives only the gates of two NMOS pull-downs on
@@ -113,6 +113,19 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
   trip 2.1 % from the transistors' at tt (model bench, extracted core). FS is still driven from
   a source through the leg's impedance, and REF stays on its own leg, a Norton source of that
   same impedance: +0.57 mV and 0.175 % at tt in the CI run below.
+- **REF is precharged with FS.** The plan grounds FS alone. With the links behind the
+  isolation switch, PL adds about 2 pF to FS, and a fuse near the MR1 trip then rose too slowly
+  for the trip bench's strobe: 2177 ohm in MR1 at tt against about 2000 (schematic core, before
+  the fix). A copy of the precharge device in the reference column grounds REF with FS, so both
+  legs rise from VSS with matched capacitance: 1952.3 ohm, same run otherwise.
+- **The dummy load left the core.** The links now hang from PL behind the isolation switch, so
+  their copies hang from RT behind the replica, in a reference column outside the drawn core:
+  fourteen dummy bits, one without its sink, and an off copy of the driver's output device. The
+  ten dummy bits that sat on REF inside the core are gone (leg_capacitance_match, the CI run
+  below).
+- **The program driver's mirror has a regulated drain**, because the rppd corners and VREF
+  already take about 13 % of the 15 % current window and a plain mirror loses its ratio as the
+  hot link pushes its output towards triode (prog_current, the CI run below).
 - **The sequencer drops bias_en one cycle after the last capture**, not on the capture edge,
   because EN clears the SR latch and left that capture about 0.6 ns of hold at ss, 1.08 V and
   -40 C (the latch's review, schematic). A whole read takes 86 cycles of 25 ns, 2.15 us: 21
@@ -121,54 +134,60 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 1a0b9ca, with an
-empty HOME, on 8 cores: 44 minutes in all (`signoff run signoff/dulfuse.toml`: spec
-1819 s, faults 824 s; `signoff run signoff/core.toml`: under 30 s). The last lines were
-SIGNOFF PASS for both configurations. CI aims at 30 minutes and this run took 44. The spec
-phase took 30 minutes (240 CPU-minutes on 8 cores; the plan's design review puts the landing
-before the margin modes at 150 to 185), and the six planted faults then ran side by side for 14 minutes, as
-long as the slowest: select_tenth_width_model, whose model bench runs at all five corners
-(823 s), then select_tenth_width (661 s), mr1_tap_at_six (500 s) and ref_half_width (359 s). doc/datasheet.rst holds every figure at each corner, the
-model's parameters, the trip spread with mismatch, the noise estimate and the plots.
+All figures below come from one run of `.ci/run` on a fresh clone of commit 1ca0154, with an
+empty HOME, on 8 cores: @@V_RUNMIN@@ minutes in all (`signoff run signoff/dulfuse.toml`: spec
+@@V_SPECSEC@@ s, faults @@V_FAULTSEC@@ s; `signoff run signoff/core.toml`: under a minute). The last lines were
+SIGNOFF PASS for both configurations. CI aims at 30 minutes, and this run took far longer,
+because every read-path bench now simulates the column's hv devices, shifters and driver and
+the reference column beside the extracted core: an offset sample takes about three times as
+long as before the program path. The program path's own rows take about 10 CPU-minutes, inside
+the plan's 25. Leaving the shifters and the driver out of a read bench saved only a fifth of a
+trip bench's time (trip at tt, 196 against 249 CPU-seconds, run by hand), so every bench keeps the
+whole column. doc/datasheet.rst holds every figure at each corner, the model's parameters, the
+trip spread with mismatch, the program path, the noise estimate and the plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
 build/gds/dulfuse_core.gds with its wire capacitances, beside the schematic column (fuse cells,
-select and precharge devices, line estimates) and the kit's buffers and flip-flop, which have no
-layout here. Because those cells are schematic, signoff's own table marks these rows "met on
+isolation, select and precharge devices, sink shifters, line estimates), the reference column,
+the program driver and the kit's buffers and flip-flop, which have no layout here. Because those cells are schematic, signoff's own table marks these rows "met on
 the schematic".
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
-| read_typical | 0 bits | 0 | tt | extracted core |
-| read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core |
-| trip_resistance | 650 to 1500 ohm | 912.4 to 1086.4 | ff_hot to ss_cold | extracted core |
-| trip_resistance_stretch | 800 to 1250 ohm | 912.4 to 1086.4 | ff_hot to ss_cold | extracted core |
-| latch_offset_sigma | at most 4 mV | 0.96 | tt, 40 samples | extracted core |
-| latch_offset_sigma_stretch | at most 2.5 mV | 0.96 | tt, 40 samples | extracted core |
-| strobe_to_valid | at most 20 ns | 6.72 | ss_cold | extracted core |
-| supply_current | at most 320 uA | 214.8 | tt | extracted core |
-| bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
-| bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
-| model_trip_agreement | at most 10 % | 0.062 to 0.173 | worst ss_cold | model against extracted core |
-| logic_bench_failures | 0 checks | 0 | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
-| logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
-| flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
-| flow_setup_slack | at least 0 ns | 3.54 | slow corner, 5 % derate | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.118 | fast corner, 5 % derate | routed sequencer |
-| model_trip (project) | 650 to 1500 ohm | 911.7 to 1084.5 | ff_hot to ss_cold | model |
-| trip_others_open (project) | 650 to 1500 ohm | 924.2 to 1091.7 | ff_hot to ss_cold | extracted core |
-| trip_others_intact (project) | 650 to 1500 ohm | 913.7 to 1085.1 | ff_hot to ss_cold | extracted core |
-| decision_level (project) | at most 10 % | 0.080 worst | ff_hot, 1.32 V; every corner at 1.08 and 1.32 V | extracted core |
-| off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | 853.8 to 1158.2 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
-| trip_margin_low (project) | 300 to 650 ohm | 460.6 to 545.1 | ff_hot to ss_cold | extracted core |
-| trip_margin_high (project) | 1500 to 2800 ohm | 1827.9 to 2167.2 | ff_hot to ss_cold | extracted core |
-| trip_margin_low_spread (project) | 300 to 650 ohm | 398.5 to 610.0 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
-| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1770.9 to 2255.3 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
-| leg_capacitance_match (project) | at most 4 % | 3.17 worst | sf_hot; every corner, worst of the three modes | extracted core |
-| margin_read_errors (project) | 0 bits | 0 in each mode | tt | extracted core, sequencer in d_cosim |
-| model_margin_agreement (project) | at most 10 % | 0.115 to 0.949 | worst ff_hot | model against extracted core |
-| read_time (project) | at most 2.3 us | 2.1587 in all 10 runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
+| read_typical | 0 bits | {{read_typical.max:0}} | tt | extracted core, sequencer in d_cosim |
+| read_every_corner | 0 bits | {{read_every_corner.max:0}} in all {{read_every_corner.n}} runs | 5 corners at -40 C and 85 C | extracted core, sequencer in d_cosim |
+| trip_resistance | 650 to 1500 ohm | {{trip_resistance.range}} | {{trip_resistance.mincorner}} to {{trip_resistance.maxcorner}} | extracted core |
+| trip_resistance_stretch | 800 to 1250 ohm | {{trip_resistance_stretch.range}} | {{trip_resistance_stretch.mincorner}} to {{trip_resistance_stretch.maxcorner}} | extracted core |
+| latch_offset_sigma | at most 4 mV | {{latch_offset_sigma.max:2}} | tt, 40 samples | extracted core |
+| latch_offset_sigma_stretch | at most 2.5 mV | {{latch_offset_sigma_stretch.max:2}} | tt, 40 samples | extracted core |
+| strobe_to_valid | at most 20 ns | {{strobe_to_valid.max:2}} | {{strobe_to_valid.maxcorner}} | extracted core |
+| supply_current | at most 320 uA | {{supply_current.max:1}} | tt | extracted core |
+| bias_phase_margin | at least 60 deg | {{bias_phase_margin.range}} | worst {{bias_phase_margin.mincorner}} | schematic bias and mirror |
+| bias_startup | at most 1 us | {{bias_startup.range:2}} | worst {{bias_startup.maxcorner}} | extracted core |
+| model_trip_agreement | at most 10 % | {{model_trip_agreement.range:3}} | worst {{model_trip_agreement.maxcorner}} | model against extracted core |
+| logic_bench_failures | 0 checks | {{logic_bench_failures.max:0}} | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
+| logic_reset_unknowns | 0 outputs | {{logic_reset_unknowns.max:0}} | Icarus | RTL |
+| flow_route_violations | 0 | {{flow_route_violations.max:0}} | ORFS, ihp-sg13g2 | routed sequencer |
+| flow_setup_slack | at least 0 ns | {{flow_setup_slack.min:2}} | slow corner, 5 % derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | {{flow_hold_slack.min:3}} | fast corner, 5 % derate | routed sequencer |
+| model_trip (project) | 650 to 1500 ohm | {{model_trip.range}} | {{model_trip.mincorner}} to {{model_trip.maxcorner}} | model |
+| trip_others_open (project) | 650 to 1500 ohm | {{trip_others_open.range}} | {{trip_others_open.mincorner}} to {{trip_others_open.maxcorner}} | extracted core |
+| trip_others_intact (project) | 650 to 1500 ohm | {{trip_others_intact.range}} | {{trip_others_intact.mincorner}} to {{trip_others_intact.maxcorner}} | extracted core |
+| decision_level (project) | at most 10 % | {{decision_level.max:3}} worst | {{decision_level.maxat}}; every corner at 1.08 and 1.32 V | extracted core |
+| off_state_defined (project) | 0 nets | {{off_state_defined.max:0}} | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
+| trip_spread (project) | 650 to 1500 ohm | {{trip_spread.range}} | mean -3 sigma {{trip_spread.mincorner}}, +3 sigma {{trip_spread.maxcorner}}, 40 samples | extracted core |
+| trip_margin_low (project) | 300 to 650 ohm | {{trip_margin_low.range}} | {{trip_margin_low.mincorner}} to {{trip_margin_low.maxcorner}} | extracted core |
+| trip_margin_high (project) | 1500 to 2800 ohm | {{trip_margin_high.range}} | {{trip_margin_high.mincorner}} to {{trip_margin_high.maxcorner}} | extracted core |
+| trip_margin_low_spread (project) | 300 to 650 ohm | {{trip_margin_low_spread.range}} | mean -3 sigma {{trip_margin_low_spread.mincorner}}, +3 sigma {{trip_margin_low_spread.maxcorner}}, 40 samples | extracted core |
+| trip_margin_high_spread (project) | 1500 to 2800 ohm | {{trip_margin_high_spread.range}} | mean -3 sigma {{trip_margin_high_spread.mincorner}}, +3 sigma {{trip_margin_high_spread.maxcorner}}, 40 samples | extracted core |
+| leg_capacitance_match (project) | at most 4 % | {{leg_capacitance_match.max:2}} worst | {{leg_capacitance_match.maxcorner}}; every corner, worst of the three modes | extracted core |
+| margin_read_errors (project) | 0 bits | {{margin_read_errors.max:0}} in each mode | tt | extracted core, sequencer in d_cosim |
+| model_margin_agreement (project) | at most 10 % | {{model_margin_agreement.range:3}} | worst {{model_margin_agreement.maxcorner}} | model against extracted core |
+| read_time (project) | at most 2.3 us | {{read_time.range:4}} in all {{read_time.n}} runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
+| prog_current (project) | 6.8 to 9.2 mA | {{prog_current.range:3}} | {{prog_current.minat}} to {{prog_current.maxat}}; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | extracted core, schematic column and driver |
+| prog_unselected (project) | at most 10 uA | {{prog_unselected.max:3}} worst | {{prog_unselected.maxat}}; the same 20 runs | extracted core, schematic column and driver |
+| prog_lv_stress (project) | at most 1.452 V | {{prog_lv_stress.max:3}} worst | {{prog_lv_stress.maxat}}; the same 20 runs | extracted core, schematic column and driver |
+| prog_powerup (project) | at most 10 uA | {{prog_powerup.max:3}} worst | {{prog_powerup.maxat}}; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways | extracted core, schematic column and driver |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
 
 | check | result |
@@ -176,34 +195,24 @@ the schematic".
 | DRC of the core (core.toml) | 0 errors |
 | LVS of the core (core.toml) | match |
 | area of the core | 10604 um2, reported and not bound |
-| area of the sequencer | 4331 um2 of cells (229), reported and not bound |
-| fault select_tenth_width | caught by trip_resistance (300.7 ohm, the edge of the trip bench's search, at every corner) |
-| fault select_tenth_width_model (same patch) | caught by model_trip (-221.21 to 148.07 ohm at the five corners, every one outside) |
-| fault ref_half_width | caught by trip_resistance (1819.4 to 2155.6 ohm at the five corners, every one outside) |
-| fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
-| fault mr1_tap_at_six | caught by trip_margin_high (1372.3 to 1626.2 ohm, below 1500 at ff_hot, tt and fs_cold) |
-| fault mode_swapped | caught by logic_bench_failures (7929 failed checks) |
+| area of the sequencer | @@FX_SEQAREA@@ um2 of cells (@@FX_SEQCELLS@@), reported and not bound |
+| fault select_tenth_width | caught by trip_resistance (@@FX_SEL@@) |
+| fault select_tenth_width_model (same patch) | caught by model_trip (@@FX_SELMODEL@@) |
+| fault ref_half_width | caught by trip_resistance (@@FX_REFHALF@@) |
+| fault capture_on_strobe | caught by logic_bench_failures (@@FX_CAPTURE@@ failed checks) |
+| fault mr1_tap_at_six | caught by trip_margin_high (@@FX_MR1SIX@@) |
+| fault mode_swapped | caught by logic_bench_failures (@@FX_SWAPPED@@ failed checks) |
+| fault cascode_gate_vqps | caught by prog_lv_stress (@@FX_CASCODE@@) |
+| fault shifter_no_default | caught by prog_powerup (@@FX_DEFAULT@@) |
+| fault sink_shifter_vdd | caught by prog_current (@@FX_SINKVDD@@) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 54 passed |
+| unit tests | @@FX_TESTS@@ passed |
 
 Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
 run, 8 at once; the flow uses two):
 
-| bench | runs | median | longest | sum |
-|---|---|---|---|---|
-| offset (one sample: normal, MR0 and MR1 searches) | 120 | 60 s | 72 s | 7178 s |
-| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 309 s | 327 s | 3303 s |
-| trip_others | 5 | 173 s | 218 s | 905 s |
-| model (block runs, three mode trip searches) | 5 | 165 s | 184 s | 825 s |
-| delay (decision_level and strobe_to_valid) | 11 | 71 s | 86 s | 821 s |
-| margin_read (three whole reads) | 1 | 695 s | 695 s | 695 s |
-| trip (three modes) | 5 | 63 s | 68 s | 314 s |
-| flow (ORFS and timing) | 1 | 160 s | 160 s | 160 s |
-| startup | 5 | 29 s | 33 s | 149 s |
-| legcap | 5 | 5 s | 5 s | 24 s |
-| bias_loop, logic, offstate | 16 | | 1 s | 13 s |
-| all of the spec phase | | | | 14386 s (240 CPU-minutes) |
+@@T_TIMES@@
 
 The offset bench was profiled before the margin rows went in: a sample's time was almost all
 matrix factoring of its 38 ns transients. KLU and a step limit halved it (0.5 ns; 0.25 ns now,
@@ -224,8 +233,10 @@ The core is drawn by one klayout.db script, layout/core.py, with IHP's PCells an
   string in four rows of eleven, with dummy units at the row ends and a dummy row above and
   below. The string sits in the middle two rows between units of R_B, and its first two,
   first four and all eight units each have their centroid at the array's centre.
-  The three tap switches, each with its port, and the reference leg's dummy load (ten rsil links
-  with their off select devices, and an idle precharge device) sit beside the array.
+  The isolation replica (four 10 um fingers), the three tap switches, each under its cascode
+  replica (two 10 um fingers), and an idle precharge device sit beside the array, with one
+  thick-oxide region over every hv device. RT, the string's top, is a pin for the reference
+  column outside the core.
 - The mirror is one row of sixteen 10u/2u units in the order M B F R R F B M M B F R R F B M,
   with dummies at both ends and each unit's cascode quarter under it. The OTA pair is a
   common-centroid ABBA with dummies.
@@ -246,12 +257,14 @@ TopMetal2). On the core the worst N+ lies 11.35 um from a tie and no spacing is 
 
 The project needs the `signoff` command of this machine; it is the project's sign-off and it
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
-An item not met or not built stands in signoff/pending, which `make test` prints; with any row
-there a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no row now.
+An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
+the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
+such row now. It holds one row of the project's own: a trap of ngspice met by the power-up bench
+that the kit notes, a document outside the project, do not name.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows, and the reference-width, select-width, capture-edge, MR1-tap and swapped-mode faults; the core is listed with its layout, so its benches simulate the extraction |
+| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows with the program path's, and the reference-width, select-width, capture-edge, MR1-tap, swapped-mode, cascode-gate, shifter-default and sink-shifter-supply faults; the core is listed with its layout, so its benches simulate the extraction |
 | signoff/core.toml | analog | the core alone: DRC, LVS, extraction, the off-state row and the missing-contact fault |
 
 ## Building and running
@@ -264,6 +277,7 @@ there a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no row now.
 | `make crossings` | the shortest bench of each block at twelve corner crossings, on the schematic, outside CI (doc/crossings.rst) |
 | `make plots` | the layout picture and the datasheet's curves in doc/plots/, the curves from the spec folder of a whole `signoff run` (RUN, default build/signoff/dulfuse/spec); installs matplotlib into build/venv |
 | `make noise` | the latch's input-referred noise at tt on the extracted core, an estimate from .noise (benches/noise.toml, outside CI) |
+| `make compliance` | the program driver's current against the link's resistance, VQPS at 3.15 V, at every corner (benches/compliance.toml, outside CI) |
 | `make margin-offset` | the latch's offset at the MR0 and MR1 trips, 40 samples at tt on the extracted core (benches/margin_offset.toml, outside CI) |
 | `bash .ci/run` | installs the apt packages it uses and runs `make test` |
 
@@ -273,9 +287,9 @@ One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file. The columns and top levels (dulfuse_column, dulfuse_analog and their margin-read variants with an intact link and 700, 1600 and 3000 ohm fuses) are typed out by gen_netlists.py; the other blocks are written by hand |
+| circuits/ | one block a file. The columns, the reference column and the top levels (dulfuse_column, dulfuse_analog and their variants: the margin read's intact link and 700, 1600 and 3000 ohm fuses, the program bench's with bit 7 self-heating, and the other fifteen open or intact) are typed out by gen_netlists.py; the other blocks are written by hand |
 | layout/ | core.py, the layout script of the core, and rules.py, our own measure of two kit rules |
-| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml) |
+| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml, compliance.toml) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the read path |
 | tb/ | the sequencer's self-checking testbench around the model, its reset test, and their runner |
