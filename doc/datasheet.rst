@@ -79,7 +79,7 @@ Departures from the specification's architecture
   pair leaves saturation first. The classical StrongARM gave 6.8 mV offset sigma over 40 samples
   on the whole read path (offset bench, schematic, the first cut), against the 4 mV limit. The
   input pair now drains straight into the NMOS regeneration pair, with the equalise and reset
-  switches kept: {{latch_offset_sigma.max:2}} mV sigma at tt on the extracted core (offset bench, the CI run in
+  switches kept: 1.05 mV sigma at tt on the extracted core (offset bench, the CI run in
   Results), with the 24u/0.5u pair that MR0's spread at ss_cold asked for.
 - **Decision stage.** The first stage's winner stops at 0.6 to 0.85 V, so it drives the gates of
   two NMOS pull-downs on nodes precharged while STROBE is low, held by weak PMOS keepers, in place
@@ -285,7 +285,7 @@ A rising edge on start with a mode raises bias_en and the mode's tap line. After
      - sel[k]
      - low
      - high
-     - the latch decides; BIT is valid {{strobe_to_valid.max:2}} ns after the edge at worst
+     - the latch decides; BIT is valid 6.73 ns after the edge at worst
    * - next c0
      - sel[k+1] rises
      - high
@@ -303,9 +303,12 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-1ca0154, with an empty HOME, on 8 cores (@@V_RUNMIN@@ minutes; SIGNOFF PASS for both configurations),
-unless a line says otherwise. The plots below are drawn from that run's spec folder by
-doc/plots/plot_results.py (`make plots RUN=...`).
+1ca0154, with an empty HOME, on 8 cores, unless a line says otherwise. signoff/core.toml ended
+in SIGNOFF PASS there. signoff/dulfuse.toml met every row but the model's three, whose bench
+stopped at fs_cold on a failed operating point (design failures, "Model bench at fs_cold"); the
+model's figures at fs_cold come from `signoff sim signoff/dulfuse.toml model --corner fs_cold`
+on the fixed tree of commit 1e08bce. The plots below are drawn from that run's spec folder by
+doc/plots/plot_results.py (`make plots RUN=...`), with the fs_cold model run put in its place.
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
 core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
@@ -325,82 +328,82 @@ Rows of the specification:
      - Netlist
    * - read_typical
      - 0 bits
-     - {{read_typical.max:0}}
+     - 0
      - tt
      - extracted core, sequencer in d_cosim
    * - read_every_corner
      - 0 bits
-     - {{read_every_corner.max:0}} in all {{read_every_corner.n}} runs
+     - 0 in all 10 runs
      - 5 corners at -40 C and 85 C
      - extracted core, sequencer in d_cosim
    * - trip_resistance
      - 650 to 1500 ohm
-     - {{trip_resistance.range}}
-     - {{trip_resistance.mincorner}} to {{trip_resistance.maxcorner}}
+     - 917.7 to 1087.7
+     - ff_hot to ss_cold
      - extracted core
    * - trip_resistance_stretch
      - 800 to 1250 ohm
-     - {{trip_resistance_stretch.range}}
-     - {{trip_resistance_stretch.mincorner}} to {{trip_resistance_stretch.maxcorner}}
+     - 917.7 to 1087.7
+     - ff_hot to ss_cold
      - extracted core
    * - latch_offset_sigma
      - at most 4 mV
-     - {{latch_offset_sigma.max:2}}
+     - 1.05
      - tt, 40 samples
      - extracted core
    * - latch_offset_sigma_stretch
      - at most 2.5 mV
-     - {{latch_offset_sigma_stretch.max:2}}
+     - 1.05
      - tt, 40 samples
      - extracted core
    * - strobe_to_valid
      - at most 20 ns
-     - {{strobe_to_valid.max:2}}
-     - {{strobe_to_valid.maxcorner}}
+     - 6.73
+     - ss_cold
      - extracted core
    * - supply_current
      - at most 320 uA
-     - {{supply_current.max:1}}
+     - 215.2
      - tt
      - extracted core
    * - bias_phase_margin
      - at least 60 deg
-     - {{bias_phase_margin.range}}
-     - worst {{bias_phase_margin.mincorner}}
+     - 70.4 to 76.9
+     - worst fs_cold
      - schematic bias and mirror
    * - bias_startup
      - at most 1 us
-     - {{bias_startup.range:2}}
-     - worst {{bias_startup.maxcorner}}
+     - 0.18 to 0.26
+     - worst sf_hot
      - extracted core
    * - model_trip_agreement
      - at most 10 %
-     - {{model_trip_agreement.range:3}}
-     - worst {{model_trip_agreement.maxcorner}}
+     - 0.616 to 3.301
+     - worst sf_hot
      - model against extracted core
    * - logic_bench_failures
      - 0 checks
-     - {{logic_bench_failures.max:0}}
+     - 0
      - 109 reads and 4 starts with mode 11, Icarus
      - RTL and model
    * - logic_reset_unknowns
      - 0 outputs
-     - {{logic_reset_unknowns.max:0}}
+     - 0
      - Icarus
      - RTL
    * - flow_route_violations
      - 0
-     - {{flow_route_violations.max:0}}
+     - 0
      - ORFS, ihp-sg13g2
      - routed sequencer
    * - flow_setup_slack
      - at least 0 ns
-     - {{flow_setup_slack.min:2}}
+     - 3.18
      - slow corner, 5 % derate
      - routed sequencer
    * - flow_hold_slack
      - at least 0 ns
-     - {{flow_hold_slack.min:3}}
+     - 0.116
      - fast corner, 5 % derate
      - routed sequencer
 
@@ -416,98 +419,178 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - Netlist
    * - model_trip
      - 650 to 1500 ohm
-     - {{model_trip.range}}
-     - {{model_trip.mincorner}} to {{model_trip.maxcorner}}
+     - 907.0 to 1056.2
+     - ff_hot to ss_cold
      - model
    * - trip_others_open
      - 650 to 1500 ohm
-     - {{trip_others_open.range}}
-     - {{trip_others_open.mincorner}} to {{trip_others_open.maxcorner}}
+     - 888.6 to 1058.7
+     - ff_hot to ss_cold
      - extracted core
    * - trip_others_intact
      - 650 to 1500 ohm
-     - {{trip_others_intact.range}}
-     - {{trip_others_intact.mincorner}} to {{trip_others_intact.maxcorner}}
+     - 917.7 to 1086.4
+     - ff_hot to ss_cold
      - extracted core
    * - decision_level
      - at most 10 %
-     - {{decision_level.max:3}} worst
-     - {{decision_level.maxat}}; every corner at 1.08 and 1.32 V
+     - 0.075 worst
+     - ff_hot vdd=1.32; every corner at 1.08 and 1.32 V
      - extracted core
    * - off_state_defined
      - 0 nets
-     - {{off_state_defined.max:0}}
+     - 0
      - every corner at 1.08 and 1.32 V
      - extracted core, kit devices as the column's load
    * - trip_spread
      - 650 to 1500 ohm
-     - {{trip_spread.range}}
-     - mean -3 sigma {{trip_spread.mincorner}}, +3 sigma {{trip_spread.maxcorner}}, 40 samples
+     - 848.2 to 1167.8
+     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_low
      - 300 to 650 ohm
-     - {{trip_margin_low.range}}
-     - {{trip_margin_low.mincorner}} to {{trip_margin_low.maxcorner}}
+     - 462.0 to 545.7
+     - ff_hot to ss_cold
      - extracted core
    * - trip_margin_high
      - 1500 to 2800 ohm
-     - {{trip_margin_high.range}}
-     - {{trip_margin_high.mincorner}} to {{trip_margin_high.maxcorner}}
+     - 1827.2 to 2168.6
+     - ff_hot to ss_cold
      - extracted core
    * - trip_margin_low_spread
      - 300 to 650 ohm
-     - {{trip_margin_low_spread.range}}
-     - mean -3 sigma {{trip_margin_low_spread.mincorner}}, +3 sigma {{trip_margin_low_spread.maxcorner}}, 40 samples
+     - 394.1 to 619.4
+     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_high_spread
      - 1500 to 2800 ohm
-     - {{trip_margin_high_spread.range}}
-     - mean -3 sigma {{trip_margin_high_spread.mincorner}}, +3 sigma {{trip_margin_high_spread.maxcorner}}, 40 samples
+     - 1754.7 to 2270.1
+     - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - leg_capacitance_match
      - at most 4 %
-     - {{leg_capacitance_match.max:2}} worst
-     - {{leg_capacitance_match.maxcorner}}; every corner, worst of the three modes
+     - 2.12 worst
+     - ff_hot; every corner, worst of the three modes
      - extracted core
    * - margin_read_errors
      - 0 bits
-     - {{margin_read_errors.max:0}} in each mode
+     - 0 in each mode
      - tt
      - extracted core, sequencer in d_cosim
    * - model_margin_agreement
      - at most 10 %
-     - {{model_margin_agreement.range:3}}
-     - worst {{model_margin_agreement.maxcorner}}
+     - 1.230 to 6.563
+     - worst sf_hot
      - model against extracted core
    * - read_time
      - at most 2.3 us
-     - {{read_time.range:4}} in all {{read_time.n}} runs
+     - 2.1587 in all 10 runs
      - 5 corners at -40 C and 85 C
      - sequencer in d_cosim, extracted core
    * - prog_current
      - 6.8 to 9.2 mA
-     - {{prog_current.range:3}}
-     - {{prog_current.minat}} to {{prog_current.maxat}}; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V
+     - 7.025 to 8.893
+     - ss_cold temp=-40 vqps=3.15 to ff_hot temp=85 vqps=3.45; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V
      - extracted core, schematic column and driver
    * - prog_unselected
      - at most 10 uA
-     - {{prog_unselected.max:3}} worst
-     - {{prog_unselected.maxat}}; the same 20 runs
+     - 0.311 worst
+     - ff_hot temp=85 vqps=3.15; the same 20 runs
      - extracted core, schematic column and driver
    * - prog_lv_stress
      - at most 1.452 V
-     - {{prog_lv_stress.max:3}} worst
-     - {{prog_lv_stress.maxat}}; the same 20 runs
+     - 1.331 worst
+     - ff_hot temp=-40 vqps=3.15; the same 20 runs
      - extracted core, schematic column and driver
    * - prog_powerup
      - at most 10 uA
-     - {{prog_powerup.max:3}} worst
-     - {{prog_powerup.maxat}}; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways
+     - 1.796 worst
+     - fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways
      - extracted core, schematic column and driver
 
 Figures at each corner (extracted core, model for the model lines):
 
-@@T_CORNERS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - trip resistance (ohm)
+     - 1000.7
+     - 1087.7
+     - 917.7
+     - 1003.3
+     - 1000.7
+   * - trip, other fifteen fuses open (ohm)
+     - 973.0
+     - 1058.7
+     - 888.6
+     - 973.0
+     - 982.3
+   * - trip, other fifteen fuses intact (ohm)
+     - 1000.7
+     - 1086.4
+     - 917.7
+     - 1003.3
+     - 1000.7
+   * - bias phase margin (deg, schematic)
+     - 73.9
+     - 72.4
+     - 74.3
+     - 76.9
+     - 70.4
+   * - bias start-up to 1 % (us)
+     - 0.206
+     - 0.245
+     - 0.183
+     - 0.260
+     - 0.194
+   * - decision level, worst of 1.08 and 1.32 V (% of VDD)
+     - 0.001
+     - 0.000
+     - 0.075
+     - 0.007
+     - 0.000
+   * - nets undefined with EN low, 1.08 and 1.32 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model trip (ohm)
+     - 988.9
+     - 1056.2
+     - 907.0
+     - 970.3
+     - 988.0
+   * - model against transistors (%)
+     - 1.187
+     - 2.818
+     - 0.616
+     - 3.301
+     - 1.311
+   * - model MR0 trip (ohm)
+     - 491.2
+     - 515.7
+     - 451.6
+     - 471.6
+     - 489.9
+   * - model MR1 trip (ohm)
+     - 1984.4
+     - 2137.1
+     - 1817.6
+     - 1967.6
+     - 1984.2
+   * - model against transistors, MR0 / MR1 (%)
+     - 2.117 / 0.595
+     - 5.605 / 1.470
+     - 1.230 / 0.308
+     - 6.563 / 1.655
+     - 2.366 / 0.657
 
 The trip follows R_REF, whose rppd sheet is 10 % low at ff_hot (bcs) and 10 % high at ss_cold
 (wcs); sf_hot and fs_cold use typical resistors and stay within 3 ohm of tt. The other fifteen
@@ -523,7 +606,33 @@ MR0 lies above an intact link at its highest and below the normal window, MR1 ab
 window and below a 3 kohm blown link. A fuse that reads 1 in MR1 at test therefore reads 1 in
 normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode at every corner.
 
-@@T_TRIPS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Trip (ohm)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - MR0, 2 units (300 to 650)
+     - 502.2
+     - 545.7
+     - 462.0
+     - 503.5
+     - 502.2
+   * - normal, 4 units (650 to 1500)
+     - 1000.7
+     - 1087.7
+     - 917.7
+     - 1003.3
+     - 1000.7
+   * - MR1, 8 units (1500 to 2800)
+     - 1995.8
+     - 2168.6
+     - 1827.2
+     - 2001.1
+     - 1997.0
 
 The whole read of the margin column (an intact link and 700, 1600 and 3000 ohm fuses, repeated)
 read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong in any mode
@@ -534,7 +643,39 @@ read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong i
 C(FS) and C(REF) near the trip, from the AC impedance of each leg at 1 MHz on the extracted core
 (legcap bench; fuse 1 selected at 1 kohm, 500 ohm in MR0 and 2 kohm in MR1):
 
-@@T_CAPS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance (fF)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - normal: C(FS) / C(REF)
+     - 1829.2 / 1821.2
+     - 1612.2 / 1613.5
+     - 1905.0 / 1883.2
+     - 1602.5 / 1598.5
+     - 1796.7 / 1790.2
+   * - MR0: C(FS) / C(REF)
+     - 1699.8 / 1680.4
+     - 1517.7 / 1515.7
+     - 1773.8 / 1736.2
+     - 1498.8 / 1488.2
+     - 1683.0 / 1664.9
+   * - MR1: C(FS) / C(REF)
+     - 1904.6 / 1928.7
+     - 1606.2 / 1609.4
+     - 1986.8 / 2007.3
+     - 1636.3 / 1657.8
+     - 1841.0 / 1866.0
+   * - worst mismatch (%)
+     - 1.27
+     - 0.20
+     - 2.12
+     - 1.32
+     - 1.36
 
 C(FS) carries the precharge device, the isolation switch, the latch input and the route, and
 behind the switch PL with its sixteen links, cascodes and sinks and the driver's output device.
@@ -548,7 +689,45 @@ trip bench finds the normal trip again with VQPS at 0 V, and R_on of the isolati
 its replica at each mode's trip (settled operating point, the fuse link's current standing for
 both legs' equal currents):
 
-@@T_VQPS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Trip bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - normal trip, VQPS at the corner's level (ohm)
+     - 1000.7
+     - 1087.7
+     - 917.7
+     - 1003.3
+     - 1000.7
+   * - normal trip, VQPS at 0 V (ohm)
+     - 1001.3
+     - 1087.1
+     - 917.0
+     - 1002.7
+     - 1001.3
+   * - R_on, isolation switch / replica, MR0 (ohm)
+     - 126.7 / 126.6
+     - 198.3 / 198.0
+     - 107.4 / 107.3
+     - 232.3 / 232.1
+     - 123.5 / 123.4
+   * - R_on, isolation switch / replica, normal (ohm)
+     - 135.9 / 135.8
+     - 229.0 / 228.6
+     - 112.3 / 112.2
+     - 256.8 / 256.5
+     - 136.4 / 136.3
+   * - R_on, isolation switch / replica, MR1 (ohm)
+     - 158.9 / 158.8
+     - 324.8 / 324.0
+     - 123.8 / 123.7
+     - 324.0 / 323.5
+     - 172.1 / 171.8
 
 Program path
 ~~~~~~~~~~~~
@@ -556,11 +735,7 @@ Program path
 A link is blown by a current pulse from VQPS: the sink of the selected bit is turned on through
 its PSEL input, then PROG_EN turns the driver on for the pulse, with BIAS_EN low. The kit
 publishes no fuse programming figure, so the project designs for I_PROG = 8 mA +-15 % held for
-10 us, an assumption that silicon must confirm. The current is
-
-    I_PROG = 80.4 VREF / R_P
-
-where R_P is ten rppd units (2.5 kohm) held at VREF by an OTA in the VDD domain, and 80.4 is the
+10 us, an assumption that silicon must confirm. The current is I_PROG = 80.4 VREF / R_P, where R_P is ten rppd units (2.5 kohm) held at VREF by an OTA in the VDD domain, and 80.4 is the
 width ratio of the output device (402u/1u) to the reference device (5u/1u). To change I_PROG,
 change R_P's unit count n (I_PROG = 80.4 x 0.25 V / (n x 250 ohm)), and the follower's bias
 resistor with it, which is 10 R_P. The rppd corners and VREF take about 13 % of the window, so
@@ -569,7 +744,8 @@ the reference device's drain at PL, and both mirror devices see the same Vsg and
 the hot link leaves the output in triode.
 
 The link is rsil 0.5u x 5u, short enough for the driver's compliance (design review, finding 20).
-The kit's model alone (sw_et=1, a 9.2 mA pulse of 10 us from 0, 85 C, rsil at wcs) needs:
+The kit's model alone (sw_et=1, a 9.2 mA pulse of 10 us from 0, 85 C, rsil at wcs; a one-off
+ngspice deck of the link alone, run by hand and not kept) needs:
 
 .. list-table::
    :header-rows: 1
@@ -631,13 +807,46 @@ that the driver's enable shifter turns on. Each VDD-to-VQPS level shifter is a l
 NMOS pull-downs from the VDD domain, and it has a state that needs no VDD: VBAD from the
 VDD-good detector (high while VDD is absent or low) clamps its output low through a long hv NMOS,
 and the latch follows. The detector draws about 1 uA from VQPS while VDD is up (0.91 to 1.17 uA
-over the corners, driver's bench by hand), and the off driver 5 nA (ff, 85 C, 3.45 V).
+over the corners), and the off driver 5 nA (ff, 85 C, 3.45 V), both from operating points of
+the driver and the detector alone, run by hand and not kept.
 
 The program bench programs bit 7, with bit 6 intact and bit 8 blown, at every corner at -40 and
 85 C and VQPS at 3.15 and 3.45 V, with the kit's self-heating on in bit 7's link alone. The core
 is extracted and the column and driver are schematics:
 
-@@T_PROGRAM@@
+.. list-table::
+   :header-rows: 1
+
+   * - Program bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - current in bit 7's link at the end of the pulse (mA, 6.8 to 9.2)
+     - 7.789 to 7.899
+     - 7.025 to 7.094
+     - 8.701 to 8.893
+     - 7.765 to 7.875
+     - 7.786 to 7.879
+   * - summed over the other fifteen links (uA, at most 10)
+     - 0.0007 to 0.0635
+     - 0.0007 to 0.0062
+     - 0.0013 to 0.3114
+     - 0.0007 to 0.0197
+     - 0.0008 to 0.1245
+   * - highest lv terminal (V, at most 1.452)
+     - 1.213 to 1.220
+     - 1.109 to 1.115
+     - 1.328 to 1.331
+     - 1.096 to 1.104
+     - 1.094 to 1.107
+   * - node of the highest
+     - xdut.xdriver.bp
+     - xdut.xdriver.penb
+     - xdut.xdriver.bp
+     - xdut.xdriver.penb
+     - xdut.xdriver.penb
 
 .. image:: plots/program_current.png
 
@@ -647,7 +856,17 @@ shifter's latch forced by .ic, once to the off state and once to the on state, a
 gate forced to VQPS. Ten mismatch samples run at each of tt, ff_hot and fs_cold, where the
 driver's runs by hand at all five corners gave the largest link currents:
 
-@@T_POWERUP@@
+.. list-table::
+   :header-rows: 1
+
+   * - Power-up bench
+     - tt
+     - ff_hot
+     - fs_cold
+   * - largest link current of a run, 10 samples (uA, at most 10)
+     - 0.600 to 1.295
+     - 0.644 to 1.392
+     - 0.824 to 1.796
 
 Trip spread with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -669,7 +888,30 @@ leg's switches against the fuse leg's.
      - MR1 mean, sigma (ohm)
      - MR1 -3 to +3 sigma (ohm)
      - Offset mean, sigma (mV)
-@@T_SPREAD@@
+   * - tt
+     - 1003.7, 23.8
+     - 932.2 to 1075.1
+     - 503.4, 22.5
+     - 436.0 to 570.8
+     - 2005.3, 28.3
+     - 1920.4 to 2090.3
+     - +0.05, 1.05
+   * - ss_cold
+     - 1090.3, 25.8
+     - 1012.8 to 1167.8
+     - 547.0, 24.1
+     - 474.7 to 619.4
+     - 2177.4, 30.9
+     - 2084.8 to 2270.1
+     - +0.04, 0.97
+   * - ff_hot
+     - 917.9, 23.2
+     - 848.2 to 987.5
+     - 460.8, 22.2
+     - 394.1 to 527.6
+     - 1833.9, 26.4
+     - 1754.7 to 1913.0
+     - +0.06, 1.18
 
 The project rows trip_spread, trip_margin_low_spread and trip_margin_high_spread hold mean -/+
 3 sigma within each mode's window at ff_hot and ss_cold. The tt line and the offset column were
@@ -707,7 +949,7 @@ pair's threshold mismatch (design failures, "MR0's spread at ss_cold").
 Strobe to valid
 ~~~~~~~~~~~~~~~
 
-BIT is valid {{strobe_to_valid.max:2}} ns after STROBE at {{strobe_to_valid.maxcorner}} with the shadow flip-flop and 200 fF as load,
+BIT is valid 6.73 ns after STROBE at ss_cold with the shadow flip-flop and 200 fF as load,
 against 20 ns, and the capture edge comes 25 ns after STROBE. The wider input pair of the
 margin-read work added about 1 ns there (5.66 ns with the 8u/0.5u pair). The nodes driving the
 SR latch sit within 0.080 % of VDD of their rails 20 ns after each strobe, at every corner and
@@ -718,11 +960,11 @@ at both supply ends.
 Bias start-up and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The leg current is within 1 % of its final value {{bias_startup.max:2}} us after EN at worst ({{bias_startup.maxcorner}}), and from
+The leg current is within 1 % of its final value 0.26 us after EN at worst (sf_hot), and from
 power-up with EN high alike. The sequencer waits 525 ns, twice that and the rest of a cycle.
-Reading continuously at 10 MHz, the analog block draws {{supply_current.max:1}} uA at tt (four 50 uA branches, the
+Reading continuously at 10 MHz, the analog block draws 215.2 uA at tt (four 50 uA branches, the
 OTA and the switching), against 320 uA. With EN low every core net sits within 10 % of a rail.
-A read takes {{read_time.max:4}} us from start to done at every corner and temperature (read_time), the
+A read takes 2.1587 us from start to done at every corner and temperature (read_time), the
 same everywhere because the sequencer counts clock cycles.
 
 .. image:: plots/bias_startup.png
@@ -760,7 +1002,7 @@ rppd units (995.5 ohm) gave 4.065 nV/rtHz against 4.062 for 4kTR, and an rsil li
 The window is the time the input pair takes to charge the outputs from ground to the balanced
 level. The latch line errs high, by up to the square root of 2, because the regeneration pair is
 counted at its balanced bias during the whole window. 321 uV rms is 6 ohm rms of trip
-resistance at 50 uA, against the @@V_TRIPSIG@@ ohm sigma of mismatch at tt. The 8u/0.5u pair gave
+resistance at 50 uA, against the 24 ohm sigma of mismatch at tt. The 8u/0.5u pair gave
 511 uV rms (commit 460ae38), and the core before the program path 331 uV rms (commit 1a0b9ca):
 PL's 2 pF behind the isolation switch lowers the legs' kT/C.
 
@@ -877,17 +1119,17 @@ model.margin_error_pct (the worse of MR0 and MR1).
      - 55.7
      - -30.1
    * - K_FUSE
-     - 0.9992
-     - 0.9980
-     - 1.0004
-     - 0.9989
-     - 0.9983
+     - 0.99912
+     - 0.99795
+     - 1.00030
+     - 0.99873
+     - 0.99824
    * - K_REF
-     - 0.9992
-     - 0.9979
-     - 0.9999
-     - 0.9987
-     - 0.9982
+     - 0.99912
+     - 0.99795
+     - 1.00030
+     - 0.99873
+     - 0.99824
    * - R_REF_LO, MR0 (ohm)
      - 497.7
      - 540.4
@@ -906,66 +1148,72 @@ model.margin_error_pct (the worse of MR0 and MR1).
      - 1821.7
      - 1994.7
      - 1992.3
-   * - R_on,sel (ohm)
-     - 75.70
-     - 85.81
-     - 78.44
-     - 100.89
-     - 79.08
+   * - R_on,sel MR0 / normal / MR1 (ohm)
+     - 434.67 / 443.80 / 466.78
+     - 613.97 / 644.56 / 739.95
+     - 387.39 / 391.28 / 400.40
+     - 735.88 / 760.12 / 826.91
+     - 421.47 / 434.43 / 469.95
    * - R_on,rep MR0 / normal / MR1 (ohm)
-     - 75.83 / 75.67 / 75.01
-     - 86.15 / 86.01 / 85.41
-     - 78.26 / 77.87 / 76.77
-     - 101.23 / 100.99 / 99.95
-     - 79.31 / 79.17 / 78.59
+     - 434.68 / 443.80 / 466.78
+     - 613.97 / 644.55 / 739.95
+     - 387.35 / 391.20 / 400.09
+     - 735.91 / 760.15 / 826.93
+     - 421.48 / 434.43 / 469.95
    * - V_TH_ON (V)
-     - 0.335
-     - 0.584
-     - -0.126
-     - 0.427
-     - 0.452
+     - 0.702
+     - 0.850
+     - 0.512
+     - 0.740
+     - 0.729
    * - TC_ON (1/K)
-     - 1.95e-3
-     - 0.83e-3
-     - 2.16e-3
-     - 2.01e-3
-     - 0.99e-3
+     - 3.19e-3
+     - 2.03e-3
+     - 2.94e-3
+     - 2.32e-3
+     - 2.84e-3
    * - V_OS (mV)
-     - 0.218
-     - 0.161
-     - 0.104
-     - 0.212
-     - 0.190
+     - -0.329
+     - -1.118
+     - -0.211
+     - -1.357
+     - -0.408
    * - T_DV (ns)
-     - 5.59
-     - 7.65
-     - 4.31
-     - 7.24
-     - 6.42
+     - 5.602
+     - 7.659
+     - 4.318
+     - 7.227
+     - 6.445
    * - TAU (ns)
-     - 0.642
-     - 0.741
-     - 0.515
-     - 0.903
-     - 0.660
+     - 0.638
+     - 0.735
+     - 0.512
+     - 0.902
+     - 0.655
    * - t_read, 3 kohm fuse (ns)
-     - 4.11
-     - 6.05
-     - 3.05
-     - 5.16
-     - 4.90
+     - 4.127
+     - 6.061
+     - 3.058
+     - 5.135
+     - 4.931
    * - transistors' trip, normal / MR0 / MR1 (ohm)
-     - 999.2 / 501.6 / 1995.2
-     - 1086.3 / 544.9 / 2166.4
-     - 912.3 / 461.2 / 1827.9
-     - 1002.1 / 503.8 / 1999.5
-     - 999.3 / 501.4 / 1996.1
+     - 1000.8 / 501.8 / 1996.2
+     - 1086.8 / 546.4 / 2168.9
+     - 912.6 / 457.2 / 1823.2
+     - 1003.4 / 504.7 / 2000.7
+     - 1001.2 / 501.8 / 1997.3
    * - model's trip, normal / MR0 / MR1 (ohm)
-     - 999.8 / 502.2 / 1994.6
-     - 1084.5 / 544.2 / 2164.6
-     - 911.7 / 456.9 / 1821.0
-     - 1001.5 / 503.1 / 1997.6
-     - 1000.0 / 502.1 / 1995.5
+     - 988.9 / 491.2 / 1984.4
+     - 1056.2 / 515.7 / 2137.1
+     - 907.0 / 451.6 / 1817.6
+     - 970.3 / 471.6 / 1967.6
+     - 988.0 / 489.9 / 1984.2
+   * - model against transistors, normal / MR0 / MR1 (%)
+     - 1.187 / 2.117 / 0.595
+     - 2.818 / 5.605 / 1.470
+     - 0.616 / 1.230 / 0.308
+     - 3.301 / 6.563 / 1.655
+     - 1.311 / 2.366 / 0.657
 
 - The model's default parameters are the tt column, typed in from the model bench at tt
   of the CI run above. The sequencer's testbench runs the model on these defaults.
@@ -973,16 +1221,16 @@ model.margin_error_pct (the worse of MR0 and MR1).
   scales R_on and the delay away from VDD_SET.
 - Both legs' switches now include the hv isolation switch and cascode, whose R_on grows with
   the potential of their sources, so R_on,sel and R_on,rep grow with the mode's trip. The two
-  legs' figures agree within @@V_RONDIFF@@ ohm in every mode and corner, because the reference leg
+  legs' figures agree within 0.4 ohm in every mode and corner, because the reference leg
   holds the same devices in the same order.
-- The model's V_OS (@@V_MODELVOS@@ mV at tt) differs from the offset taken in place at the trip
-  (@@V_VOSMEAN@@ mV mean, @@V_VOSSIG@@ mV sigma over 40 samples). The trip benches strobe 13 ns
+- The model's V_OS (-0.33 mV at tt) differs from the offset taken in place at the trip
+  (+0.05 mV mean, 1.05 mV sigma over 40 samples). The trip benches strobe 13 ns
   after PRE falls, about four time constants of a leg with PL's 2 pF, and the model's fixture
   drives FS from a source through the leg's small-signal resistance, whose rise differs a little
-  from the leg's own. That difference is the model's whole error against the transistors'
-  trip. The sequencer strobes 50 ns after PRE falls, where both legs have settled.
-- The model's t_read (@@V_TREAD@@ ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
-  specification's strobe_to_valid ({{strobe_to_valid.max:2}} ns at {{strobe_to_valid.maxcorner}}) is the transistors' own figure.
+  from the leg's own. That difference makes most of the model's error against the transistors'
+  trip (1.2 % at tt, up to 3.3 % in normal mode and 6.6 % in the margin modes at sf_hot). The sequencer strobes 50 ns after PRE falls, where both legs have settled.
+- The model's t_read (4.13 ns at tt for a 3 kohm fuse) is taken at BIT's 50 % point; the
+  specification's strobe_to_valid (6.73 ns at ss_cold) is the transistors' own figure.
 
 The sequencer
 -------------
@@ -1022,16 +1270,16 @@ routed netlist with its extracted parasitics and a 5 % derate.
    * - route violations
      - 0
    * - setup slack, slow / fast
-     - 3.54 / 4.39 ns
+     - 3.18 / 4.23 ns
    * - hold slack, slow / fast
-     - 0.356 / 0.118 ns
+     - 0.350 / 0.116 ns
    * - standard-cell area (no fillers)
-     - 4331 um2, 229 cells (49 flip-flops)
+     - 4462 um2, 246 cells (49 flip-flops, 17 tie-low cells on prog_en and prog_sel)
    * - die / core
-     - 148.2 x 148.2 um / 12365 um2
+     - 150.5 x 150.5 um / 13064 um2
 
 The setup figure is the release of rst_n, bounded to 5 ns; the worst path within the clock
-domain, from the mode input, has 13.3 ns. The worst hold path is the err output at the fast
+domain, from the start input, has 13.1 ns. The worst hold path is the data[0] output at the fast
 corner. Both corners are
 timed on one RC extraction, with no separate worst and best RC corners.
 
@@ -1048,7 +1296,7 @@ Area
      - 10604 um2
      - layout/core.py, DRC clean, LVS matched (core.toml)
    * - sequencer
-     - 4331 um2 of cells in a 148.2 x 148.2 um die
+     - 4462 um2 of cells in a 150.5 x 150.5 um die
      - ORFS, ihp-sg13g2
 
 The column, the input buffers and the program path are not drawn here. Area is reported and

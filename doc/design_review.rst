@@ -334,14 +334,14 @@ them are open and name the work that will close them.
        alone needs 2.21 V at 9.2 mA, 85 C and rsil wcs after 10 us, which leaves 0.94 V for the
        driver and the sink. The retries with a doubled pulse belong to the sequencer's program
        mode, which comes next.
-     - prog_current @@F20@@; the read and trip rows on the new link; `make compliance`.
+     - prog_current (7.02 to 8.89 mA over every corner, temperature and VQPS); the read and trip rows on the new link; `make compliance`.
    * - 21: an isolation replica beside each tap's select replica sits near VSS, where the real
        switch's source sits on PL, so MR0 at ss_cold would keep 23 ohm.
      - Serious
      - Closed by this work. One isolation replica between REF and the top of the string, and a
        cascode replica above each tap's select replica, each finger 10 um wide as drawn.
      - trip_margin_low and trip_margin_high at every corner; the trip bench's R_on of the
-       isolation switch and its replica @@F21@@.
+       isolation switch and its replica (at ss_cold 229.0 against 228.6 ohm in normal mode, 198.3 against 198.0 in MR0 and 324.8 against 324.0 in MR1; within 0.8 ohm at every corner).
    * - 22: a drawn column brings every link back intact in the extraction and takes the blown
        fuse model out of every read bench.
      - Serious
@@ -352,7 +352,7 @@ them are open and name the work that will close them.
      - Closed by this work. The driver's reference is made in the VDD domain, its gate is held
        at VQPS by the enable shifter, and every shifter's output is clamped low by VBAD from a
        VDD-good detector in the VQPS domain.
-     - prog_powerup in both supply orders, latches forced both ways, 10 samples @@F23@@; the
+     - prog_powerup in both supply orders, latches forced both ways, 10 samples (at most 1.80 uA); the
        fault shifter_no_default.
    * - 24: the CI budget is spent before the program path.
      - Serious
@@ -370,7 +370,7 @@ them are open and name the work that will close them.
      - Closed by this work. The reference column carries PL's load on RT, with an off copy of
        the driver's output device for its leakage, and REF is precharged with FS. No bleed was
        needed.
-     - leg_capacitance_match @@F25A@@; the trip at VQPS 0 V @@F25B@@.
+     - leg_capacitance_match (2.12 % worst, ff_hot); the trip at VQPS 0 V (within 0.6 ohm of the trip at the corner's VQPS at every corner, 917.0 against 917.7 ohm at ff_hot).
 
 The margin modes themselves (plan, "Margin-read modes for the tester") are covered by these
 rows and runs:

@@ -239,3 +239,15 @@ Program driver and level shifters
   rose between about 1.2 and 1.55 V with VDD absent, which released every clamp (power-up
   bench, schematic). Fix: a feedback PMOS (xkeep) holds the detector's node at VQPS until VDD
   turns the sense device on, and both output inverters lean towards VBAD high.
+
+Benches of the program path
+---------------------------
+
+- **Model bench at fs_cold.** The model bench's leg runs hold FS and REF from sources and have no
+  column, but they took the idle program driver with the rest of the reference column's
+  surroundings, so the driver's PL and its follower floated. At fs_cold the second operating
+  point of the leg run failed (gmin and source stepping, then "timestep too small" in the
+  transient fallback), and the three model rows had no value there in the CI run of commit
+  1ca0154. Fix: the leg runs take the reference column alone; the latch fixture, which has the
+  column on FS, keeps the driver. `signoff sim signoff/dulfuse.toml model --corner fs_cold` then
+  passed (model_trip 988.0 ohm).

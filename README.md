@@ -47,7 +47,7 @@ it misreads in the field:
    hv cascode and a select replica ]  from D, gate from a VDD-to-VQPS shifter) ]
     | RT                            | PL
  [ dulfuse_refcolumn: REF's          [ dulfuse_driver: hv PMOS mirror from VQPS, its
-   precharge copy, 15 dummy bits,      reference VREF/R_P made in the VDD domain,
+   precharge copy, 14 + 1 dummy bits,  reference VREF/R_P made in the VDD domain,
    an off copy of the driver's         enable shifter; dulfuse_vddgood: VBAD holds every
    output device ]                     shifter off without VDD ]          VQPS 3.15 to 3.45 V
  dulfuse_core = bias + mirror + reference leg + latch, drawn by layout/core.py
@@ -94,7 +94,7 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
   the decision, and the classical StrongARM gave 6.8 mV offset sigma over 40 samples on the
   whole read path against the 4 mV limit (offset bench, schematic, the first cut's latch). The
   input pair therefore drains straight into the NMOS regeneration pair, with equalise and reset
-  switches as planned ({{latch_offset_sigma.max:2}} mV sigma on the extracted core with a 24u/0.5u pair, the CI run of
+  switches as planned (1.05 mV sigma on the extracted core with a 24u/0.5u pair, the CI run of
   the results below).
 - **The decision reaches the SR latch through a decision stage, not inverters.** The first stage's
   winner stops at 0.6 to 0.85 V (schematic), so it drives only the gates of two NMOS pull-downs on
@@ -134,17 +134,26 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 1ca0154, with an
-empty HOME, on 8 cores: @@V_RUNMIN@@ minutes in all (`signoff run signoff/dulfuse.toml`: spec
-@@V_SPECSEC@@ s, faults @@V_FAULTSEC@@ s; `signoff run signoff/core.toml`: under a minute). The last lines were
-SIGNOFF PASS for both configurations. CI aims at 30 minutes, and this run took far longer,
-because every read-path bench now simulates the column's hv devices, shifters and driver and
-the reference column beside the extracted core: an offset sample takes about three times as
-long as before the program path. The program path's own rows take about 10 CPU-minutes, inside
-the plan's 25. Leaving the shifters and the driver out of a read bench saved only a fifth of a
-trip bench's time (trip at tt, 196 against 249 CPU-seconds, run by hand), so every bench keeps the
-whole column. doc/datasheet.rst holds every figure at each corner, the model's parameters, the
-trip spread with mismatch, the program path, the noise estimate and the plots.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 1ca0154, with an
+empty HOME, on 8 cores. Its spec phase took 5307 s (704 CPU-minutes, the table below). That run
+did not sign off: signoff/core.toml ended in SIGNOFF PASS, but the model bench of
+signoff/dulfuse.toml stopped at fs_cold, where its leg runs held the idle program driver with PL
+left floating and the operating point failed (design failures, "Model bench at fs_cold"). Every
+other row of the spec phase was met. Commit 1e08bce gives the leg runs the reference column
+alone, and the model rows at fs_cold below come from `signoff sim signoff/dulfuse.toml model
+--corner fs_cold` on that tree (model_trip 988.0 ohm, agreement 1.31 % and 2.37 %). The faults'
+figures are from the same CI run. .ci/run on the final commit, with the fix, was not run to its
+end here.
+
+CI aims at 30 minutes, and this run took far longer, because every read-path bench now
+simulates the column's hv devices, shifters and driver and the reference column beside the
+extracted core: an offset sample takes about three times as long as before the program path
+(193 s against 60 s, median). The program path's own rows take about 24 CPU-minutes (program
+and powerup), inside the plan's 25. Leaving the shifters and the driver out of a read bench saved
+only a fifth of a trip bench's time (trip at tt, 196 against 249 CPU-seconds, run by hand), so
+every bench keeps the whole column. doc/datasheet.rst holds every figure at each corner, the
+model's parameters, the trip spread with mismatch, the program path, the noise estimate and the
+plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
 build/gds/dulfuse_core.gds with its wire capacitances, beside the schematic column (fuse cells,
@@ -154,40 +163,40 @@ the schematic".
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
-| read_typical | 0 bits | {{read_typical.max:0}} | tt | extracted core, sequencer in d_cosim |
-| read_every_corner | 0 bits | {{read_every_corner.max:0}} in all {{read_every_corner.n}} runs | 5 corners at -40 C and 85 C | extracted core, sequencer in d_cosim |
-| trip_resistance | 650 to 1500 ohm | {{trip_resistance.range}} | {{trip_resistance.mincorner}} to {{trip_resistance.maxcorner}} | extracted core |
-| trip_resistance_stretch | 800 to 1250 ohm | {{trip_resistance_stretch.range}} | {{trip_resistance_stretch.mincorner}} to {{trip_resistance_stretch.maxcorner}} | extracted core |
-| latch_offset_sigma | at most 4 mV | {{latch_offset_sigma.max:2}} | tt, 40 samples | extracted core |
-| latch_offset_sigma_stretch | at most 2.5 mV | {{latch_offset_sigma_stretch.max:2}} | tt, 40 samples | extracted core |
-| strobe_to_valid | at most 20 ns | {{strobe_to_valid.max:2}} | {{strobe_to_valid.maxcorner}} | extracted core |
-| supply_current | at most 320 uA | {{supply_current.max:1}} | tt | extracted core |
-| bias_phase_margin | at least 60 deg | {{bias_phase_margin.range}} | worst {{bias_phase_margin.mincorner}} | schematic bias and mirror |
-| bias_startup | at most 1 us | {{bias_startup.range:2}} | worst {{bias_startup.maxcorner}} | extracted core |
-| model_trip_agreement | at most 10 % | {{model_trip_agreement.range:3}} | worst {{model_trip_agreement.maxcorner}} | model against extracted core |
-| logic_bench_failures | 0 checks | {{logic_bench_failures.max:0}} | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
-| logic_reset_unknowns | 0 outputs | {{logic_reset_unknowns.max:0}} | Icarus | RTL |
-| flow_route_violations | 0 | {{flow_route_violations.max:0}} | ORFS, ihp-sg13g2 | routed sequencer |
-| flow_setup_slack | at least 0 ns | {{flow_setup_slack.min:2}} | slow corner, 5 % derate | routed sequencer |
-| flow_hold_slack | at least 0 ns | {{flow_hold_slack.min:3}} | fast corner, 5 % derate | routed sequencer |
-| model_trip (project) | 650 to 1500 ohm | {{model_trip.range}} | {{model_trip.mincorner}} to {{model_trip.maxcorner}} | model |
-| trip_others_open (project) | 650 to 1500 ohm | {{trip_others_open.range}} | {{trip_others_open.mincorner}} to {{trip_others_open.maxcorner}} | extracted core |
-| trip_others_intact (project) | 650 to 1500 ohm | {{trip_others_intact.range}} | {{trip_others_intact.mincorner}} to {{trip_others_intact.maxcorner}} | extracted core |
-| decision_level (project) | at most 10 % | {{decision_level.max:3}} worst | {{decision_level.maxat}}; every corner at 1.08 and 1.32 V | extracted core |
-| off_state_defined (project) | 0 nets | {{off_state_defined.max:0}} | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | {{trip_spread.range}} | mean -3 sigma {{trip_spread.mincorner}}, +3 sigma {{trip_spread.maxcorner}}, 40 samples | extracted core |
-| trip_margin_low (project) | 300 to 650 ohm | {{trip_margin_low.range}} | {{trip_margin_low.mincorner}} to {{trip_margin_low.maxcorner}} | extracted core |
-| trip_margin_high (project) | 1500 to 2800 ohm | {{trip_margin_high.range}} | {{trip_margin_high.mincorner}} to {{trip_margin_high.maxcorner}} | extracted core |
-| trip_margin_low_spread (project) | 300 to 650 ohm | {{trip_margin_low_spread.range}} | mean -3 sigma {{trip_margin_low_spread.mincorner}}, +3 sigma {{trip_margin_low_spread.maxcorner}}, 40 samples | extracted core |
-| trip_margin_high_spread (project) | 1500 to 2800 ohm | {{trip_margin_high_spread.range}} | mean -3 sigma {{trip_margin_high_spread.mincorner}}, +3 sigma {{trip_margin_high_spread.maxcorner}}, 40 samples | extracted core |
-| leg_capacitance_match (project) | at most 4 % | {{leg_capacitance_match.max:2}} worst | {{leg_capacitance_match.maxcorner}}; every corner, worst of the three modes | extracted core |
-| margin_read_errors (project) | 0 bits | {{margin_read_errors.max:0}} in each mode | tt | extracted core, sequencer in d_cosim |
-| model_margin_agreement (project) | at most 10 % | {{model_margin_agreement.range:3}} | worst {{model_margin_agreement.maxcorner}} | model against extracted core |
-| read_time (project) | at most 2.3 us | {{read_time.range:4}} in all {{read_time.n}} runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
-| prog_current (project) | 6.8 to 9.2 mA | {{prog_current.range:3}} | {{prog_current.minat}} to {{prog_current.maxat}}; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | extracted core, schematic column and driver |
-| prog_unselected (project) | at most 10 uA | {{prog_unselected.max:3}} worst | {{prog_unselected.maxat}}; the same 20 runs | extracted core, schematic column and driver |
-| prog_lv_stress (project) | at most 1.452 V | {{prog_lv_stress.max:3}} worst | {{prog_lv_stress.maxat}}; the same 20 runs | extracted core, schematic column and driver |
-| prog_powerup (project) | at most 10 uA | {{prog_powerup.max:3}} worst | {{prog_powerup.maxat}}; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways | extracted core, schematic column and driver |
+| read_typical | 0 bits | 0 | tt | extracted core, sequencer in d_cosim |
+| read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core, sequencer in d_cosim |
+| trip_resistance | 650 to 1500 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core |
+| trip_resistance_stretch | 800 to 1250 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core |
+| latch_offset_sigma | at most 4 mV | 1.05 | tt, 40 samples | extracted core |
+| latch_offset_sigma_stretch | at most 2.5 mV | 1.05 | tt, 40 samples | extracted core |
+| strobe_to_valid | at most 20 ns | 6.73 | ss_cold | extracted core |
+| supply_current | at most 320 uA | 215.2 | tt | extracted core |
+| bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
+| bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
+| model_trip_agreement | at most 10 % | 0.616 to 3.301 | worst sf_hot | model against extracted core |
+| logic_bench_failures | 0 checks | 0 | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
+| logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
+| flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
+| flow_setup_slack | at least 0 ns | 3.18 | slow corner, 5 % derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.116 | fast corner, 5 % derate | routed sequencer |
+| model_trip (project) | 650 to 1500 ohm | 907.0 to 1056.2 | ff_hot to ss_cold | model |
+| trip_others_open (project) | 650 to 1500 ohm | 888.6 to 1058.7 | ff_hot to ss_cold | extracted core |
+| trip_others_intact (project) | 650 to 1500 ohm | 917.7 to 1086.4 | ff_hot to ss_cold | extracted core |
+| decision_level (project) | at most 10 % | 0.075 worst | ff_hot vdd=1.32; every corner at 1.08 and 1.32 V | extracted core |
+| off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
+| trip_spread (project) | 650 to 1500 ohm | 848.2 to 1167.8 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| trip_margin_low (project) | 300 to 650 ohm | 462.0 to 545.7 | ff_hot to ss_cold | extracted core |
+| trip_margin_high (project) | 1500 to 2800 ohm | 1827.2 to 2168.6 | ff_hot to ss_cold | extracted core |
+| trip_margin_low_spread (project) | 300 to 650 ohm | 394.1 to 619.4 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1754.7 to 2270.1 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
+| leg_capacitance_match (project) | at most 4 % | 2.12 worst | ff_hot; every corner, worst of the three modes | extracted core |
+| margin_read_errors (project) | 0 bits | 0 in each mode | tt | extracted core, sequencer in d_cosim |
+| model_margin_agreement (project) | at most 10 % | 1.230 to 6.563 | worst sf_hot | model against extracted core |
+| read_time (project) | at most 2.3 us | 2.1587 in all 10 runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
+| prog_current (project) | 6.8 to 9.2 mA | 7.025 to 8.893 | ss_cold temp=-40 vqps=3.15 to ff_hot temp=85 vqps=3.45; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | extracted core, schematic column and driver |
+| prog_unselected (project) | at most 10 uA | 0.311 worst | ff_hot temp=85 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
+| prog_lv_stress (project) | at most 1.452 V | 1.331 worst | ff_hot temp=-40 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
+| prog_powerup (project) | at most 10 uA | 1.796 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways | extracted core, schematic column and driver |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
 
 | check | result |
@@ -195,7 +204,7 @@ the schematic".
 | DRC of the core (core.toml) | 0 errors |
 | LVS of the core (core.toml) | match |
 | area of the core | 10604 um2, reported and not bound |
-| area of the sequencer | @@FX_SEQAREA@@ um2 of cells (@@FX_SEQCELLS@@), reported and not bound |
+| area of the sequencer | 4462 um2 of cells (246), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance (@@FX_SEL@@) |
 | fault select_tenth_width_model (same patch) | caught by model_trip (@@FX_SELMODEL@@) |
 | fault ref_half_width | caught by trip_resistance (@@FX_REFHALF@@) |
@@ -212,7 +221,22 @@ the schematic".
 Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
 run, 8 at once; the flow uses two):
 
-@@T_TIMES@@
+| bench | runs | median | longest | sum |
+|---|---|---|---|---|
+| offset (one sample: normal, MR0 and MR1 searches) | 120 | 193 s | 256 s | 23575 s |
+| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 654 s | 856 s | 7565 s |
+| delay (decision_level and strobe_to_valid) | 11 | 164 s | 266 s | 2177 s |
+| trip_others | 5 | 283 s | 647 s | 2036 s |
+| model (block runs, three mode trip searches) | 5 | 350 s | 616 s | 1825 s |
+| margin_read (three whole reads) | 1 | 1747 s | 1747 s | 1747 s |
+| powerup (one sample: two orders, two forced states) | 30 | 38 s | 48 s | 1151 s |
+| trip (three modes, VQPS at 0 V, R_on) | 5 | 222 s | 244 s | 1084 s |
+| startup | 5 | 79 s | 269 s | 596 s |
+| program (10 us pulse, 4 combinations a corner) | 20 | 14 s | 20 s | 299 s |
+| legcap | 5 | 15 s | 31 s | 99 s |
+| flow (ORFS and timing) | 1 | 99 s | 99 s | 99 s |
+| bias_loop, logic, offstate | 16 | | 1 s | 14 s |
+| all of the spec phase | | | | 42267 s (704 CPU-minutes) |
 
 The offset bench was profiled before the margin rows went in: a sample's time was almost all
 matrix factoring of its 38 ns transients. KLU and a step limit halved it (0.5 ns; 0.25 ns now,
