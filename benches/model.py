@@ -15,8 +15,8 @@ RESULT = re.compile(r"^result (\w+) (\S+)\s*$")
 # The sequencer's mode code, the tap line that is on, R_REF's rppd units, and the range of
 # the transistor trip search (ohm). MR1 reaches about 2.2 kohm at ss_cold.
 MODES = {
-    "normal": (0, "tap_nom", 4, (-900, 2100)),
-    "low": (1, "tap_lo", 2, (-900, 2100)),
+    "normal": (0, "tap_nom", 4, (0, 2100)),
+    "low": (1, "tap_lo", 2, (0, 2100)),
     "high": (2, "tap_hi", 8, (0, 3600)),
 }
 TAPS = ("tap_lo", "tap_nom", "tap_hi")
@@ -356,8 +356,8 @@ echo "result t_2mv $&t_2mv"
 
 # TRANSISTOR TRIP
 # As the trip bench: the whole analog block, fuse 1 swept, bisection from a settled start.
-# The blown link is a plain resistor, so the search runs below zero too: a select switch
-# larger than R_REF's leg puts the trip there, and every fuse then reads blown.
+# The blown link is a plain resistor. A select switch larger than R_REF's leg puts the trip
+# below zero, where every fuse reads blown; the search stops at 0 ohm and reports 0.
 # Each search first bisects a window about the model's trip and falls back to the mode's
 # whole range only when the trip lies outside it. A step limit cut a step's run time by about
 # a fifth at 0.5 ns and left the decisions as they were; it is 0.25 ns, because at 0.5 ns the
@@ -412,7 +412,9 @@ echo "result r_trip $&r_trip"
 
 
 def transistor_trip(folder, vdd, mode="normal", guess=None):
-    if guess is not None:
+    """The transistors' trip. A trip at 0 ohm means that every fuse, even 0 ohm, reads blown:
+    a link below 0 ohm would ring against PL's 2 pF, so the search stops there."""
+    if guess is not None and guess - WINDOW > 0:
         low, high = guess - WINDOW, guess + WINDOW
         r_trip = trip_search(folder, vdd, mode, f"trip_{mode}_window", low, high, WINDOW_STEPS)
         resolution = (high - low) / 2 ** WINDOW_STEPS
@@ -420,8 +422,10 @@ def transistor_trip(folder, vdd, mode="normal", guess=None):
             return r_trip
     low, high = MODES[mode][3]
     r_trip = trip_search(folder, vdd, mode, f"trip_{mode}", low, high, RANGE_STEPS)
-    if not low + 5 < r_trip < high - 5:
-        raise BenchError(f"trip, {mode}: {r_trip} ohm lies at the edge of the search")
+    if r_trip < low + 5:
+        return low
+    if r_trip > high - 5:
+        raise BenchError(f"trip, {mode}: {r_trip} ohm lies at the top of the search")
     return r_trip
 
 
@@ -513,10 +517,11 @@ def main():
     print(f"t_read_blown_ns = {t_read_blown:.4f}")
     print(f"r_trip_transistors = {r_transistors:.2f}")
     print(f"r_trip = {r_model:.2f}")
-    print(f"trip_error_pct = {100 * abs(r_model - r_transistors) / abs(r_transistors):.3f}")
+    # against at least 1 ohm, since a trip that the search stops at 0 ohm has no relative error
+    print(f"trip_error_pct = {100 * abs(r_model - r_transistors) / max(abs(r_transistors), 1.0):.3f}")
     errors = []
     for mode, (margin_model, margin_transistors) in margins.items():
-        errors.append(100 * abs(margin_model - margin_transistors) / abs(margin_transistors))
+        errors.append(100 * abs(margin_model - margin_transistors) / max(abs(margin_transistors), 1.0))
         print(f"r_trip_transistors_{mode} = {margin_transistors:.2f}")
         print(f"r_trip_{mode} = {margin_model:.2f}")
         print(f"trip_error_{mode}_pct = {errors[-1]:.3f}")

@@ -303,11 +303,12 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-1ca0154, with an empty HOME, on 8 cores, unless a line says otherwise. signoff/core.toml ended
-in SIGNOFF PASS there. signoff/dulfuse.toml met every row but the model's three, whose bench
-stopped at fs_cold on a failed operating point (design failures, "Model bench at fs_cold"); the
-model's figures at fs_cold come from `signoff sim signoff/dulfuse.toml model --corner fs_cold`
-on the fixed tree of commit 1e08bce. The plots below are drawn from that run's spec folder by
+1ca0154, with an empty HOME, on 8 cores (119 minutes), unless a line says otherwise.
+signoff/core.toml ended in SIGNOFF PASS there. signoff/dulfuse.toml met every row but the
+model's three, whose bench stopped at fs_cold on a failed operating point, and so the
+select_tenth_width_model fault could catch nothing; the other eight faults were caught (design
+failures, "Model bench at fs_cold"). The model's figures at fs_cold come from `signoff sim
+signoff/dulfuse.toml model --corner fs_cold` on the fixed tree of commit 1e08bce. The plots below are drawn from that run's spec folder by
 doc/plots/plot_results.py (`make plots RUN=...`), with the fs_cold model run put in its place.
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
@@ -1017,36 +1018,36 @@ Planted faults
      - Caught by
    * - select_tenth_width
      - the column's select NMOS at a tenth of its width (SPICE)
-     - trip_resistance: @@FX_SEL@@
+     - trip_resistance: 300.7 ohm, the bottom of the trip bench's search, at every corner
    * - select_tenth_width_model
      - the same patch
      - model_trip: @@FX_SELMODEL@@
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
-     - trip_resistance: @@FX_REFHALF@@
+     - trip_resistance: 1824.7 to 2166.1 ohm at the five corners, every one outside
    * - ref_missing_contact
      - the via between RT's track and the first R_REF unit left out of core.py
      - LVS in core.toml
    * - capture_on_strobe
      - the shadow register captures BIT on strobe's own rising edge
-     - logic_bench_failures: @@FX_CAPTURE@@ failed checks
+     - logic_bench_failures: 8699 failed checks
    * - mr1_tap_at_six
      - the MR1 tap taken after six units instead of eight (SPICE and core.py, GDS rebuilt)
-     - trip_margin_high: @@FX_MR1SIX@@
+     - trip_margin_high: 800.4 ohm, the bottom of the MR1 search's whole range, at every corner
    * - mode_swapped
      - MR0 and MR1 decoded the wrong way round in the sequencer
-     - logic_bench_failures: @@FX_SWAPPED@@ failed checks
+     - logic_bench_failures: 7930 failed checks
    * - cascode_gate_vqps
      - every bit's cascode gate on VQPS instead of VDD (column netlists and their generator)
-     - prog_lv_stress: @@FX_CASCODE@@
+     - prog_lv_stress: 1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)
    * - shifter_no_default
      - the VBAD clamp taken out of the level shifter, the cell of every sink's and the driver
        enable's shifter
-     - prog_powerup: @@FX_DEFAULT@@
+     - prog_powerup: 215.1 to 407.2 uA in all 30 runs, every one outside
    * - sink_shifter_vdd
      - the sixteen sink shifters supplied from VDD instead of VQPS (column netlists and their
        generator)
-     - prog_current: @@FX_SINKVDD@@
+     - prog_current: 1.46 to 6.61 mA, below 6.8 mA in all 20 runs
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search and the transistors' both run

@@ -251,3 +251,10 @@ Benches of the program path
   1ca0154. Fix: the leg runs take the reference column alone; the latch fixture, which has the
   column on FS, keeps the driver. `signoff sim signoff/dulfuse.toml model --corner fs_cold` then
   passed (model_trip 988.0 ohm).
+- **Model bench under the select fault.** The model bench's transistor trip search ran below
+  zero ohm, with a negative resistor in place of the link, to find the trip of a leg whose
+  select switch outweighs R_REF's leg (the planted select_tenth_width fault). Against PL's 2 pF a
+  negative resistor rings, and with the fault the searches stopped with "timestep too small" at
+  PRE's edge at ss_cold, ff_hot and sf_hot (fault run of the CI run of 1ca0154). Fix: the search
+  stops at 0 ohm and reports 0, which means that every fuse, even 0 ohm, reads blown; the
+  agreement figures are then taken against at least 1 ohm.

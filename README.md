@@ -135,15 +135,17 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit 1ca0154, with an
-empty HOME, on 8 cores. Its spec phase took 5307 s (704 CPU-minutes, the table below). That run
-did not sign off: signoff/core.toml ended in SIGNOFF PASS, but the model bench of
-signoff/dulfuse.toml stopped at fs_cold, where its leg runs held the idle program driver with PL
-left floating and the operating point failed (design failures, "Model bench at fs_cold"). Every
-other row of the spec phase was met. Commit 1e08bce gives the leg runs the reference column
-alone, and the model rows at fs_cold below come from `signoff sim signoff/dulfuse.toml model
---corner fs_cold` on that tree (model_trip 988.0 ohm, agreement 1.31 % and 2.37 %). The faults'
-figures are from the same CI run. .ci/run on the final commit, with the fix, was not run to its
-end here.
+empty HOME, on 8 cores: 119 minutes in all (`signoff run signoff/dulfuse.toml`: spec 5307 s,
+704 CPU-minutes in the table below; faults 1843 s; `signoff run signoff/core.toml`: under a
+minute). That run did not sign off. signoff/core.toml ended in SIGNOFF PASS, but the model
+bench of signoff/dulfuse.toml stopped at fs_cold, where its leg runs held the idle program
+driver with PL left floating and the operating point failed, and with that row in error the
+select_tenth_width_model fault could catch nothing (design failures, "Model bench at fs_cold"
+and "Model bench under the select fault"). Every other row was met and the other eight faults
+were caught. The fixes are in commits 1e08bce and its successor; the model rows at fs_cold below
+come from `signoff sim signoff/dulfuse.toml model --corner fs_cold` on the fixed tree (model_trip
+988.0 ohm, agreement 1.31 % and 2.37 %). `.ci/run` on the final commit was not run to its end
+here.
 
 CI aims at 30 minutes, and this run took far longer, because every read-path bench now
 simulates the column's hv devices, shifters and driver and the reference column beside the
@@ -205,18 +207,18 @@ the schematic".
 | LVS of the core (core.toml) | match |
 | area of the core | 10604 um2, reported and not bound |
 | area of the sequencer | 4462 um2 of cells (246), reported and not bound |
-| fault select_tenth_width | caught by trip_resistance (@@FX_SEL@@) |
+| fault select_tenth_width | caught by trip_resistance (300.7 ohm, the bottom of the trip bench's search, at every corner) |
 | fault select_tenth_width_model (same patch) | caught by model_trip (@@FX_SELMODEL@@) |
-| fault ref_half_width | caught by trip_resistance (@@FX_REFHALF@@) |
-| fault capture_on_strobe | caught by logic_bench_failures (@@FX_CAPTURE@@ failed checks) |
-| fault mr1_tap_at_six | caught by trip_margin_high (@@FX_MR1SIX@@) |
-| fault mode_swapped | caught by logic_bench_failures (@@FX_SWAPPED@@ failed checks) |
-| fault cascode_gate_vqps | caught by prog_lv_stress (@@FX_CASCODE@@) |
-| fault shifter_no_default | caught by prog_powerup (@@FX_DEFAULT@@) |
-| fault sink_shifter_vdd | caught by prog_current (@@FX_SINKVDD@@) |
+| fault ref_half_width | caught by trip_resistance (1824.7 to 2166.1 ohm at the five corners, every one outside) |
+| fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
+| fault mr1_tap_at_six | caught by trip_margin_high (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
+| fault mode_swapped | caught by logic_bench_failures (7930 failed checks) |
+| fault cascode_gate_vqps | caught by prog_lv_stress (1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)) |
+| fault shifter_no_default | caught by prog_powerup (215.1 to 407.2 uA in all 30 runs, every one outside) |
+| fault sink_shifter_vdd | caught by prog_current (1.46 to 6.61 mA, below 6.8 mA in all 20 runs) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | @@FX_TESTS@@ passed |
+| unit tests | 54 passed |
 
 Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
 run, 8 at once; the flow uses two):
