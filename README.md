@@ -142,7 +142,7 @@ bench of signoff/dulfuse.toml stopped at fs_cold, where its leg runs held the id
 driver with PL left floating and the operating point failed, and with that row in error the
 select_tenth_width_model fault could catch nothing (design failures, "Model bench at fs_cold"
 and "Model bench under the select fault"). Every other row was met and the other eight faults
-were caught. The fixes are in commits 1e08bce and its successor; the model rows at fs_cold below
+were caught. The fixes are in commits 1e08bce and 59ac075; the model rows at fs_cold below
 come from `signoff sim signoff/dulfuse.toml model --corner fs_cold` on the fixed tree (model_trip
 988.0 ohm, agreement 1.31 % and 2.37 %). `.ci/run` on the final commit was not run to its end
 here.
