@@ -1022,8 +1022,9 @@ Planted faults
    * - select_tenth_width_model
      - the same patch
      - model_trip: not judged in the CI run, because the row was in error without the fault too;
-       on the fixed tree, in a patched copy, -274.4 ohm at ss_cold and 56.1 ohm at ff_hot
-       (`signoff sim`), and 87.2 ohm at tt in the CI run's fault copy, all outside
+       on the fixed tree, in a patched copy, -274.4, 56.1, -457.1 and -29.1 ohm at ss_cold,
+       ff_hot, sf_hot and fs_cold (`signoff sim`), and 87.2 ohm at tt in the CI run's fault copy,
+       all outside
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
      - trip_resistance: 1824.7 to 2166.1 ohm at the five corners, every one outside

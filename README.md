@@ -208,7 +208,7 @@ the schematic".
 | area of the core | 10604 um2, reported and not bound |
 | area of the sequencer | 4462 um2 of cells (246), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance (300.7 ohm, the bottom of the trip bench's search, at every corner) |
-| fault select_tenth_width_model (same patch) | not judged in that run, because model_trip was in error without the fault too; on the fixed tree, in a patched copy, `signoff sim` gave model_trip -274.4 ohm at ss_cold and 56.1 ohm at ff_hot, and the CI run's fault copy 87.2 ohm at tt, all outside |
+| fault select_tenth_width_model (same patch) | not judged in that run, because model_trip was in error without the fault too; on the fixed tree, in a patched copy, `signoff sim` gave model_trip -274.4, 56.1, -457.1 and -29.1 ohm at ss_cold, ff_hot, sf_hot and fs_cold, and the CI run's fault copy 87.2 ohm at tt, all outside |
 | fault ref_half_width | caught by trip_resistance (1824.7 to 2166.1 ohm at the five corners, every one outside) |
 | fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
 | fault mr1_tap_at_six | caught by trip_margin_high (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
