@@ -12,7 +12,7 @@ MARGIN = (None, 700, 1600, 3000)
 PROGRAMMED = 7
 # Dummy bits on the reference leg's string: PL's sixteen, less what the string, the tap
 # branches and REF's longer route in the drawn core already add. The last one has no sink,
-# which brings C(REF) within about 1 % of C(FS) in every mode (leg capacitance bench, tt).
+# which brings C(REF) within about 2 % of C(FS) in every mode (leg capacitance bench).
 REFERENCE_BITS = 14
 PROGRAM_PATTERN = 0x552A
 TAPS = ("TAP_LO", "TAP_NOM", "TAP_HI")
