@@ -303,13 +303,10 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-1ca0154, with an empty HOME, on 8 cores (119 minutes), unless a line says otherwise.
-signoff/core.toml ended in SIGNOFF PASS there. signoff/dulfuse.toml met every row but the
-model's three, whose bench stopped at fs_cold on a failed operating point, and so the
-select_tenth_width_model fault could catch nothing; the other eight faults were caught (design
-failures, "Model bench at fs_cold"). The model's figures at fs_cold come from `signoff sim
-signoff/dulfuse.toml model --corner fs_cold` on the fixed tree of commit 1e08bce. The plots below are drawn from that run's spec folder by
-doc/plots/plot_results.py (`make plots RUN=...`), with the fs_cold model run put in its place.
+3383740, with an empty HOME, on 8 cores (90 minutes), unless a line says otherwise. Both
+configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
+plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
+RUN=...`).
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
 core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
@@ -1021,10 +1018,8 @@ Planted faults
      - trip_resistance: 300.7 ohm, the bottom of the trip bench's search, at every corner
    * - select_tenth_width_model
      - the same patch
-     - model_trip: not judged in the CI run, because the row was in error without the fault too;
-       on the fixed tree, in a patched copy, -274.4, 56.1, -457.1 and -29.1 ohm at ss_cold,
-       ff_hot, sf_hot and fs_cold (`signoff sim`), and 87.2 ohm at tt in the CI run's fault copy,
-       all outside
+     - model_trip: -274.4, 87.2, 56.1, -457.1 and -29.1 ohm at ss_cold, tt, ff_hot, sf_hot and
+       fs_cold, every one outside
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
      - trip_resistance: 1824.7 to 2166.1 ohm at the five corners, every one outside
@@ -1039,7 +1034,7 @@ Planted faults
      - trip_margin_high: 800.4 ohm, the bottom of the MR1 search's whole range, at every corner
    * - mode_swapped
      - MR0 and MR1 decoded the wrong way round in the sequencer
-     - logic_bench_failures: 7930 failed checks
+     - logic_bench_failures: 7929 failed checks
    * - cascode_gate_vqps
      - every bit's cascode gate on VQPS instead of VDD (column netlists and their generator)
      - prog_lv_stress: 1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)
@@ -1053,8 +1048,9 @@ Planted faults
      - prog_current: 1.46 to 6.61 mA, below 6.8 mA in all 20 runs
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
-drops more than R_REF's whole leg. The model's own trip search and the transistors' both run
-below zero to find it.
+drops more than R_REF's whole leg. The model's own trip search runs below zero to find it. The
+transistors' search stops at 0 ohm, because a negative link would ring against PL's 2 pF; under
+the fault it gave 0 ohm at ss_cold and sf_hot and 19.0 to 119.1 ohm elsewhere.
 
 The real-number model
 ---------------------

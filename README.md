@@ -134,23 +134,20 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 1ca0154, with an
-empty HOME, on 8 cores: 119 minutes in all (`signoff run signoff/dulfuse.toml`: spec 5307 s,
-704 CPU-minutes in the table below; faults 1843 s; `signoff run signoff/core.toml`: under a
-minute). That run did not sign off. signoff/core.toml ended in SIGNOFF PASS, but the model
-bench of signoff/dulfuse.toml stopped at fs_cold, where its leg runs held the idle program
-driver with PL left floating and the operating point failed, and with that row in error the
-select_tenth_width_model fault could catch nothing (design failures, "Model bench at fs_cold"
-and "Model bench under the select fault"). Every other row was met and the other eight faults
-were caught. The fixes are in commits 1e08bce and 59ac075; the model rows at fs_cold below
-come from `signoff sim signoff/dulfuse.toml model --corner fs_cold` on the fixed tree (model_trip
-988.0 ohm, agreement 1.31 % and 2.37 %). `.ci/run` on the final commit was not run to its end
-here.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 3383740, with an
+empty HOME, on 8 cores: 90 minutes in all (`signoff run signoff/dulfuse.toml`: spec 3358 s,
+446 CPU-minutes in the table below; faults 2026 s; `signoff run signoff/core.toml`: under a
+minute). Both configurations ended in SIGNOFF PASS: every row met, all nine faults of
+signoff/dulfuse.toml and the one of signoff/core.toml caught, and 54 unit tests passed. The run
+before it, on commit 1ca0154, did not sign off: the model bench stopped at fs_cold on a failed
+operating point, so the select_tenth_width_model fault could catch nothing (design failures,
+"Model bench at fs_cold" and "Model bench under the select fault"; fixed in commits 1e08bce and
+59ac075). Every other figure of that run is the same as in this one.
 
-CI aims at 30 minutes, and this run took far longer, because every read-path bench now
+CI aims at 30 minutes, and this run took three times that, because every read-path bench now
 simulates the column's hv devices, shifters and driver and the reference column beside the
-extracted core: an offset sample takes about three times as long as before the program path
-(193 s against 60 s, median). The program path's own rows take about 24 CPU-minutes (program
+extracted core: an offset sample takes about twice as long as before the program path (121 s
+against 60 s, median). The program path's own rows take about 15 CPU-minutes (program
 and powerup), inside the plan's 25. Leaving the shifters and the driver out of a read bench saved
 only a fifth of a trip bench's time (trip at tt, 196 against 249 CPU-seconds, run by hand), so
 every bench keeps the whole column. doc/datasheet.rst holds every figure at each corner, the
@@ -208,11 +205,11 @@ the schematic".
 | area of the core | 10604 um2, reported and not bound |
 | area of the sequencer | 4462 um2 of cells (246), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance (300.7 ohm, the bottom of the trip bench's search, at every corner) |
-| fault select_tenth_width_model (same patch) | not judged in that run, because model_trip was in error without the fault too; on the fixed tree, in a patched copy, `signoff sim` gave model_trip -274.4, 56.1, -457.1 and -29.1 ohm at ss_cold, ff_hot, sf_hot and fs_cold, and the CI run's fault copy 87.2 ohm at tt, all outside |
+| fault select_tenth_width_model (same patch) | caught by model_trip (-274.4, 87.2, 56.1, -457.1 and -29.1 ohm at ss_cold, tt, ff_hot, sf_hot and fs_cold, every one outside) |
 | fault ref_half_width | caught by trip_resistance (1824.7 to 2166.1 ohm at the five corners, every one outside) |
 | fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
 | fault mr1_tap_at_six | caught by trip_margin_high (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
-| fault mode_swapped | caught by logic_bench_failures (7930 failed checks) |
+| fault mode_swapped | caught by logic_bench_failures (7929 failed checks) |
 | fault cascode_gate_vqps | caught by prog_lv_stress (1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)) |
 | fault shifter_no_default | caught by prog_powerup (215.1 to 407.2 uA in all 30 runs, every one outside) |
 | fault sink_shifter_vdd | caught by prog_current (1.46 to 6.61 mA, below 6.8 mA in all 20 runs) |
@@ -225,25 +222,28 @@ run, 8 at once; the flow uses two):
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
-| offset (one sample: normal, MR0 and MR1 searches) | 120 | 193 s | 256 s | 23575 s |
-| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 654 s | 856 s | 7565 s |
-| delay (decision_level and strobe_to_valid) | 11 | 164 s | 266 s | 2177 s |
-| trip_others | 5 | 283 s | 647 s | 2036 s |
-| model (block runs, three mode trip searches) | 5 | 350 s | 616 s | 1825 s |
-| margin_read (three whole reads) | 1 | 1747 s | 1747 s | 1747 s |
-| powerup (one sample: two orders, two forced states) | 30 | 38 s | 48 s | 1151 s |
-| trip (three modes, VQPS at 0 V, R_on) | 5 | 222 s | 244 s | 1084 s |
-| startup | 5 | 79 s | 269 s | 596 s |
-| program (10 us pulse, 4 combinations a corner) | 20 | 14 s | 20 s | 299 s |
-| legcap | 5 | 15 s | 31 s | 99 s |
-| flow (ORFS and timing) | 1 | 99 s | 99 s | 99 s |
-| bias_loop, logic, offstate | 16 | | 1 s | 14 s |
-| all of the spec phase | | | | 42267 s (704 CPU-minutes) |
+| offset (one sample: normal, MR0 and MR1 searches) | 120 | 121 s | 156 s | 14518 s |
+| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 429 s | 559 s | 5033 s |
+| model (block runs, three mode trip searches) | 5 | 236 s | 397 s | 1371 s |
+| trip_others | 5 | 195 s | 416 s | 1329 s |
+| delay (decision_level and strobe_to_valid) | 11 | 96 s | 162 s | 1300 s |
+| margin_read (three whole reads) | 1 | 1092 s | 1092 s | 1092 s |
+| trip (three modes, VQPS at 0 V, R_on) | 5 | 150 s | 163 s | 752 s |
+| powerup (one sample: two orders, two forced states) | 30 | 23 s | 28 s | 689 s |
+| startup | 5 | 50 s | 160 s | 375 s |
+| program (10 us pulse, 4 combinations a corner) | 20 | 9 s | 13 s | 191 s |
+| flow (ORFS and timing) | 1 | 66 s | 66 s | 66 s |
+| legcap | 5 | 10 s | 18 s | 61 s |
+| bias_loop, logic, offstate | 16 | | 1 s | 9 s |
+| all of the spec phase | | | | 26785 s (446 CPU-minutes) |
 
 The offset bench was profiled before the margin rows went in: a sample's time was almost all
 matrix factoring of its 38 ns transients. KLU and a step limit halved it (0.5 ns; 0.25 ns now,
 after two ff_hot samples stopped at 0.5 ns), which paid for most of the two margin searches
-that each sample now adds. The margin_read run is the longest single run.
+that each sample now adds. The margin_read run is the longest single run. In the fault stage the
+faults run side by side, and its 2026 s are those of select_tenth_width_model (2024 s), which
+reruns the model bench at the five corners with transistor trip searches far below the normal
+range; the next longest are mr1_tap_at_six (1237 s) and select_tenth_width (1212 s).
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
