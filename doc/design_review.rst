@@ -356,13 +356,16 @@ them are open and name the work that will close them.
        fault shifter_no_default.
    * - 24: the CI budget is spent before the program path.
      - Serious
-     - Closed by this work. The offset bench was profiled first: a sample's time is almost all
+     - Open for the whole of CI; the program path's own rows fit the plan's 25 CPU-minutes
+       (about 15). The offset bench was profiled first: a sample's time is almost all
        matrix factoring of about ten 38 ns transients. KLU (`.options klu` in the deck; the
        same word in the control section had no effect) and a 0.5 ns step limit halved it, with
        every search ending where the default solver's did on three samples at ss_cold. Each
        margin search of a sample starts from that sample's own normal trip, half and twice it,
        with 7 and 8 steps where a search from nothing takes 10 and 12. The bias wait fell from
-       64 to 21 cycles. No row lost corners or samples.
+       64 to 21 cycles. No row lost corners or samples. With the program path every read bench
+       simulates the column's hv devices, shifters and driver, and .ci/run takes 90 minutes
+       (commit 3383740); the 30-minute aim stays open in signoff/pending.
      - The wall time of .ci/run and the time table in the README.
    * - 25: PL adds 1 to 2 pF to FS behind the isolation switch, and the off program PMOS leaks
        into it at ff, 85 C and 3.45 V.

@@ -142,7 +142,7 @@ signoff/dulfuse.toml and the one of signoff/core.toml caught, and 54 unit tests 
 before it, on commit 1ca0154, did not sign off: the model bench stopped at fs_cold on a failed
 operating point, so the select_tenth_width_model fault could catch nothing (design failures,
 "Model bench at fs_cold" and "Model bench under the select fault"; fixed in commits 1e08bce and
-59ac075). Every other figure of that run is the same as in this one.
+59ac075). Every other row had the same figure in both runs (their values.csv compared).
 
 CI aims at 30 minutes, and this run took three times that, because every read-path bench now
 simulates the column's hv devices, shifters and driver and the reference column beside the
@@ -242,8 +242,9 @@ matrix factoring of its 38 ns transients. KLU and a step limit halved it (0.5 ns
 after two ff_hot samples stopped at 0.5 ns), which paid for most of the two margin searches
 that each sample now adds. The margin_read run is the longest single run. In the fault stage the
 faults run side by side, and its 2026 s are those of select_tenth_width_model (2024 s), which
-reruns the model bench at the five corners with transistor trip searches far below the normal
-range; the next longest are mr1_tap_at_six (1237 s) and select_tenth_width (1212 s).
+reruns the model bench at the five corners: 487 to 1081 s a corner under the fault, against 397 s
+at most in the spec phase. The next longest are mr1_tap_at_six (1237 s) and select_tenth_width
+(1212 s).
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
@@ -285,8 +286,9 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
 the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
-such row now. It holds one row of the project's own: a trap of ngspice met by the power-up bench
-that the kit notes, a document outside the project, do not name.
+such row now. It holds two rows of the project's own: CI's wall time, 90 minutes against the
+specification's aim of 30 (see Results), and a trap of ngspice met by the power-up bench that
+the kit notes, a document outside the project, do not name.
 
 | configuration | kind | what it holds |
 |---|---|---|
