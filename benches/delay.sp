@@ -1,7 +1,7 @@
 Dulfuse strobe to valid bit, blown then intact fuse
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column.spice
-.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_column_bench.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
 .include ../circuits/dulfuse_fuse_bit.spice
 .include ../circuits/dulfuse_fuse_blown.spice
 .include ../circuits/dulfuse_shifter.spice
@@ -13,7 +13,8 @@ Dulfuse strobe to valid bit, blown then intact fuse
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
-.options method=gear reltol=1e-4
+* KLU took the run at ss_cold from 84 to 40 s with both figures the same.
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
 vqps vqps 0 {vqps}
@@ -56,10 +57,8 @@ xwsel1 sel1 0 cparasitic c=5f
 
 * CORE, COLUMN AND LOAD
 xcore vdd 0 vref en 0 tap_nom 0 strobe fs ref rt bit dulfuse_core
-xcolumn fs pl vdd vqps 0 en vbad sel0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
-xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn
-xvddgood vqps vdd 0 vbad dulfuse_vddgood
-xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver    ; idle, program enable low
+xcolumn fs pl vdd vqps 0 vref en sel0 sel1 pre dulfuse_column_bench
+xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn_bench
 xwfs fs 0 cparasitic c=5f
 xwref ref 0 cparasitic c=5f
 xwbit bit 0 cparasitic c=200f

@@ -1,7 +1,7 @@
 Dulfuse leg capacitance: C(FS) against C(REF) in each mode, small signal near the trip
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column.spice
-.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_column_bench.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
 .include ../circuits/dulfuse_fuse_bit.spice
 .include ../circuits/dulfuse_fuse_blown.spice
 .include ../circuits/dulfuse_shifter.spice
@@ -49,10 +49,8 @@ xbuftaphi taphi taphi_in vdd 0 sg13g2_buf_1
 
 * CORE, COLUMN AND LOAD
 xcore vdd 0 vref en taplo tapnom taphi strobe fs ref rt bit dulfuse_core
-xcolumn fs pl vdd vqps 0 en vbad 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column rblown={rfuse}
-xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn
-xvddgood vqps vdd 0 vbad dulfuse_vddgood
-xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver    ; idle, program enable low
+xcolumn fs pl vdd vqps 0 vref en 0 sel1 pre dulfuse_column_bench rblown={rfuse}
+xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn_bench
 xwfs fs 0 cparasitic c=5f
 xwref ref 0 cparasitic c=5f
 xwbit bit 0 cparasitic c=200f

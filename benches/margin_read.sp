@@ -14,7 +14,9 @@ Dulfuse margin reads: normal, MR0 and MR1 in turn, sequencer in d_cosim
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
-.options method=gear reltol=1e-4
+* KLU took the run at tt to 775 s beside other runs, against 1092 s in the last CI run without
+* it, with no read error either way.
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

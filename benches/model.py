@@ -20,17 +20,14 @@ MODES = {
     "high": (2, "tap_hi", 8, (0, 3600)),
 }
 TAPS = ("tap_lo", "tap_nom", "tap_hi")
-NETLISTS = ("dulfuse_column", "dulfuse_column_open", "dulfuse_analog", "dulfuse_refcolumn",
-            "dulfuse_shifter", "dulfuse_vddgood", "dulfuse_driver")
-# REF's far side as in the whole block, and the program path at rest on PL where a column
-# is there. The leg runs have no column, so they take no driver, whose PL would float.
+# The bench tops, whose columns hold the idle program driver on PL themselves
+NETLISTS = ("dulfuse_bench", "dulfuse_column_bench", "dulfuse_column_bench_open",
+            "dulfuse_refcolumn_bench", "dulfuse_shifter", "dulfuse_vddgood", "dulfuse_driver")
+# REF's far side as in the bench top
 REFERENCE_COLUMN = """vqps vqps 0 {vqps}
-xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn
+xrefcolumn ref rt vdd vqps 0 pre dulfuse_refcolumn_bench
 xwfs fs 0 cparasitic c=5f
 xwref ref 0 cparasitic c=5f"""
-PROGRAM_IDLE = REFERENCE_COLUMN + """
-xvddgood vqps vdd 0 vbad dulfuse_vddgood
-xdriver vqps vdd 0 vref 0 vbad pl dulfuse_driver"""
 PARAMETER_SUFFIX = {"normal": "", "low": "_LO", "high": "_HI"}
 
 
@@ -202,9 +199,9 @@ def select_switch(folder, vdd, temp, i_fuse, r_link, mode):
     body = f"""
 vsupply vdd 0 {vdd}
 vqps vqps 0 {{vqps}}
+vvref vref 0 {{vref}}
 ifs 0 fs {i_fuse}
-xcolumn fs pl vdd vqps 0 vdd vbad vdd {' '.join(['0'] * 15)} 0 {' '.join(['0'] * 16)} dulfuse_column_open rblown={r_link}
-xvddgood vqps vdd 0 vbad dulfuse_vddgood
+xcolumn fs pl vdd vqps 0 vref vdd vdd 0 0 dulfuse_column_bench_open rblown={r_link}
 .control
 * results outlive each analysis's own plot only if declared first
 let r_on = 0
@@ -250,8 +247,8 @@ xwstrobe strobe 0 cparasitic c=10f
 xwpre pre 0 cparasitic c=10f
 {taps}
 xcore vdd 0 vref en tap_lo tap_nom tap_hi strobe fs ref rt bit dulfuse_core
-xcolumn fs pl vdd vqps 0 en vbad 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
-{program}
+xcolumn fs pl vdd vqps 0 vref en 0 0 pre dulfuse_column_bench
+{reference}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 vfs fs_src 0 pwl {fs}
@@ -277,7 +274,7 @@ def latch_offset(folder, vdd, v_ref0, i_fuse, r_leg):
     v_balance = v_ref0 - i_fuse * r_leg
     body = LATCH_FIXTURE.format(
         pre=pulses(vdd, [(2, 12)]), strobe=pulses(vdd, [(25, 49)]),
-        fs=f"0 {{vfs}}", r_leg=r_leg, taps=tap_drivers("normal"), program=PROGRAM_IDLE) + f"""
+        fs=f"0 {{vfs}}", r_leg=r_leg, taps=tap_drivers("normal"), reference=REFERENCE_COLUMN) + f"""
 .param vfs={v_balance}
 .control
 save v(bit) v(fs) v(ref) v(vdd)
@@ -334,7 +331,7 @@ def latch_delay(folder, vdd, r_leg, v_threshold):
     body = LATCH_FIXTURE.format(
         pre=pulses(vdd, [(2, 12), (52, 62), (102, 112), (152, 162)]),
         strobe=pulses(vdd, [(25, 49), (75, 99), (125, 149), (175, 199)]),
-        fs=" ".join(points), r_leg=r_leg, taps=tap_drivers("normal"), program=PROGRAM_IDLE) + f"""
+        fs=" ".join(points), r_leg=r_leg, taps=tap_drivers("normal"), reference=REFERENCE_COLUMN) + f"""
 .control
 save v(bit) v(strobe_src)
 tran 0.1n 200n
@@ -355,7 +352,7 @@ echo "result t_2mv $&t_2mv"
 
 
 # TRANSISTOR TRIP
-# As the trip bench: the whole analog block, fuse 1 swept, bisection from a settled start.
+# As the trip bench: the bench top, fuse 1 swept, bisection from a settled start.
 # The blown link is a plain resistor. A select switch larger than R_REF's leg puts the trip
 # below zero, where every fuse reads blown; the search stops at 0 ohm and reports 0.
 # Each search first bisects a window about the model's trip and falls back to the mode's
@@ -383,7 +380,7 @@ rpre pre_src pre 1k
 vstrobe strobe_src 0 pwl {pulses(vdd, [(25, 49)])}
 rstrobe strobe_src strobe 1k
 vqps vqps 0 {{vqps}}
-xdut vdd vqps 0 vref en tap_lo tap_nom tap_hi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bit dulfuse_analog rblown={{rtest}}
+xdut vdd vqps 0 vref en tap_lo tap_nom tap_hi 0 sel1 pre strobe bit dulfuse_bench rblown={{rtest}}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 .control

@@ -1,8 +1,8 @@
 Dulfuse latch input offset at the trip, one mismatch sample
-.include ../circuits/dulfuse_analog.spice
+.include ../circuits/dulfuse_bench.spice
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column.spice
-.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_column_bench.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
 .include ../circuits/dulfuse_fuse_bit.spice
 .include ../circuits/dulfuse_fuse_blown.spice
 .include ../circuits/dulfuse_shifter.spice
@@ -45,7 +45,7 @@ vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
-xdut vdd vqps 0 vref en taplo tapnom taphi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bit dulfuse_analog rblown={rtest}
+xdut vdd vqps 0 vref en taplo tapnom taphi 0 sel1 pre strobe bit dulfuse_bench rblown={rtest}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
@@ -60,10 +60,6 @@ let steps = 0
 let pass = 0
 let last = 0
 let r_trip = 0
-let r_trip_low = 0
-let r_trip_high = 0
-let window_lo = 0
-let window_hi = 0
 let vos = 0
 
 * NORMAL MODE
@@ -110,84 +106,5 @@ tran 0.2n 24n 0 0.25n
 let last = length(v(bit)) - 1
 let vos = 1000 * (v(xdut.fs)[last] - v(xdut.ref)[last])
 print vos
-
-* MARGIN MODES
-* Each search starts from this sample's own normal trip, half and twice it, and falls back to
-* the whole range only for a trip outside its window.
-alterparam tap_nom = 0
-alterparam tap_lo = 1
-let window_lo = r_trip / 2 - 80
-let window_hi = r_trip / 2 + 80
-let lo = window_lo
-let hi = window_hi
-let steps = 7
-let pass = 0
-while pass < 2
-  let step = 0
-  while step < steps
-    let mid = (lo + hi) / 2
-    alterparam rtest = $&mid
-    reset
-    tran 0.2n 38n 0 0.25n
-    let last = length(v(bit)) - 1
-    if v(bit)[last] > 0.5 * v(vdd)[last]
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let step = step + 1
-  end
-  let pass = pass + 1
-  if lo > window_lo
-    if hi < window_hi
-      let pass = 2
-    end
-  end
-  if pass < 2
-    let lo = 100
-    let hi = 1300
-    let steps = 10
-  end
-end
-let r_trip_low = (lo + hi) / 2
-print r_trip_low
-
-alterparam tap_lo = 0
-alterparam tap_hi = 1
-let window_lo = 2 * r_trip - 160
-let window_hi = 2 * r_trip + 160
-let lo = window_lo
-let hi = window_hi
-let steps = 8
-let pass = 0
-while pass < 2
-  let step = 0
-  while step < steps
-    let mid = (lo + hi) / 2
-    alterparam rtest = $&mid
-    reset
-    tran 0.2n 38n 0 0.25n
-    let last = length(v(bit)) - 1
-    if v(bit)[last] > 0.5 * v(vdd)[last]
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let step = step + 1
-  end
-  let pass = pass + 1
-  if lo > window_lo
-    if hi < window_hi
-      let pass = 2
-    end
-  end
-  if pass < 2
-    let lo = 800
-    let hi = 4000
-    let steps = 12
-  end
-end
-let r_trip_high = (lo + hi) / 2
-print r_trip_high
 .endc
 .end

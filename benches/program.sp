@@ -10,7 +10,8 @@ Dulfuse program pulse: current into the programmed link at the end of 10 us, who
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
-.options method=gear reltol=1e-4
+* KLU took a run at ff_hot, 85 C and 3.45 V from 10 to 7 s with every figure the same.
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Dulfuse bias start-up from enable and from supply ramp, on the core
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column.spice
-.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_column_bench.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
 .include ../circuits/dulfuse_fuse_bit.spice
 .include ../circuits/dulfuse_fuse_blown.spice
 .include ../circuits/dulfuse_shifter.spice
@@ -13,7 +13,8 @@ Dulfuse bias start-up from enable and from supply ramp, on the core
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
-.options method=gear reltol=1e-4
+* KLU took the run at sf_hot from 30 to 14 s with every figure the same.
+.options method=gear reltol=1e-4 klu
 
 * PROGRAM SUPPLY
 vqps vqps 0 {vqps}
@@ -33,10 +34,8 @@ xbufsel_a sel_a sel_in_a vdd_a 0 sg13g2_buf_1
 xbuftap_a tap_a en_in_a vdd_a 0 sg13g2_buf_1
 xcore_a vdd_a 0 vref_a en_a 0 tap_a 0 strobe_a fs_a ref_a rt_a bit_a dulfuse_core
 vsense_a fs_a column_a 0
-xcolumn_a column_a pl_a vdd_a vqps 0 en_a vbad_a sel_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
-xrefcolumn_a ref_a rt_a vdd_a vqps 0 0 dulfuse_refcolumn
-xvddgood_a vqps vdd_a 0 vbad_a dulfuse_vddgood
-xdriver_a vqps vdd_a 0 vref_a 0 vbad_a pl_a dulfuse_driver    ; idle, program enable low
+xcolumn_a column_a pl_a vdd_a vqps 0 vref_a en_a sel_a 0 0 dulfuse_column_bench
+xrefcolumn_a ref_a rt_a vdd_a vqps 0 0 dulfuse_refcolumn_bench
 xwfs_a column_a 0 cparasitic c=5f
 xwref_a ref_a 0 cparasitic c=5f
 xwbit_a bit_a 0 cparasitic c=200f
@@ -55,10 +54,8 @@ xbufsel_b sel_b sel_in_b vdd_b 0 sg13g2_buf_1
 xbuftap_b tap_b en_in_b vdd_b 0 sg13g2_buf_1
 xcore_b vdd_b 0 vref_b en_b 0 tap_b 0 strobe_b fs_b ref_b rt_b bit_b dulfuse_core
 vsense_b fs_b column_b 0
-xcolumn_b column_b pl_b vdd_b vqps 0 en_b vbad_b sel_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column
-xrefcolumn_b ref_b rt_b vdd_b vqps 0 0 dulfuse_refcolumn
-xvddgood_b vqps vdd_b 0 vbad_b dulfuse_vddgood
-xdriver_b vqps vdd_b 0 vref_b 0 vbad_b pl_b dulfuse_driver    ; idle, program enable low
+xcolumn_b column_b pl_b vdd_b vqps 0 vref_b en_b sel_b 0 0 dulfuse_column_bench
+xrefcolumn_b ref_b rt_b vdd_b vqps 0 0 dulfuse_refcolumn_bench
 xwfs_b column_b 0 cparasitic c=5f
 xwref_b ref_b 0 cparasitic c=5f
 xwbit_b bit_b 0 cparasitic c=200f

@@ -1,8 +1,8 @@
 Dulfuse trip resistance in normal mode, MR0 and MR1: bisection on the selected fuse
-.include ../circuits/dulfuse_analog.spice
+.include ../circuits/dulfuse_bench.spice
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column.spice
-.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_column_bench.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
 .include ../circuits/dulfuse_fuse_bit.spice
 .include ../circuits/dulfuse_fuse_blown.spice
 .include ../circuits/dulfuse_shifter.spice
@@ -46,7 +46,7 @@ vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
 rstrobe strobe_src strobe 1k
 
 * READ PATH
-xdut vdd vqps 0 vref en taplo tapnom taphi 0 sel1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre strobe 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bit dulfuse_analog rblown={rtest}
+xdut vdd vqps 0 vref en taplo tapnom taphi 0 sel1 pre strobe bit dulfuse_bench rblown={rtest}
 xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 

@@ -1,8 +1,8 @@
 Dulfuse trip resistance with the other fifteen fuses open, and all intact
 .include ../circuits/dulfuse_core.spice
-.include ../circuits/dulfuse_column_open.spice
-.include ../circuits/dulfuse_column_intact.spice
-.include ../circuits/dulfuse_refcolumn.spice
+.include ../circuits/dulfuse_column_bench_open.spice
+.include ../circuits/dulfuse_column_bench_intact.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
 .include ../circuits/dulfuse_fuse_bit.spice
 .include ../circuits/dulfuse_fuse_blown.spice
 .include ../circuits/dulfuse_shifter.spice
@@ -15,7 +15,9 @@ Dulfuse trip resistance with the other fifteen fuses open, and all intact
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
 .param rtest_open=1k rtest_intact=1k
-.options method=gear reltol=1e-4
+* KLU and a 0.25 ns step limit, as in the trip bench, where 0.5 ns stopped two ff_hot runs
+* on PRE's edge. At tt both searches ended where the default solver's did.
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
 vqps vqps 0 {vqps}
@@ -44,10 +46,8 @@ xbufstrobe_open strobe_open strobe VDD 0 sg13g2_buf_2
 xbufpre_open pre_open pre VDD 0 sg13g2_buf_1
 xbufsel_open sel_open sel VDD 0 sg13g2_buf_1
 xcore_open VDD 0 vref en_open 0 tap_open 0 strobe_open fs_open ref_open rt_open bit_open dulfuse_core
-xcolumn_open fs_open pl_open VDD vqps 0 en_open vbad_open sel_open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_open 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column_open rblown={rtest_open}
-xrefcolumn_open ref_open rt_open VDD vqps 0 pre_open dulfuse_refcolumn
-xvddgood_open vqps VDD 0 vbad_open dulfuse_vddgood
-xdriver_open vqps VDD 0 vref 0 vbad_open pl_open dulfuse_driver    ; idle, program enable low
+xcolumn_open fs_open pl_open VDD vqps 0 vref en_open sel_open 0 pre_open dulfuse_column_bench_open rblown={rtest_open}
+xrefcolumn_open ref_open rt_open VDD vqps 0 pre_open dulfuse_refcolumn_bench
 xwfs_open fs_open 0 cparasitic c=5f
 xwref_open ref_open 0 cparasitic c=5f
 xwbit_open bit_open 0 cparasitic c=200f
@@ -59,10 +59,8 @@ xbufstrobe_intact strobe_intact strobe VDD 0 sg13g2_buf_2
 xbufpre_intact pre_intact pre VDD 0 sg13g2_buf_1
 xbufsel_intact sel_intact sel VDD 0 sg13g2_buf_1
 xcore_intact VDD 0 vref en_intact 0 tap_intact 0 strobe_intact fs_intact ref_intact rt_intact bit_intact dulfuse_core
-xcolumn_intact fs_intact pl_intact VDD vqps 0 en_intact vbad_intact sel_intact 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_intact 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dulfuse_column_intact rblown={rtest_intact}
-xrefcolumn_intact ref_intact rt_intact VDD vqps 0 pre_intact dulfuse_refcolumn
-xvddgood_intact vqps VDD 0 vbad_intact dulfuse_vddgood
-xdriver_intact vqps VDD 0 vref 0 vbad_intact pl_intact dulfuse_driver    ; idle, program enable low
+xcolumn_intact fs_intact pl_intact VDD vqps 0 vref en_intact sel_intact 0 pre_intact dulfuse_column_bench_intact rblown={rtest_intact}
+xrefcolumn_intact ref_intact rt_intact VDD vqps 0 pre_intact dulfuse_refcolumn_bench
 xwfs_intact fs_intact 0 cparasitic c=5f
 xwref_intact ref_intact 0 cparasitic c=5f
 xwbit_intact bit_intact 0 cparasitic c=200f
@@ -79,7 +77,7 @@ while step < 11
   alterparam rtest_open = $&mid_open
   alterparam rtest_intact = $&mid_intact
   reset
-  tran 0.2n 38n
+  tran 0.2n 38n 0 0.25n
   let last = length(v(bit_open)) - 1
   if v(bit_open)[last] > 0.5 * v(VDD)[last]
     let hi_open = mid_open

@@ -54,6 +54,10 @@ xref X PG VQPS VQPS sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  
 xdrain PG VCG X X sg13_hv_pmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u    ; 2.5 uA/um, as xfollow
 xfollow VCG VCG PL PL sg13_hv_pmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 xhold PG ON VQPS VQPS sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; holds PG at VQPS through a 1 us ramp of VQPS
+* xhold waits on the enable shifter and VBAD, which can lag a fast ramp of VQPS, so PG also
+* follows VQPS by coupling, which needs no logic state. The capacitor's bottom plate is on VQPS,
+* so its substrate capacitance does not load PG.
+xcpg PG VQPS cap_cmim w=30u l=30u    ; 1.35 pF against PG's 76 fF to ground, PG within 3.5 % of a VQPS step
 xout PL PG VQPS VQPS dulfuse_driver_output
 .ends dulfuse_driver
 

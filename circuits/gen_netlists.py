@@ -16,6 +16,8 @@ PROGRAMMED = 7
 REFERENCE_BITS = 14
 PROGRAM_PATTERN = 0x552A
 TAPS = ("TAP_LO", "TAP_NOM", "TAP_HI")
+# Bits kept whole in the bench columns; the other fourteen are folded into one.
+KEPT = 2
 HERE = pathlib.Path(__file__).parent
 
 
@@ -101,6 +103,111 @@ def analog(name, column_name):
     return lines
 
 
+# BENCH TOPS
+# A trip search or a mismatch sample is decided by the core, the selected bit and the load on
+# PL and RT. The bench columns keep bits 0 and 1 and fold the other bits into one equivalent
+# bit for each kind of link, so the off bits still load PL and RT with their capacitance and
+# leakage. Sink gates are held at VSS, as the shifters hold them while reading, and the idle
+# driver stays whole. The fold multiplies each kit device with its own m, which scales it
+# exactly. A device drawn 14 times wider is not 14 devices in the kit's models: RT's step
+# response then differed by up to 1.7 mV at tt.
+
+def device(name, drain, gate, source, model, width, length, count=1):
+    """`count` parallel copies of a schematic transistor with 0.34 um of diffusion each side,
+    as the kit device's own multiplier."""
+    area = width * 0.34
+    perimeter = 2 * (width + 0.34)
+    return (f"{name} {drain} {gate} {source} VSS {model} w={width:g}u l={length}u "
+            f"as={area:.6g}p ad={area:.6g}p ps={perimeter:.6g}u pd={perimeter:.6g}u m={count}")
+
+
+def folded_bits(top, links, vcas="VDD"):
+    """Off bits folded, one equivalent bit for each kind of link, a bit being dulfuse_fuse_bit's
+    devices with SEL and PG at VSS. links maps each link (None for an intact rsil, else its
+    resistance) to how many bits carry it. Bits behind unlike links keep their own drains,
+    because the drains behind a blown link charge through it."""
+    lines = []
+    for index, (link, count) in enumerate(links.items()):
+        drain, source = f"dfold{index}", f"sfold{index}"
+        if link is None:
+            lines.append(f"xflink{index} {top} {drain} VSS rsil w=0.5u l=5u m={count}    ; {count} intact links")
+        elif link.startswith("{"):
+            lines.append(f"rflink{index} {top} {drain} {{{link.strip('{}')}/{count}}}    ; {count} blown links")
+        else:
+            lines.append(f"rflink{index} {top} {drain} {float(link.replace('Meg', 'e6')) / count:.6g}    ; {count} links of {link}")
+        lines += [device(f"xfcas{index}a", drain, vcas, source, "sg13_hv_nmos", 10, 0.45, count),
+                  device(f"xfcas{index}b", drain, vcas, source, "sg13_hv_nmos", 10, 0.45, count),
+                  device(f"xfsel{index}", source, "VSS", "VSS", "sg13_lv_nmos", 8, 0.13, count),
+                  device(f"xfsink{index}", drain, "VSS", "VSS", "sg13_hv_nmos", 64, 0.45, count)]
+    return lines
+
+
+def bench_column(name, title, links):
+    """Bits 0 and 1 whole on SEL0 and SEL1, the rest folded."""
+    folded = {}
+    for link in links[KEPT:]:
+        folded[link] = folded.get(link, 0) + 1
+    lines = [note(title),
+             f".subckt {name} FS PL VDD VQPS VSS VREF EN {words('SEL', KEPT)} PRE rblown=3k",
+             "* ISOLATION",
+             *[f"xiso{k} FS EN PL VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u" for k in (1, 2, 3, 4)],
+             "xpre FS PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+             "", "* SELECTED BITS"]
+    for k, link in enumerate(links[:KEPT]):
+        if link is None:
+            lines.append(f"xbit{k} PL VDD VSS SEL{k} VSS dulfuse_fuse_bit")
+        else:
+            lines.append(f"xbit{k} PL VDD VSS SEL{k} VSS dulfuse_fuse_blown rlink={link}")
+    lines += ["", f"* BITS {KEPT} TO {BITS - 1}", *folded_bits("PL", folded),
+              "", "* IDLE DRIVER",
+              "* Whole, with its enable shifter and the VDD-good detector: the output device's gate, held",
+              "* through the driver's own devices, moves with PL.",
+              "xvddgood VQPS VDD VSS vbad dulfuse_vddgood",
+              "xdriver VQPS VDD VSS VREF VSS vbad PL dulfuse_driver",
+              "", "* WIRE LOAD", "xwire PL VSS cparasitic c=20f", f".ends {name}"]
+    return lines
+
+
+def bench_reference_column():
+    lines = [note("dulfuse_refcolumn with its dummy bits folded into one."),
+             ".subckt dulfuse_refcolumn_bench REF RT VDD VQPS VSS PRE",
+             "* PRECHARGE",
+             "xpre REF PRE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+             "", "* DUMMY BITS", *folded_bits("RT", {None: REFERENCE_BITS}),
+             "xdlink RT dd VSS rsil w=0.5u l=5u",
+             "xdcas1 dd VDD ds VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "xdcas2 dd VDD ds VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "xdsel ds VSS VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u",
+             "", "* DRIVER OUTPUT", "xdout RT VQPS VQPS VQPS dulfuse_driver_output",
+             "", "* WIRE LOAD", "xwire RT VSS cparasitic c=20f", ".ends dulfuse_refcolumn_bench"]
+    return lines
+
+
+def bench_top():
+    """The core with the bench columns, buffers on the lines that a search switches."""
+    selects = words("SEL", KEPT)
+    lines = [note("Core, dulfuse_column_bench and dulfuse_refcolumn_bench, for searches and samples."),
+             f".subckt dulfuse_bench VDD VQPS VSS VREF BIAS_EN {' '.join(TAPS)} {selects} PRE STROBE BIT rblown=3k",
+             "* INPUT BUFFERS",
+             "xbufen en BIAS_EN VDD VSS sg13g2_buf_2",
+             "xbufstrobe strobe STROBE VDD VSS sg13g2_buf_2",
+             "xbufpre pre PRE VDD VSS sg13g2_buf_1"]
+    lines += [f"xbuf{tap.lower()} {tap.lower()} {tap} VDD VSS sg13g2_buf_1" for tap in TAPS]
+    lines += [f"xbufsel{k} sel{k} SEL{k} VDD VSS sg13g2_buf_1" for k in range(KEPT)]
+    lines += ["", "* CORE AND COLUMNS",
+              f"xcore VDD VSS VREF en {' '.join(tap.lower() for tap in TAPS)} strobe FS REF RT BIT dulfuse_core",
+              f"xcolumn FS PL VDD VQPS VSS VREF en {words('sel', KEPT)} pre dulfuse_column_bench rblown={{rblown}}",
+              "xrefcolumn REF RT VDD VQPS VSS pre dulfuse_refcolumn_bench",
+              "xwfs FS VSS cparasitic c=5f",
+              "xwref REF VSS cparasitic c=5f",
+              "", "* WIRE LOADS",
+              "xwen en VSS cparasitic c=10f", "xwstrobe strobe VSS cparasitic c=10f", "xwpre pre VSS cparasitic c=10f"]
+    lines += [f"xw{tap.lower()} {tap.lower()} VSS cparasitic c=5f" for tap in TAPS]
+    lines += [f"xwsel{k} sel{k} VSS cparasitic c=5f" for k in range(KEPT)]
+    lines += [".ends dulfuse_bench"]
+    return lines
+
+
 def write(name, lines):
     (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
@@ -118,6 +225,14 @@ if __name__ == "__main__":
         write(f"dulfuse_column_{name}", column(f"dulfuse_column_{name}",
               f"Fuse 0 is the one under test, the other fifteen {name}.", ["{rblown}"] + [other] * (BITS - 1)))
     write("dulfuse_refcolumn", reference_column())
+    write("dulfuse_column_bench", bench_column("dulfuse_column_bench",
+          f"Pattern 0x{PATTERN:04X}, fuse k blown where bit k is 1, bits {KEPT} to {BITS - 1} folded.", pattern))
+    for name, other in (("open", "1Meg"), ("intact", None)):
+        write(f"dulfuse_column_bench_{name}", bench_column(f"dulfuse_column_bench_{name}",
+              f"Fuse 0 is the one under test, the other fifteen {name}, bits {KEPT} to {BITS - 1} folded.",
+              ["{rblown}"] + [other] * (BITS - 1)))
+    write("dulfuse_refcolumn_bench", bench_reference_column())
+    write("dulfuse_bench", bench_top())
     for name, column_name in (("dulfuse_analog", "dulfuse_column"), ("dulfuse_analog_margin", "dulfuse_column_margin"),
                               ("dulfuse_analog_program", "dulfuse_column_program")):
         write(name, analog(name, column_name))

@@ -258,3 +258,52 @@ Benches of the program path
   PRE's edge at ss_cold, ff_hot and sf_hot (fault run of the CI run of 1ca0154). Fix: the search
   stops at 0 ohm and reports 0, which means that every fuse, even 0 ohm, reads blown; the
   agreement figures are then taken against at least 1 ohm.
+
+Fast ramp of the program supply
+-------------------------------
+
+- **Program driver on during a fast VQPS ramp.** VQPS taken from 0 to 3.3 V in 100 ns with VDD
+  at 0 V turned the output device on. DET lagged the ramp, so GOOD rose and turned xkeep off,
+  and VBAD stayed low until 10 ns after the ramp had ended, with no shifter clamped. The enable
+  shifter's output rose with VQPS through the hold device's gate capacitance, which turned the
+  hold off and raised the cascode gate, and the reference path then drained PG through the lv
+  regulator, whose gate floats without VDD. PG fell 1.08 V below VQPS, PL rose to 2.75 V and the
+  sink gates to 0.68 V, and the largest link current was 80.4 and 85.2 uA in two mismatch
+  samples (power-up bench, fast ramp with VDD at 0 V, tt, extracted core, schematic column and
+  driver). PG, PL and the sink gates were read from the same netlist run by hand. With VDD
+  settled, the same ramp gave 0.62 uA. A 1.84 pF capacitor from PG to VQPS alone (by hand, one
+  sample) brought tt down to 1.75 uA but left 122 uA at ff_hot, because no capacitor holds PG
+  against the reference path once it conducts. Fix: a 74 fF cmim couples DET to VQPS, so VBAD
+  follows the ramp and every shifter output stays clamped, and a 1.35 pF cmim couples PG to
+  VQPS, against PG's 76 fF to ground, so PG follows VQPS with no logic state. The same ramp then
+  gives 0.52 uA at tt, 0.54 uA at ff_hot and 0.55 uA at fs_cold, with PG within 37 mV of VQPS
+  and the sink gates below 0.1 V. The DET coupling slows the detection of a falling VDD from
+  about 6 ns to 55 ns at tt. With it, the hold device also keeps PG up through the ramp, so
+  removing PG's capacitor alone leaves the bench at 0.72 uA, and the planted fault removes both
+  couplings.
+
+Bench top
+---------
+
+The bench top (dulfuse_bench) holds the core, the two kept bits and the off bits folded into
+equivalent bits. Each step below was found by bench_top_agreement at tt or by the two columns
+alone, whole against folded, taking a 50 uA step through 2 kohm (tt, schematic columns).
+
+- **Folded devices drawn wide.** The first fold drew each off bit's devices fourteen times as
+  wide, with fourteen times their junction areas. The kit's models do not scale a wide device
+  like parallel copies: the folded reference column's RT ran 1.7 mV above the whole one 2 ns
+  into the step and 0.18 mV below it at 23 ns, and bench_top_agreement read 5.9 ohm in MR1 at
+  tt. Fix: each folded device is the kit device with its own multiplier m, which the kit hands
+  to the model's mult. The same step then agrees within 5 nV.
+- **One drain for intact and blown links.** The pattern column's fourteen off bits, seven behind
+  intact links and seven behind blown ones, were folded onto one drain, so the intact links tied
+  the blown bits' drains to PL. PL then ran up to 0.7 mV from the whole column's
+  (bench_top_agreement 6.6 ohm in MR1 at tt). Fix: one equivalent bit for each kind of link.
+- **The driver as its output device alone.** The idle driver was first cut to its off output
+  device with the gate tied to VQPS. FS in the bench top then sat 88 uV above the whole block's
+  at the strobe in MR1 at tt (1.8 ohm over the leg current, both tops in one deck at 1996 ohm).
+  Tying the output device's gate through a copy of the hold device changed the column step by
+  under 1 uV, and the whole driver on the folded column brought the column step within 1.4 uV.
+  Fix: the bench column holds the whole idle driver with the VDD-good detector, and
+  bench_top_agreement reads 0.11 to 0.23 ohm at the five corners (extracted core, schematic
+  columns).

@@ -164,9 +164,11 @@ def plot_trip(spec, values, limits):
     spreads = {}
     count = sample_count(row_values(values, "latch_offset_sigma")[0][0])
     for corner in corners:
-        if not (spec / "offset" / f"{corner}_sample_1").is_dir():
+        # the offset samples at tt, the spread samples at ff_hot and ss_cold
+        bench = next((name for name in ("offset", "spread") if (spec / name / f"{corner}_sample_1").is_dir()), None)
+        if bench is None:
             continue
-        runs = samples(spec, "offset", corner, count)
+        runs = samples(spec, bench, corner, count)
         folders += runs
         trip = [printed(folder, "r_trip") for folder in runs]
         spreads[corner] = (statistics.mean(trip), statistics.stdev(trip))
@@ -245,7 +247,7 @@ def plot_margin(spec, values, limits):
         for corner in ("ss_cold", "ff_hot"):
             if corner not in corners:
                 continue
-            trip = [printed(folder, figure_name) for folder in samples(spec, "offset", corner, count)]
+            trip = [printed(folder, figure_name) for folder in samples(spec, "spread", corner, count)]
             mean, sigma = statistics.mean(trip), statistics.stdev(trip)
             axes.errorbar(corners.index(corner) + 0.1, mean, yerr=3 * sigma, fmt="s", color=colour,
                           markersize=3, capsize=3)

@@ -1,0 +1,184 @@
+Dulfuse trip in normal mode, MR0 and MR1, one mismatch sample
+.include ../circuits/dulfuse_bench.spice
+.include ../circuits/dulfuse_core.spice
+.include ../circuits/dulfuse_column_bench.spice
+.include ../circuits/dulfuse_refcolumn_bench.spice
+.include ../circuits/dulfuse_fuse_bit.spice
+.include ../circuits/dulfuse_fuse_blown.spice
+.include ../circuits/dulfuse_shifter.spice
+.include ../circuits/dulfuse_vddgood.spice
+.include ../circuits/dulfuse_driver.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2 vref=0.25 vqps=3.3
+.param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
+* KLU and a 0.5 ns step limit halved a sample's run time. On three mismatch samples at
+* ss_cold, extracted core, every search ended where the default solver's did, and vos
+* moved by under 1 nV. At 0.5 ns two ff_hot samples stopped on PRE's edge (timestep too
+* small), with KLU or without, so the limit is 0.25 ns, about a fifth slower.
+.options method=gear reltol=1e-4 klu
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vqps vqps 0 {vqps}
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+
+* LOGIC DRIVERS
+* Bit 1 is a blown position of the column, so its link is the swept resistance.
+* The bias runs from the operating point on, so every step starts settled.
+ven en_src 0 {vdd}
+ren en_src en 1k
+vtaplo taplo_src 0 {vdd * tap_lo}
+rtaplo taplo_src taplo 1k
+vtapnom tapnom_src 0 {vdd * tap_nom}
+rtapnom tapnom_src tapnom 1k
+vtaphi taphi_src 0 {vdd * tap_hi}
+rtaphi taphi_src taphi 1k
+vsel1 sel1_src 0 {vdd}
+rsel1 sel1_src sel1 1k
+vpre pre_src 0 pwl 0 0 2n 0 2.2n {vdd} 12n {vdd} 12.2n 0
+rpre pre_src pre 1k
+vstrobe strobe_src 0 pwl 0 0 25n 0 25.2n {vdd} 49n {vdd} 49.2n 0
+rstrobe strobe_src strobe 1k
+
+* READ PATH
+xdut vdd vqps 0 vref en taplo tapnom taphi 0 sel1 pre strobe bit dulfuse_bench rblown={rtest}
+xwbit bit 0 cparasitic c=200f
+xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
+
+.control
+save v(bit) v(vdd)
+* Vectors outlive each analysis's own plot only if declared before the first one.
+let lo = 0
+let hi = 0
+let mid = 0
+let step = 0
+let steps = 0
+let pass = 0
+let last = 0
+let r_trip = 0
+let r_trip_low = 0
+let r_trip_high = 0
+let window_lo = 0
+let window_hi = 0
+
+* NORMAL MODE
+* Nine steps across the trip window, and the whole range again only for a sample whose
+* trip lies outside it, so no sample is held at an edge of the search.
+let lo = 650
+let hi = 1500
+let steps = 9
+let pass = 0
+while pass < 2
+  let step = 0
+  while step < steps
+    let mid = (lo + hi) / 2
+    alterparam rtest = $&mid
+    reset
+    tran 0.2n 38n 0 0.25n
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > 0.5 * v(vdd)[last]
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let pass = pass + 1
+  if lo > 650
+    if hi < 1500
+      let pass = 2
+    end
+  end
+  if pass < 2
+    let lo = 200
+    let hi = 4000
+    let steps = 12
+  end
+end
+let r_trip = (lo + hi) / 2
+print r_trip
+
+* MARGIN MODES
+* Each search starts from this sample's own normal trip, half and twice it, and falls back to
+* the whole range only for a trip outside its window.
+alterparam tap_nom = 0
+alterparam tap_lo = 1
+let window_lo = r_trip / 2 - 80
+let window_hi = r_trip / 2 + 80
+let lo = window_lo
+let hi = window_hi
+let steps = 7
+let pass = 0
+while pass < 2
+  let step = 0
+  while step < steps
+    let mid = (lo + hi) / 2
+    alterparam rtest = $&mid
+    reset
+    tran 0.2n 38n 0 0.25n
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > 0.5 * v(vdd)[last]
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let pass = pass + 1
+  if lo > window_lo
+    if hi < window_hi
+      let pass = 2
+    end
+  end
+  if pass < 2
+    let lo = 100
+    let hi = 1300
+    let steps = 10
+  end
+end
+let r_trip_low = (lo + hi) / 2
+print r_trip_low
+
+alterparam tap_lo = 0
+alterparam tap_hi = 1
+let window_lo = 2 * r_trip - 160
+let window_hi = 2 * r_trip + 160
+let lo = window_lo
+let hi = window_hi
+let steps = 8
+let pass = 0
+while pass < 2
+  let step = 0
+  while step < steps
+    let mid = (lo + hi) / 2
+    alterparam rtest = $&mid
+    reset
+    tran 0.2n 38n 0 0.25n
+    let last = length(v(bit)) - 1
+    if v(bit)[last] > 0.5 * v(vdd)[last]
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let pass = pass + 1
+  if lo > window_lo
+    if hi < window_hi
+      let pass = 2
+    end
+  end
+  if pass < 2
+    let lo = 800
+    let hi = 4000
+    let steps = 12
+  end
+end
+let r_trip_high = (lo + hi) / 2
+print r_trip_high
+.endc
+.end
