@@ -71,11 +71,16 @@ let step = 0
 let steps = 0
 let pass = 0
 let last = 0
+let window_lo = 0
+let window_hi = 0
+let i_leg = 0
+let r0 = 0
+let r_est = 0
+let r_est_low = 0
+let r_est_high = 0
 let r_trip = 0
 let r_trip_low = 0
 let r_trip_high = 0
-let window_lo = 0
-let window_hi = 0
 let i_whole = 0
 let i_bench = 0
 let r_leg_whole = 0
@@ -92,11 +97,26 @@ let r_diff_high = 0
 let r_diff = 0
 
 * NORMAL MODE
-* The whole block's trip: nine steps across the trip window, the whole range only for a trip
-* outside it.
-let lo = 650
-let hi = 1500
-let steps = 9
+* The whole block's trip. The fuse that balances its settled legs with the strobe low, from an
+* operating point, centres each search window of 80 ohm, and the whole range follows only for
+* a trip outside it.
+let r0 = 1000
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xwhole.pl) - v(xwhole.xcolumn.xbit1.d)) / r0
+let r_est = r0 + (v(xwhole.ref) - v(xwhole.fs)) / i_leg
+let window_lo = r_est - 40
+let window_hi = r_est + 40
+if window_lo < 200
+  let window_lo = 200
+end
+if window_hi > 4000
+  let window_hi = 4000
+end
+let lo = window_lo
+let hi = window_hi
+let steps = 6
 let pass = 0
 while pass < 2
   let step = 0
@@ -114,8 +134,8 @@ while pass < 2
     let step = step + 1
   end
   let pass = pass + 1
-  if lo > 650
-    if hi < 1500
+  if lo > window_lo
+    if hi < window_hi
       let pass = 2
     end
   end
@@ -146,11 +166,23 @@ print r_leg_whole_normal r_leg_bench_normal r_diff_normal
 * MR0
 alterparam tap_nom = 0
 alterparam tap_lo = 1
-let window_lo = r_trip / 2 - 80
-let window_hi = r_trip / 2 + 80
+let r0 = r_trip / 2
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xwhole.pl) - v(xwhole.xcolumn.xbit1.d)) / r0
+let r_est_low = r0 + (v(xwhole.ref) - v(xwhole.fs)) / i_leg
+let window_lo = r_est_low + r_trip - r_est - 40
+let window_hi = r_est_low + r_trip - r_est + 40
+if window_lo < 100
+  let window_lo = 100
+end
+if window_hi > 1300
+  let window_hi = 1300
+end
 let lo = window_lo
 let hi = window_hi
-let steps = 7
+let steps = 6
 let pass = 0
 while pass < 2
   let step = 0
@@ -198,11 +230,23 @@ print r_leg_whole_low r_leg_bench_low r_diff_low
 * MR1
 alterparam tap_lo = 0
 alterparam tap_hi = 1
-let window_lo = 2 * r_trip - 160
-let window_hi = 2 * r_trip + 160
+let r0 = 2 * r_trip
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xwhole.pl) - v(xwhole.xcolumn.xbit1.d)) / r0
+let r_est_high = r0 + (v(xwhole.ref) - v(xwhole.fs)) / i_leg
+let window_lo = r_est_high + r_trip - r_est - 40
+let window_hi = r_est_high + r_trip - r_est + 40
+if window_lo < 800
+  let window_lo = 800
+end
+if window_hi > 4000
+  let window_hi = 4000
+end
 let lo = window_lo
 let hi = window_hi
-let steps = 8
+let steps = 6
 let pass = 0
 while pass < 2
   let step = 0

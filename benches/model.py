@@ -55,6 +55,7 @@ def run_deck(folder, name, body):
         f".include {environment('SIGNOFF_NETLIST')}\n"
         f"{includes}"
         f".include {STDCELLS}\n"
+        f".options klu\n"    # 143 to 88 s at tt, the model trip 0.01 ohm apart
         f"{body}\n.end\n")
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
@@ -458,7 +459,7 @@ def model_trip(folder, parameters, vdd, temp, mode="normal", r_blown=3000.0):
     return r_trip, t_read_blown
 
 
-def main():
+def main(model_only=False):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     temp = float(environment("SIGNOFF_TEMP"))
@@ -500,11 +501,7 @@ def main():
         "TAU": tau,
     })
     r_model, t_read_blown = model_trip(folder, parameters, vdd, temp)
-    r_transistors = transistor_trip(folder, vdd, guess=r_model)
-    margins = {}
-    for mode in ("low", "high"):
-        margin_model, _ = model_trip(folder, parameters, vdd, temp, mode)
-        margins[mode] = margin_model, transistor_trip(folder, vdd, mode, margin_model)
+    margins_model = {mode: model_trip(folder, parameters, vdd, temp, mode)[0] for mode in ("low", "high")}
 
     # FIGURES
     for name, value in parameters.items():
@@ -512,22 +509,32 @@ def main():
     print(f"i_fuse_ua = {1e6 * i_fuse:.4f}")
     print(f"v_os_mv = {1e3 * v_os:.4f}")
     print(f"t_read_blown_ns = {t_read_blown:.4f}")
-    print(f"r_trip_transistors = {r_transistors:.2f}")
     print(f"r_trip = {r_model:.2f}")
+    for mode, margin_model in margins_model.items():
+        print(f"r_trip_{mode} = {margin_model:.2f}")
+    if model_only:
+        return
+
+    # AGAINST THE TRANSISTORS
+    r_transistors = transistor_trip(folder, vdd, guess=r_model)
+    margins = {mode: (margin_model, transistor_trip(folder, vdd, mode, margin_model))
+               for mode, margin_model in margins_model.items()}
+    print(f"r_trip_transistors = {r_transistors:.2f}")
     # against at least 1 ohm, since a trip that the search stops at 0 ohm has no relative error
     print(f"trip_error_pct = {100 * abs(r_model - r_transistors) / max(abs(r_transistors), 1.0):.3f}")
     errors = []
     for mode, (margin_model, margin_transistors) in margins.items():
         errors.append(100 * abs(margin_model - margin_transistors) / max(abs(margin_transistors), 1.0))
         print(f"r_trip_transistors_{mode} = {margin_transistors:.2f}")
-        print(f"r_trip_{mode} = {margin_model:.2f}")
         print(f"trip_error_{mode}_pct = {errors[-1]:.3f}")
     print(f"margin_error_pct = {max(errors):.3f}")
 
 
 if __name__ == "__main__":
+    # --model-only stops after the model's own trips, for the rows and faults that read no
+    # transistor trip
     try:
-        main()
+        main(model_only="--model-only" in sys.argv[1:])
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -50,7 +50,7 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-save v(bit) v(vdd) v(xdut.fs) v(xdut.ref)
+save v(bit) v(vdd) v(xdut.fs) v(xdut.ref) v(xdut.pl) v(xdut.xcolumn.xbit1.d)
 * Vectors outlive each analysis's own plot only if declared before the first one.
 let lo = 0
 let hi = 0
@@ -59,15 +59,35 @@ let step = 0
 let steps = 0
 let pass = 0
 let last = 0
+let window_lo = 0
+let window_hi = 0
+let i_leg = 0
+let r0 = 0
+let r_est = 0
 let r_trip = 0
 let vos = 0
 
 * NORMAL MODE
-* Nine steps across the trip window, and the whole range again only for a sample whose
-* trip lies outside it, so no sample is held at an edge of the search.
-let lo = 650
-let hi = 1500
-let steps = 9
+* The fuse that balances the settled legs with the strobe low, from an operating point,
+* centres a window of 200 ohm: the latch offset moves the trip by about 20 ohm a millivolt.
+* The whole range follows only for a trip outside the window.
+let r0 = 1000
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r0
+let r_est = r0 + (v(xdut.ref) - v(xdut.fs)) / i_leg
+let window_lo = r_est - 100
+if window_lo < 200
+  let window_lo = 200
+end
+if window_lo > 4000 - 200
+  let window_lo = 4000 - 200
+end
+let window_hi = window_lo + 200
+let lo = window_lo
+let hi = window_hi
+let steps = 7
 let pass = 0
 while pass < 2
   let step = 0
@@ -85,8 +105,8 @@ while pass < 2
     let step = step + 1
   end
   let pass = pass + 1
-  if lo > 650
-    if hi < 1500
+  if lo > window_lo
+    if hi < window_hi
       let pass = 2
     end
   end

@@ -50,7 +50,7 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-save v(bit) v(vdd)
+save v(bit) v(vdd) v(xdut.fs) v(xdut.ref) v(xdut.pl) v(xdut.xcolumn.xbit1.d)
 * Vectors outlive each analysis's own plot only if declared before the first one.
 let lo = 0
 let hi = 0
@@ -59,18 +59,38 @@ let step = 0
 let steps = 0
 let pass = 0
 let last = 0
+let window_lo = 0
+let window_hi = 0
+let i_leg = 0
+let r0 = 0
+let r_est = 0
+let r_est_low = 0
+let r_est_high = 0
 let r_trip = 0
 let r_trip_low = 0
 let r_trip_high = 0
-let window_lo = 0
-let window_hi = 0
 
 * NORMAL MODE
-* Nine steps across the trip window, and the whole range again only for a sample whose
-* trip lies outside it, so no sample is held at an edge of the search.
-let lo = 650
-let hi = 1500
-let steps = 9
+* The fuse that balances the settled legs with the strobe low, from an operating point,
+* centres a window of 200 ohm: the latch offset moves the trip by about 20 ohm a millivolt.
+* The whole range follows only for a trip outside the window.
+let r0 = 1000
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r0
+let r_est = r0 + (v(xdut.ref) - v(xdut.fs)) / i_leg
+let window_lo = r_est - 100
+if window_lo < 200
+  let window_lo = 200
+end
+if window_lo > 4000 - 200
+  let window_lo = 4000 - 200
+end
+let window_hi = window_lo + 200
+let lo = window_lo
+let hi = window_hi
+let steps = 7
 let pass = 0
 while pass < 2
   let step = 0
@@ -88,8 +108,8 @@ while pass < 2
     let step = step + 1
   end
   let pass = pass + 1
-  if lo > 650
-    if hi < 1500
+  if lo > window_lo
+    if hi < window_hi
       let pass = 2
     end
   end
@@ -102,16 +122,28 @@ end
 let r_trip = (lo + hi) / 2
 print r_trip
 
-* MARGIN MODES
-* Each search starts from this sample's own normal trip, half and twice it, and falls back to
-* the whole range only for a trip outside its window.
+* MR0
+* The sample's latch offset in ohm, r_trip - r_est, is about the same in every mode, so each
+* margin window is 80 ohm about the mode's own balance point moved by it.
 alterparam tap_nom = 0
 alterparam tap_lo = 1
-let window_lo = r_trip / 2 - 80
-let window_hi = r_trip / 2 + 80
+let r0 = r_trip / 2
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r0
+let r_est_low = r0 + (v(xdut.ref) - v(xdut.fs)) / i_leg
+let window_lo = (r_est_low + r_trip - r_est) - 40
+if window_lo < 100
+  let window_lo = 100
+end
+if window_lo > 1300 - 80
+  let window_lo = 1300 - 80
+end
+let window_hi = window_lo + 80
 let lo = window_lo
 let hi = window_hi
-let steps = 7
+let steps = 6
 let pass = 0
 while pass < 2
   let step = 0
@@ -143,13 +175,26 @@ end
 let r_trip_low = (lo + hi) / 2
 print r_trip_low
 
+* MR1
 alterparam tap_lo = 0
 alterparam tap_hi = 1
-let window_lo = 2 * r_trip - 160
-let window_hi = 2 * r_trip + 160
+let r0 = 2 * r_trip
+alterparam rtest = $&r0
+reset
+op
+let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r0
+let r_est_high = r0 + (v(xdut.ref) - v(xdut.fs)) / i_leg
+let window_lo = (r_est_high + r_trip - r_est) - 40
+if window_lo < 800
+  let window_lo = 800
+end
+if window_lo > 4000 - 80
+  let window_lo = 4000 - 80
+end
+let window_hi = window_lo + 80
 let lo = window_lo
 let hi = window_hi
-let steps = 8
+let steps = 6
 let pass = 0
 while pass < 2
   let step = 0

@@ -1,4 +1,4 @@
-Dulfuse trip resistance in normal mode, MR0 and MR1: bisection on the selected fuse
+Dulfuse trip resistance in normal mode: bisection on the selected fuse
 .include ../circuits/dulfuse_bench.spice
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column_bench.spice
@@ -61,17 +61,9 @@ let steps = 0
 let pass = 0
 let last = 0
 let r_trip = 0
-let r_trip_low = 0
-let r_trip_high = 0
-let window_lo = 0
-let window_hi = 0
 let i_leg = 0
 let r_on_iso = 0
 let r_on_iso_rep = 0
-let r_on_iso_low = 0
-let r_on_iso_rep_low = 0
-let r_on_iso_high = 0
-let r_on_iso_rep_high = 0
 let r_trip_vqps0 = 0
 let vqps_level = 0
 
@@ -130,106 +122,5 @@ end
 let r_trip_vqps0 = (lo + hi) / 2
 print r_trip_vqps0
 alter vqps dc = $&vqps_level
-
-* MR0
-* The 2-unit tap puts the trip near half the normal one. A window of 160 ohm about it takes
-* seven steps, and the whole range follows only for a trip outside the window.
-alterparam tap_nom = 0
-alterparam tap_lo = 1
-let window_lo = r_trip / 2 - 80
-let window_hi = r_trip / 2 + 80
-let lo = window_lo
-let hi = window_hi
-let steps = 7
-let pass = 0
-while pass < 2
-  let step = 0
-  while step < steps
-    let mid = (lo + hi) / 2
-    alterparam rtest = $&mid
-    reset
-    tran 0.2n 38n 0 0.25n
-    let last = length(v(bit)) - 1
-    if v(bit)[last] > 0.5 * v(vdd)[last]
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let step = step + 1
-  end
-  let pass = pass + 1
-  if lo > window_lo
-    if hi < window_hi
-      let pass = 2
-    end
-  end
-  if pass < 2
-    let lo = 100
-    let hi = 1300
-    let steps = 10
-  end
-end
-let r_trip_low = (lo + hi) / 2
-print r_trip_low
-
-* The isolation switch and its replica at the trip, settled. The mirror's legs carry equal
-* currents there, so the fuse link's current stands for both.
-alterparam rtest = $&r_trip_low
-reset
-op
-let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r_trip_low
-let r_on_iso_low = (v(xdut.fs) - v(xdut.pl)) / i_leg
-let r_on_iso_rep_low = (v(xdut.ref) - v(xdut.rt)) / i_leg
-print r_on_iso_low r_on_iso_rep_low
-
-* MR1
-* The 8-unit tap, near twice the normal trip, in eight steps of a 320 ohm window.
-alterparam tap_lo = 0
-alterparam tap_hi = 1
-let window_lo = 2 * r_trip - 160
-let window_hi = 2 * r_trip + 160
-let lo = window_lo
-let hi = window_hi
-let steps = 8
-let pass = 0
-while pass < 2
-  let step = 0
-  while step < steps
-    let mid = (lo + hi) / 2
-    alterparam rtest = $&mid
-    reset
-    tran 0.2n 38n 0 0.25n
-    let last = length(v(bit)) - 1
-    if v(bit)[last] > 0.5 * v(vdd)[last]
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let step = step + 1
-  end
-  let pass = pass + 1
-  if lo > window_lo
-    if hi < window_hi
-      let pass = 2
-    end
-  end
-  if pass < 2
-    let lo = 800
-    let hi = 4000
-    let steps = 12
-  end
-end
-let r_trip_high = (lo + hi) / 2
-print r_trip_high
-
-* The isolation switch and its replica at the trip, settled. The mirror's legs carry equal
-* currents there, so the fuse link's current stands for both.
-alterparam rtest = $&r_trip_high
-reset
-op
-let i_leg = (v(xdut.pl) - v(xdut.xcolumn.xbit1.d)) / r_trip_high
-let r_on_iso_high = (v(xdut.fs) - v(xdut.pl)) / i_leg
-let r_on_iso_rep_high = (v(xdut.ref) - v(xdut.rt)) / i_leg
-print r_on_iso_high r_on_iso_rep_high
 .endc
 .end

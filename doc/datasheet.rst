@@ -62,7 +62,8 @@ about 2.5 V. Each unselected bit's cascode holds its lv select's drain below VDD
    * - dulfuse_driver, dulfuse_shifter, dulfuse_vddgood (outside the core)
      - regulated program current into PL; VDD-to-VQPS level shifters; VDD-good detector
      - hv PMOS mirror 402u/1u over 5u/1u with a regulated drain, OTA and R_P of 10 rppd units in
-       the VDD domain; hv latch shifters with a clamp on VBAD
+       the VDD domain, 1.35 pF cmim from PG to VQPS; hv latch shifters with a clamp on VBAD;
+       74 fF cmim from the detector's DET to VQPS
    * - dulfuse_seq
      - takes the read mode, selects its tap, steps the sixteen addresses, strobes the latch, shifts BIT into the shadow register
      - SystemVerilog, sg13g2_stdcell, 40 MHz
@@ -807,6 +808,13 @@ VDD-good detector (high while VDD is absent or low) clamps its output low throug
 and the latch follows. The detector draws about 1 uA from VQPS while VDD is up (0.91 to 1.17 uA
 over the corners), and the off driver 5 nA (ff, 85 C, 3.45 V), both from operating points of
 the driver and the detector alone, run by hand and not kept.
+
+A tester's supply can take VQPS from 0 to 3.3 V in 100 ns, faster than the shifters and the
+detector settle. Two cmim capacitors hold the driver off through such a ramp with no logic
+state: 1.35 pF from PG to VQPS, against PG's 76 fF to ground, and 74 fF from the detector's DET
+to VQPS, so that VBAD rises with the ramp and every shifter stays clamped. The DET coupling
+slows the detection of a falling VDD from about 6 ns to 55 ns at tt (37 ns at fs_cold; the
+detector alone, run by hand and not kept).
 
 The program bench programs bit 7, with bit 6 intact and bit 8 blown, at every corner at -40 and
 85 C and VQPS at 3.15 and 3.45 V, with the kit's self-heating on in bit 7's link alone. The core

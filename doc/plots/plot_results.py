@@ -238,11 +238,12 @@ def plot_margin(spec, values, limits):
             axes.axhline(level, color=colour, linewidth=0.8)
         axes.text(len(corners) - 0.5, high, f"{mode} {low:g} to {high:g}", ha="right", va="top",
                   fontsize=7, color=colour)
-        trips = [printed(folder, figure_name) for folder in folders]
+        bench = "trip" if figure_name == "r_trip" else "trip_margin"
+        trips = [printed(spec / bench / corner, figure_name) for corner in corners]
         if figure_name != "r_trip":
             for (corner, value), trip in zip(row_values(values, row), trips):
                 if not math.isclose(trip, value, rel_tol=1e-6):
-                    raise PlotError(f"trip/{corner}/run.log and values.csv differ on {figure_name}")
+                    raise PlotError(f"{bench}/{corner}/run.log and values.csv differ on {figure_name}")
         axes.plot(places - 0.1, trips, "o", color=colour, markersize=4, label=f"{mode}, trip bench")
         for corner in ("ss_cold", "ff_hot"):
             if corner not in corners:

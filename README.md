@@ -126,6 +126,21 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
 - **The program driver's mirror has a regulated drain**, because the rppd corners and VREF
   already take about 13 % of the 15 % current window and a plain mirror loses its ratio as the
   hot link pushes its output towards triode (prog_current, the CI run below).
+- **Trip searches and mismatch samples run on a bench top that keeps the idle driver whole.**
+  The plan's bench top keeps the core, the selected bit and the driver's off output device,
+  and folds each column's off bits into one bit of fourteen times the width. Three things
+  moved V(FS) - V(REF) at the strobe away from the whole block's (design failures, "Bench
+  top"): a device drawn fourteen times wider is not fourteen devices in the kit's models
+  (bench_top_agreement 5.9 ohm in MR1 at tt), intact and blown off bits folded onto one drain
+  (6.6 ohm), and the driver cut to its output device (1.8 ohm). dulfuse_bench therefore folds
+  with the kit devices' own multiplier m, one equivalent bit for each kind of link, and holds
+  the whole idle driver with the VDD-good detector: 181 schematic MOS against 517 for
+  dulfuse_analog, and bench_top_agreement {AGREE_RANGE} ohm ({RUN_NAME}).
+- **The fast VQPS ramp needs a second coupling.** The plan couples the driver's gate PG to
+  VQPS. That alone left 122 uA in a link at ff_hot, because VBAD lagged the ramp, the enable
+  shifter's output rose with VQPS and turned the hold off, and the reference path then drained
+  PG. DET in the VDD-good detector is coupled to VQPS too (74 fF), so VBAD follows the ramp.
+  The detection of a falling VDD then takes 55 ns at tt instead of about 6 ns.
 - **The sequencer drops bias_en one cycle after the last capture**, not on the capture edge,
   because EN clears the SR latch and left that capture about 0.6 ns of hold at ss, 1.08 V and
   -40 C (the latch's review, schematic). A whole read takes 86 cycles of 25 ns, 2.15 us: 21
