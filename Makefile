@@ -66,11 +66,17 @@ read: cosim gds
 	signoff sim $(CONFIG) read --corner tt
 
 # Sign-off of every configuration, the unit tests and our own rule checks, then the open items.
+# signoff gives each planted fault an equal share of -j and never hands a finished fault's
+# share to another, so with ten faults and -j at the core count the two power-up faults ran
+# their 30 runs one at a time for 870 s while six cores idled. Four runs a core give each
+# fault three at once; every run is one ngspice thread, so the spec phase only shares the cores.
+JOBS ?= $(shell echo $$(( $$(nproc) * 4 )))
+
 test: all
 	status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== rule checks of our own on $(GDS)"; \
 	$(PYTHON) layout/rules.py $(GDS) || status=1; \

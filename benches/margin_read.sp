@@ -1,4 +1,4 @@
-Dulfuse margin reads: normal, MR0 and MR1 in turn, sequencer in d_cosim
+Dulfuse margin read: one whole read in the mode read_mode, sequencer in d_cosim
 .include ../circuits/dulfuse_analog_margin.spice
 .include ../circuits/dulfuse_core.spice
 .include ../circuits/dulfuse_column_margin.spice
@@ -14,8 +14,10 @@ Dulfuse margin reads: normal, MR0 and MR1 in turn, sequencer in d_cosim
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
-* KLU took the run at tt to 775 s beside other runs, against 1092 s in the last CI run without
-* it, with no read error either way.
+* One read a run, so the three modes run side by side. KLU took the three reads in one run from
+* 1092 s in CI to 775 s beside other runs, with no read error either way.
+.param read_mode=0
+.param mode_high={floor(read_mode / 2)} mode_low={read_mode - 2 * floor(read_mode / 2)}
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -32,17 +34,15 @@ xwclk clk 0 cparasitic c=20f
 vrstn rstn_src 0 pwl 0 0 30n 0 30.2n {vdd}
 rrstn rstn_src rstn 1k
 xwrstn rstn 0 cparasitic c=20f
-* Three reads, 2.4 us apart. Each mode is set 100 ns before its start and held 100 ns after.
-vstart start_src 0 pwl 0 0 80n 0 80.2n {vdd} 150n {vdd} 150.2n 0 2.48u 0 2.4802u {vdd} 2.55u {vdd} 2.5502u 0
-+ 4.88u 0 4.8802u {vdd} 4.95u {vdd} 4.9502u 0
+vstart start_src 0 pwl 0 0 80n 0 80.2n {vdd} 150n {vdd} 150.2n 0
 rstart start_src start 1k
 xwstart start 0 cparasitic c=20f
 
 * MODE
-* 00 normal, 01 MR0, 10 MR1.
-vmode1 mode1_src 0 pwl 0 0 4.78u 0 4.7802u {vdd}
+* 00 normal, 01 MR0, 10 MR1, held from the start of the run.
+vmode1 mode1_src 0 {vdd * mode_high}
 rmode1 mode1_src mode1 1k
-vmode0 mode0_src 0 pwl 0 0 2.38u 0 2.3802u {vdd} 4.78u {vdd} 4.7802u 0
+vmode0 mode0_src 0 {vdd * mode_low}
 rmode0 mode0_src mode0 1k
 
 * SEQUENCER
@@ -102,19 +102,19 @@ xdut vdd vqps 0 vref bias_en tap_lo tap_nom tap_hi sel0 sel1 sel2 sel3 sel4 sel5
 xwbit bit 0 cparasitic c=200f
 
 .control
-save v(vdd) v(done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
-tran 0.1n 7.2u
+save v(vdd) v(done) v(mode1) v(mode0) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
+tran 0.1n 2.3u
 
-* DATA AT EACH DONE
+* DATA AT DONE
 * data is final one cycle before done rises. A level left at -1 means the read never ended.
+* Each line carries the mode code, read back from the mode inputs.
 let half = v(vdd)[0] / 2
+let code = 2 * (v(mode1)[0] gt half) + (v(mode0)[0] gt half)
 echo "" > margin_levels.txt
-foreach read 1 2 3
-  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = -1
-    meas tran level find v(data$index) when v(done)=$&half rise=$read
-    echo "$read $index $&level" >> margin_levels.txt
-  end
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = -1
+  meas tran level find v(data$index) when v(done)=$&half rise=1
+  echo "$&code $index $&level" >> margin_levels.txt
 end
 .endc
 .end

@@ -170,7 +170,8 @@ def read_time(time, start, done, vdd):
 
 
 def margin_errors(path, vdd, patterns):
-    """Wrong data bits of each read, from lines 'READ BIT LEVEL' (reads counted from 1)."""
+    """Wrong data bits of each read in the file, from lines 'MODE BIT LEVEL', MODE being the
+    sequencer's mode code; patterns maps each code to the word that its read must give."""
     try:
         lines = pathlib.Path(path).read_text().split("\n")
     except OSError as error:
@@ -181,20 +182,22 @@ def margin_errors(path, vdd, patterns):
             continue
         words = line.split()
         try:
-            read, index, level = int(words[0]), int(words[1]), float(words[2])
+            mode, index, level = int(words[0]), int(words[1]), float(words[2])
         except (ValueError, IndexError):
-            raise MeasureError(f"{path}:{number}: not 'read bit level' in {line.strip()!r}") from None
-        if len(words) != 3 or not math.isfinite(level):
-            raise MeasureError(f"{path}:{number}: not 'read bit level' in {line.strip()!r}")
-        levels[read, index] = level
-    errors = []
-    for read, pattern in enumerate(patterns, 1):
-        found = [levels.get((read, index)) for index in range(16)]
+            raise MeasureError(f"{path}:{number}: not 'mode bit level' in {line.strip()!r}") from None
+        if len(words) != 3 or not math.isfinite(level) or not 0 <= index < 16:
+            raise MeasureError(f"{path}:{number}: not 'mode bit level' in {line.strip()!r}")
+        if mode not in patterns:
+            raise MeasureError(f"{path}:{number}: no expected word for mode {mode}")
+        levels[mode, index] = level
+    errors = {}
+    for mode in sorted({mode for mode, _ in levels}):
+        found = [levels.get((mode, index)) for index in range(16)]
         if None in found:
-            raise MeasureError(f"{path}: read {read} lacks bit {found.index(None)}")
-        errors.append(read_errors(found, vdd, pattern, vdd))
-    if len(levels) != 16 * len(patterns):
-        raise MeasureError(f"{path}: {len(levels)} levels for {len(patterns)} reads of 16 bits")
+            raise MeasureError(f"{path}: the read in mode {mode} lacks bit {found.index(None)}")
+        errors[mode] = read_errors(found, vdd, patterns[mode], vdd)
+    if not errors:
+        raise MeasureError(f"{path}: no read")
     return errors
 
 
@@ -218,15 +221,16 @@ def post_read(folder, vdd, pattern):
 
 
 # Expected words of the margin column (an intact link, 700, 1600 and 3000 ohm, repeated)
-# in normal mode, MR0 and MR1, read in that order.
-MARGIN_PATTERNS = {"normal": 0xCCCC, "low": 0xEEEE, "high": 0x8888}
+# in normal mode, MR0 and MR1, by the sequencer's mode code.
+MARGIN_PATTERNS = {0: 0xCCCC, 1: 0xEEEE, 2: 0x8888}
+MARGIN_NAMES = {0: "normal", 1: "low", 2: "high"}
 
 
 def post_margin(folder, vdd):
-    errors = margin_errors(folder / "margin_levels.txt", vdd, list(MARGIN_PATTERNS.values()))
-    for mode, count in zip(MARGIN_PATTERNS, errors):
-        print(f"errors_{mode} = {count}")
-    print(f"errors = {sum(errors)}")
+    errors = margin_errors(folder / "margin_levels.txt", vdd, MARGIN_PATTERNS)
+    for mode, count in errors.items():
+        print(f"errors_{MARGIN_NAMES[mode]} = {count}")
+    print(f"errors = {sum(errors.values())}")
 
 
 def main(arguments=None):

@@ -70,8 +70,10 @@ let vos = 0
 * NORMAL MODE
 * The fuse that balances the settled legs with the strobe low, from an operating point,
 * centres a window of 200 ohm: the latch offset moves the trip by about 20 ohm a millivolt.
-* The whole range follows only for a trip outside the window.
-let r0 = 1000
+* The whole range follows only for a trip outside the window. The operating point is taken at
+* 1075 ohm, the first step of the fixed window that this search replaced: at 1000 ohm one
+* ss_cold sample's operating point failed to converge.
+let r0 = 1075
 alterparam rtest = $&r0
 reset
 op

@@ -635,7 +635,7 @@ normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode 
 
 The whole read of the margin column (an intact link and 700, 1600 and 3000 ohm fuses, repeated)
 read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong in any mode
-(margin_read bench at tt, sequencer in d_cosim, the three reads one after the other in one run).
+(margin_read bench at tt, sequencer in d_cosim, one read a mode, each in its own run).
 
 .. image:: plots/margin_trips.png
 
@@ -877,11 +877,19 @@ driver's runs by hand at all five corners gave the largest link currents:
 Trip spread with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset bench searches the trip of each of 40 fixed-seed mismatch samples in normal mode and
-takes the input offset V(FS) - V(REF) at it. Then it searches MR0 and MR1 from that sample's own
-normal trip: a window of half and twice it, 7 and 8 steps, and the whole range only for a trip
-outside its window. The spread covers the latch, the mirror, R_REF against R_B and the reference
-leg's switches against the fuse leg's.
+The offset bench searches the normal trip of each of 40 fixed-seed mismatch samples at tt and
+takes the input offset V(FS) - V(REF) at it. The spread bench searches each of 40 samples at
+ff_hot and ss_cold in normal mode, then in MR0 and MR1. Each window is centred on the fuse that
+balances the settled legs, from an operating point with the strobe low: 200 ohm and seven
+steps in normal mode, and in the margin modes 80 ohm and six steps about the mode's own balance
+point moved by the sample's normal offset in ohm. The whole range follows only for a trip
+outside its window. Both run on the bench top, so the margin modes are searched where their
+rows read them and the offset where latch_offset_sigma reads it. The spread covers the latch,
+the mirror, R_REF against R_B and the reference leg's switches against the fuse leg's.
+
+A sample's draws follow the devices in its deck. The bench top holds other devices than the
+whole block, so its 40 samples are other draws than the whole block's were, and the figures
+below differ from earlier runs by more than their searches' resolution.
 
 .. list-table::
    :header-rows: 1
@@ -1101,9 +1109,11 @@ parameter from block runs at the same corner, driven and read at ports only:
   leg, by bisection on the source; never from a fuse trip.
 - T_DV and TAU from strobe to BIT at 20 mV and 2 mV beyond the threshold.
 
-It then runs the model's own trip search in Icarus and the transistors' trip search on the whole
-analog block in each mode, and prints model.trip_error_pct (normal mode) and
-model.margin_error_pct (the worse of MR0 and MR1).
+It then runs the model's own trip search in Icarus and the transistors' trip search on the bench
+top in each mode, and prints model.trip_error_pct (normal mode) and model.margin_error_pct (the
+worse of MR0 and MR1). The block runs take the bench top's columns too. The model_params bench
+is the same command with --model-only: it stops after the model's own trips, and model_trip and
+its planted fault read it.
 
 .. list-table::
    :header-rows: 1

@@ -418,10 +418,70 @@ The program path (plan, "Program path") is covered by these rows and runs:
      - prog_unselected
    * - no lv terminal above 1.32 V + 10 % while programming
      - prog_lv_stress, with the node that reached it; fault cascode_gate_vqps
-   * - no link current while VQPS and VDD ramp in either order
-     - prog_powerup (latches forced both ways, 10 samples at tt, ff_hot and fs_cold); fault
-       shifter_no_default
+   * - no link current while VQPS and VDD ramp in either order, or VQPS ramps in 100 ns
+     - prog_powerup (latches forced both ways, fast ramps with VDD at 0 V and settled, 10
+       samples at tt, ff_hot and fs_cold); faults shifter_no_default and ramp_coupling_removed
    * - the highest link resistance at which 8 mA is still held
      - `make compliance`, outside CI (datasheet)
    * - every read row with the new link, column and reference leg, VQPS at the corner's level
      - every read, trip, offset, delay, start-up and model row of signoff/dulfuse.toml
+
+Review of the bench tops, program-and-verify and the drawn macro
+----------------------------------------------------------------
+
+At the program path's landing one review measured the cost of one search step on the whole
+block, ran a fast VQPS ramp on the project's top level with the extracted core, and read the
+plan's sections on the bench tops, program-and-verify and the drawn macro (findings 26 to 31
+of the plan's design review). The bench tops and the repair of the fast ramp are built here.
+Program-and-verify and the drawn macro are not, so the findings that concern the drawn macro
+stay open and name the work that will close them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26: a ramp of VQPS from 0 to 3.3 V in 100 ns with VDD at 0 V turns the program driver
+       on, because the hold of its gate PG waits on the enable shifter and VBAD.
+     - Serious
+     - Closed by this work. A 1.35 pF cmim couples PG to VQPS (PG has 76 fF to ground), and a
+       74 fF cmim couples the VDD-good detector's DET to VQPS, so VBAD follows the ramp and every
+       shifter output stays clamped. The coupling of PG alone was not enough: the enable
+       shifter's output rose with VQPS, turned the hold off and let the reference path drain PG
+       (122 uA at ff_hot, design failures).
+     - prog_powerup with ramps of VQPS from 0 V in 100 ns, VDD at 0 V and settled ({POWERUP});
+       the fault ramp_coupling_removed.
+   * - 27: the bench top as first planned can't bring CI near its aim.
+     - Serious
+     - Closed for the bench top; the CI aim stays open. Trip searches and mismatch samples run
+       on dulfuse_bench: the core, bits 0 and 1, the off bits folded into one equivalent bit for
+       each kind of link (the kit devices' own multiplier m), the reference column's dummy bits
+       likewise, and the idle driver whole. The offset bench runs its 40 samples at tt with the
+       normal search alone; the margin searches run in the spread bench at ff_hot and ss_cold,
+       where their rows read them. The whole-circuit benches keep the whole block, with KLU and
+       only the saved nodes that their figures need.
+     - The wall time of .ci/run ({WALL} minutes, {RUN}) and the time table in the README;
+       ci-wall-time in signoff/pending.
+   * - 28: a drawn column cell with the shifters inside takes the bench top away.
+     - Serious
+     - Open: the drawn macro. The bit array and the shifters with the detector will be two leaf
+       cells, with PG0 to PG15 as the array's ports.
+     - bench_top_agreement on the extracted blocks and one timed offset sample, once drawn.
+   * - 29: an agreement row between two search results is a coin toss at the search's step.
+     - Serious
+     - Closed by this work. Both tops run in one deck at the whole block's trip in each mode,
+       and V(FS) - V(REF) just before the strobe over each top's own link current is compared.
+     - bench_top_agreement, at most 1 ohm ({AGREE}).
+   * - 30: an extracted link loses its self-heating.
+     - Serious
+     - Open: the drawn macro. The link stays a schematic cell with sw_et, drawn and checked as a
+       subcell.
+     - prog_current with the link's end-of-pulse resistance printed, once drawn.
+   * - 31: the 9.2 mA path narrows at the link's own heads.
+     - Serious
+     - Open: the drawn macro. The link cell's heads widen to contact arrays, and layout/rules.py
+       counts cuts on the program path.
+     - The rules script's program-path check and its planted fault, once drawn.

@@ -307,3 +307,10 @@ alone, whole against folded, taking a 50 uA step through 2 kohm (tt, schematic c
   Fix: the bench column holds the whole idle driver with the VDD-good detector, and
   bench_top_agreement reads 0.11 to 0.23 ohm at the five corners (extracted core, schematic
   columns).
+- **An operating point that would not converge.** The searches of the spread and offset benches
+  first took the legs' balance point from an operating point at 1000 ohm. At ss_cold, mismatch
+  sample 37, that operating point failed (gmin and source stepping, then "timestep too small"
+  in ngspice's transient fallback), and the error voided the sample, so trip_spread and both
+  margin spreads had no value there (CI run of commit 2eb9d43). The transient searches of the
+  same sample converged. Fix: the operating point is taken at 1075 ohm, the first step of the
+  fixed window that the search replaced, which every sample had passed in the earlier runs.

@@ -202,50 +202,70 @@ def test_read_time_refuses_a_read_that_never_starts_or_ends():
 # MARGIN READ
 
 def margin_lines(words):
+    """Levels of one read a mode, the mode code first."""
     lines = []
-    for read, word in enumerate(words, 1):
-        lines += [f"{read} {index} {VDD * (word >> index & 1)}" for index in range(16)]
+    for mode, word in words.items():
+        lines += [f"{mode} {index} {VDD * (word >> index & 1)}" for index in range(16)]
     return lines
 
 
 def test_margin_errors_known_answer(tmp_path):
     path = tmp_path / "margin_levels.txt"
-    patterns = list(measure.MARGIN_PATTERNS.values())
+    patterns = measure.MARGIN_PATTERNS
     path.write_text("\n".join(margin_lines(patterns)) + "\n")
-    assert measure.margin_errors(path, VDD, patterns) == [0, 0, 0]
+    assert measure.margin_errors(path, VDD, patterns) == {0: 0, 1: 0, 2: 0}
     # MR0 reading like normal mode: bits 0 and 4, 8, 12 wrong, an eighth of a word each.
-    path.write_text("\n".join(margin_lines([0xCCCC, 0xCCCC, 0x8888])) + "\n")
-    assert measure.margin_errors(path, VDD, patterns) == [0, 4, 0]
+    path.write_text("\n".join(margin_lines({0: 0xCCCC, 1: 0xCCCC, 2: 0x8888})) + "\n")
+    assert measure.margin_errors(path, VDD, patterns) == {0: 0, 1: 4, 2: 0}
+
+
+def test_margin_errors_of_one_read_against_its_own_mode(tmp_path):
+    path = tmp_path / "margin_levels.txt"
+    patterns = measure.MARGIN_PATTERNS
+    # MR1's word held against MR0's is wrong in bits 1 and 2 of each nibble
+    path.write_text("\n".join(margin_lines({1: 0x8888})) + "\n")
+    assert measure.margin_errors(path, VDD, patterns) == {1: 8}
+    path.write_text("\n".join(margin_lines({2: 0x8888})) + "\n")
+    assert measure.margin_errors(path, VDD, patterns) == {2: 0}
 
 
 def test_margin_errors_in_either_order_of_lines(tmp_path):
     path = tmp_path / "margin_levels.txt"
-    patterns = list(measure.MARGIN_PATTERNS.values())
-    lines = margin_lines([0xCCCC, 0xEEEE, 0x0000])
+    patterns = measure.MARGIN_PATTERNS
+    lines = margin_lines({0: 0xCCCC, 1: 0xEEEE, 2: 0x0000})
     path.write_text("\n".join(reversed(lines)) + "\n")
-    assert measure.margin_errors(path, VDD, patterns) == [0, 0, 4]
+    assert measure.margin_errors(path, VDD, patterns) == {0: 0, 1: 0, 2: 4}
 
 
 def test_margin_post_prints_each_mode_and_the_sum(tmp_path, capsys):
     path = tmp_path / "margin_levels.txt"
-    path.write_text("\n".join(margin_lines([0xCCCC, 0xEEEE, 0x8889])) + "\n")
+    path.write_text("\n".join(margin_lines({0: 0xCCCC, 1: 0xEEEE, 2: 0x8889})) + "\n")
     measure.main(["margin", "--folder", str(tmp_path), "--vdd", "1.2"])
     printed = capsys.readouterr().out.split("\n")
     assert printed[:4] == ["errors_normal = 0", "errors_low = 0", "errors_high = 1", "errors = 1"]
+    path.write_text("\n".join(margin_lines({1: 0xEEEF})) + "\n")
+    measure.main(["margin", "--folder", str(tmp_path), "--vdd", "1.2"])
+    assert capsys.readouterr().out.split("\n")[:2] == ["errors_low = 1", "errors = 1"]
 
 
 def test_margin_errors_refuses_a_missing_bit_or_garbled_line(tmp_path):
     path = tmp_path / "margin_levels.txt"
-    patterns = list(measure.MARGIN_PATTERNS.values())
+    patterns = measure.MARGIN_PATTERNS
     lines = margin_lines(patterns)
     path.write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(measure.MeasureError, match="read 3 lacks bit 15"):
+    with pytest.raises(measure.MeasureError, match="mode 2 lacks bit 15"):
         measure.margin_errors(path, VDD, patterns)
     path.write_text("\n".join(lines + ["1 2"]) + "\n")
-    with pytest.raises(measure.MeasureError, match="not 'read bit level'"):
+    with pytest.raises(measure.MeasureError, match="not 'mode bit level'"):
         measure.margin_errors(path, VDD, patterns)
-    path.write_text("\n".join(lines + ["4 0 1.2"]) + "\n")
-    with pytest.raises(measure.MeasureError, match="levels for 3 reads"):
+    path.write_text("\n".join(lines + ["1 16 1.2"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="not 'mode bit level'"):
+        measure.margin_errors(path, VDD, patterns)
+    path.write_text("\n".join(lines + ["3 0 1.2"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="no expected word for mode 3"):
+        measure.margin_errors(path, VDD, patterns)
+    path.write_text("\n")
+    with pytest.raises(measure.MeasureError, match="no read"):
         measure.margin_errors(path, VDD, patterns)
     with pytest.raises(measure.MeasureError, match="can't read"):
         measure.margin_errors(tmp_path / "absent.txt", VDD, patterns)

@@ -147,6 +147,38 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
   cycles of bias settling, the fewest that cover twice the slowest start-up (0.26 us at sf_hot,
   extracted core), and four cycles a bit.
 
+## Benches and bench tops
+
+Every row runs on the smallest top that decides it. The whole dulfuse_analog (517 schematic MOS
+beside the extracted core) stays in the benches that judge the whole circuit: read,
+margin_read, program and powerup. The trip searches and the mismatch samples (trip,
+trip_margin, offset, spread, trip_others, delay, startup, legcap and the model bench) run on
+dulfuse_bench, 181 schematic MOS beside the extracted core, which circuits/gen_netlists.py types
+out with its columns:
+
+- the core, with kit buffers on EN, STROBE, PRE, the three tap lines, SEL0 and SEL1;
+- the isolation switch, the precharge device and bits 0 and 1 of the column, whole;
+- bits 2 to 15 folded into one equivalent bit for each kind of link, each device the kit's own
+  with m set to the count, and the sink gates at VSS, where the shifters hold them while
+  reading;
+- the idle program driver with the VDD-good detector, whole;
+- the reference column, its fourteen dummy bits folded in the same way.
+
+bench_top_agreement holds the bench top to the whole block. Both run in one deck at the whole
+block's trip in each mode, and V(FS) - V(REF) just before the strobe, over each top's own link
+current, may differ by at most 1 ohm (about 50 uV).
+
+Each search starts from an operating point with the strobe low. The fuse that balances the
+settled legs centres the window: 200 ohm in normal mode with mismatch, where the latch offset
+moves the trip by about 20 ohm a millivolt, and 80 ohm in the margin modes and without
+mismatch. A sample's margin window is also moved by its own normal offset in ohm; in 12
+samples at ss_cold and ff_hot the MR1 trip still lay up to 24 ohm from that centre. The whole range follows only for a trip outside its window. No search ends on a
+coarser interval than before (at most 1.56 ohm, against 1.66 ohm in the old offset search). The
+offset bench searches the normal trip alone at tt, where latch_offset_sigma reads it, and the
+spread bench searches all three modes at ff_hot and ss_cold, where the spread rows read them.
+Every transient bench of the sign-off uses KLU, and the read saves only the nodes that its
+figures need.
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit 3383740, with an
