@@ -73,15 +73,26 @@ def reference_column():
     return lines
 
 
+def read_buffers(selects):
+    """Kit buffers on the read path's logic inputs, with the first `selects` select lines."""
+    return ["* INPUT BUFFERS",
+            "xbufen en BIAS_EN VDD VSS sg13g2_buf_2    ; bias pull-ups, latch clear",
+            "xbufstrobe strobe STROBE VDD VSS sg13g2_buf_2    ; latch tail and resets",
+            "xbufpre pre PRE VDD VSS sg13g2_buf_1",
+            *[f"xbuf{tap.lower()} {tap.lower()} {tap} VDD VSS sg13g2_buf_1" for tap in TAPS],
+            *[f"xbufsel{k} sel{k} SEL{k} VDD VSS sg13g2_buf_1" for k in range(selects)]]
+
+
+def read_wires(selects):
+    return ["xwen en VSS cparasitic c=10f", "xwstrobe strobe VSS cparasitic c=10f", "xwpre pre VSS cparasitic c=10f",
+            *[f"xw{tap.lower()} {tap.lower()} VSS cparasitic c=5f" for tap in TAPS],
+            *[f"xwsel{k} sel{k} VSS cparasitic c=5f" for k in range(selects)]]
+
+
 def analog(name, column_name):
     lines = [note(f"Core, {column_name}, program driver and a kit buffer on every logic input."),
              f".subckt {name} VDD VQPS VSS VREF BIAS_EN {' '.join(TAPS)} {words('SEL')} PRE STROBE PROG_EN {words('PSEL')} BIT rblown=3k",
-             "* INPUT BUFFERS",
-             "xbufen en BIAS_EN VDD VSS sg13g2_buf_2    ; bias pull-ups, latch clear",
-             "xbufstrobe strobe STROBE VDD VSS sg13g2_buf_2    ; latch tail and resets",
-             "xbufpre pre PRE VDD VSS sg13g2_buf_1"]
-    lines += [f"xbuf{tap.lower()} {tap.lower()} {tap} VDD VSS sg13g2_buf_1" for tap in TAPS]
-    lines += [f"xbufsel{k} sel{k} SEL{k} VDD VSS sg13g2_buf_1" for k in range(BITS)]
+             *read_buffers(BITS)]
     lines += ["xbufprog prog_en PROG_EN VDD VSS sg13g2_buf_1"]
     lines += [f"xbufpsel{k} psel{k} PSEL{k} VDD VSS sg13g2_buf_1" for k in range(BITS)]
     lines += ["", "* CORE AND COLUMN",
@@ -94,9 +105,7 @@ def analog(name, column_name):
               "xvddgood VQPS VDD VSS vbad dulfuse_vddgood",
               "xdriver VQPS VDD VSS VREF prog_en vbad PL dulfuse_driver",
               "", "* WIRE LOADS", "* Estimates for the buffered lines between the logic edge and the core.",
-              "xwen en VSS cparasitic c=10f", "xwstrobe strobe VSS cparasitic c=10f", "xwpre pre VSS cparasitic c=10f"]
-    lines += [f"xw{tap.lower()} {tap.lower()} VSS cparasitic c=5f" for tap in TAPS]
-    lines += [f"xwsel{k} sel{k} VSS cparasitic c=5f" for k in range(BITS)]
+              *read_wires(BITS)]
     lines += ["xwprog prog_en VSS cparasitic c=5f"]
     lines += [f"xwpsel{k} psel{k} VSS cparasitic c=5f" for k in range(BITS)]
     lines += [f".ends {name}"]
@@ -188,22 +197,14 @@ def bench_top():
     selects = words("SEL", KEPT)
     lines = [note("Core, dulfuse_column_bench and dulfuse_refcolumn_bench, for searches and samples."),
              f".subckt dulfuse_bench VDD VQPS VSS VREF BIAS_EN {' '.join(TAPS)} {selects} PRE STROBE BIT rblown=3k",
-             "* INPUT BUFFERS",
-             "xbufen en BIAS_EN VDD VSS sg13g2_buf_2",
-             "xbufstrobe strobe STROBE VDD VSS sg13g2_buf_2",
-             "xbufpre pre PRE VDD VSS sg13g2_buf_1"]
-    lines += [f"xbuf{tap.lower()} {tap.lower()} {tap} VDD VSS sg13g2_buf_1" for tap in TAPS]
-    lines += [f"xbufsel{k} sel{k} SEL{k} VDD VSS sg13g2_buf_1" for k in range(KEPT)]
+             *read_buffers(KEPT)]
     lines += ["", "* CORE AND COLUMNS",
               f"xcore VDD VSS VREF en {' '.join(tap.lower() for tap in TAPS)} strobe FS REF RT BIT dulfuse_core",
               f"xcolumn FS PL VDD VQPS VSS VREF en {words('sel', KEPT)} pre dulfuse_column_bench rblown={{rblown}}",
               "xrefcolumn REF RT VDD VQPS VSS pre dulfuse_refcolumn_bench",
               "xwfs FS VSS cparasitic c=5f",
               "xwref REF VSS cparasitic c=5f",
-              "", "* WIRE LOADS",
-              "xwen en VSS cparasitic c=10f", "xwstrobe strobe VSS cparasitic c=10f", "xwpre pre VSS cparasitic c=10f"]
-    lines += [f"xw{tap.lower()} {tap.lower()} VSS cparasitic c=5f" for tap in TAPS]
-    lines += [f"xwsel{k} sel{k} VSS cparasitic c=5f" for k in range(KEPT)]
+              "", "* WIRE LOADS", *read_wires(KEPT)]
     lines += [".ends dulfuse_bench"]
     return lines
 

@@ -80,8 +80,8 @@ Departures from the specification's architecture
   pair leaves saturation first. The classical StrongARM gave 6.8 mV offset sigma over 40 samples
   on the whole read path (offset bench, schematic, the first cut), against the 4 mV limit. The
   input pair now drains straight into the NMOS regeneration pair, with the equalise and reset
-  switches kept: 1.05 mV sigma at tt on the extracted core (offset bench, the CI run in
-  Results), with the 24u/0.5u pair that MR0's spread at ss_cold asked for.
+  switches kept: 0.89 mV sigma at tt on the extracted core (offset bench on the bench top, the
+  CI run in Results), with the 24u/0.5u pair that MR0's spread at ss_cold asked for.
 - **Decision stage.** The first stage's winner stops at 0.6 to 0.85 V, so it drives the gates of
   two NMOS pull-downs on nodes precharged while STROBE is low, held by weak PMOS keepers, in place
   of inverters whose threshold followed VDD. The inverters left an intact read 3.4 sigma from the
@@ -113,6 +113,14 @@ Departures from the specification's architecture
 - **bias_en falls one cycle after the last capture**, because EN clears the SR latch and the
   capture edge would otherwise have about 0.6 ns of hold at ss, 1.08 V and -40 C (the
   latch's review, schematic).
+- **Bench top.** Trip searches and mismatch samples run on a bench top that keeps the idle
+  driver whole and folds the off bits with the kit devices' own m, one equivalent bit for each
+  kind of link, where the plan keeps the driver's output device alone and folds by width. The
+  plan's fold moved V(FS) - V(REF) at the strobe by 1.8 to 6.6 ohm in MR1 at tt; this one by at
+  most 0.23 ohm at every corner (bench_top_agreement, the CI run in Results).
+- **Fast VQPS ramp.** Besides PG's coupling to VQPS, which the plan names, the VDD-good
+  detector's DET is coupled to VQPS, because PG's coupling alone left 122 uA in a link at
+  ff_hot (design failures, "Fast ramp of the program supply").
 
 Ports
 -----
@@ -304,14 +312,17 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-3383740, with an empty HOME, on 8 cores (90 minutes), unless a line says otherwise. Both
+3ca06c5, with an empty HOME, on 8 cores (42 minutes), unless a line says otherwise. Both
 configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
 plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
 RUN=...`).
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
 core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
-are schematic or the kit's own netlists, because they are not drawn here. signoff's own table
+are schematic or the kit's own netlists, because they are not drawn here. The trip searches,
+the mismatch samples and the delay, start-up and leg capacitance benches run on the bench top
+or its columns (README, "Benches and bench tops"): the core with bits 0 and 1, the other bits
+folded into one equivalent bit for each kind of link, and the idle driver whole. signoff's own table
 marks these rows "met on the schematic" for that reason. "Model" is model/dulfuse_model.sv in
 Icarus, and "logic" the sequencer's RTL or its routed netlist.
 
@@ -347,12 +358,12 @@ Rows of the specification:
      - extracted core
    * - latch_offset_sigma
      - at most 4 mV
-     - 1.05
+     - 0.888
      - tt, 40 samples
      - extracted core
    * - latch_offset_sigma_stretch
      - at most 2.5 mV
-     - 1.05
+     - 0.888
      - tt, 40 samples
      - extracted core
    * - strobe_to_valid
@@ -377,7 +388,7 @@ Rows of the specification:
      - extracted core
    * - model_trip_agreement
      - at most 10 %
-     - 0.616 to 3.301
+     - 1.158 to 3.301
      - worst sf_hot
      - model against extracted core
    * - logic_bench_failures
@@ -418,12 +429,12 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - Netlist
    * - model_trip
      - 650 to 1500 ohm
-     - 907.0 to 1056.2
+     - 907.0 to 1056.3
      - ff_hot to ss_cold
-     - model
+     - model (model_params bench)
    * - trip_others_open
      - 650 to 1500 ohm
-     - 888.6 to 1058.7
+     - 887.3 to 1058.7
      - ff_hot to ss_cold
      - extracted core
    * - trip_others_intact
@@ -443,27 +454,27 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, kit devices as the column's load
    * - trip_spread
      - 650 to 1500 ohm
-     - 848.2 to 1167.8
+     - 862.2 to 1163.7
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_low
      - 300 to 650 ohm
-     - 462.0 to 545.7
+     - 461.8 to 545.6
      - ff_hot to ss_cold
      - extracted core
    * - trip_margin_high
      - 1500 to 2800 ohm
-     - 1827.2 to 2168.6
+     - 1827.1 to 2168.3
      - ff_hot to ss_cold
      - extracted core
    * - trip_margin_low_spread
      - 300 to 650 ohm
-     - 394.1 to 619.4
+     - 404.6 to 613.0
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_high_spread
      - 1500 to 2800 ohm
-     - 1754.7 to 2270.1
+     - 1768.4 to 2270.7
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - leg_capacitance_match
@@ -474,13 +485,18 @@ Project rows, from the design reviews, the margin-read modes and the program pat
    * - margin_read_errors
      - 0 bits
      - 0 in each mode
-     - tt
+     - tt, one run a mode
      - extracted core, sequencer in d_cosim
    * - model_margin_agreement
      - at most 10 %
-     - 1.230 to 6.563
+     - 2.034 to 6.562
      - worst sf_hot
      - model against extracted core
+   * - bench_top_agreement
+     - at most 1 ohm
+     - 0.110 to 0.228
+     - worst sf_hot, MR1; every corner, worst of the three modes
+     - extracted core, whole block against bench top
    * - read_time
      - at most 2.3 us
      - 2.1587 in all 10 runs
@@ -503,8 +519,8 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, schematic column and driver
    * - prog_powerup
      - at most 10 uA
-     - 1.796 worst
-     - fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways
+     - 1.803 worst
+     - fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled
      - extracted core, schematic column and driver
 
 Figures at each corner (extracted core, model for the model lines):
@@ -527,14 +543,14 @@ Figures at each corner (extracted core, model for the model lines):
    * - trip, other fifteen fuses open (ohm)
      - 973.0
      - 1058.7
-     - 888.6
+     - 887.3
      - 973.0
      - 982.3
    * - trip, other fifteen fuses intact (ohm)
      - 1000.7
      - 1086.4
      - 917.7
-     - 1003.3
+     - 1002.0
      - 1000.7
    * - bias phase margin (deg, schematic)
      - 73.9
@@ -561,34 +577,34 @@ Figures at each corner (extracted core, model for the model lines):
      - 0
      - 0
    * - model trip (ohm)
-     - 988.9
-     - 1056.2
+     - 989.0
+     - 1056.3
      - 907.0
      - 970.3
-     - 988.0
+     - 988.1
    * - model against transistors (%)
      - 1.187
-     - 2.818
-     - 0.616
+     - 2.817
+     - 1.158
      - 3.301
      - 1.311
    * - model MR0 trip (ohm)
      - 491.2
-     - 515.7
+     - 515.8
      - 451.6
-     - 471.6
-     - 489.9
+     - 471.7
+     - 490.0
    * - model MR1 trip (ohm)
-     - 1984.4
-     - 2137.1
-     - 1817.6
-     - 1967.6
+     - 1984.5
+     - 2137.2
+     - 1817.5
+     - 1967.7
      - 1984.2
    * - model against transistors, MR0 / MR1 (%)
      - 2.117 / 0.595
-     - 5.605 / 1.470
-     - 1.230 / 0.308
-     - 6.563 / 1.655
+     - 5.388 / 1.469
+     - 2.034 / 0.581
+     - 6.562 / 1.656
      - 2.366 / 0.657
 
 The trip follows R_REF, whose rppd sheet is 10 % low at ff_hot (bcs) and 10 % high at ss_cold
@@ -615,11 +631,11 @@ normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode 
      - sf_hot
      - fs_cold
    * - MR0, 2 units (300 to 650)
-     - 502.2
-     - 545.7
-     - 462.0
-     - 503.5
-     - 502.2
+     - 502.1
+     - 545.6
+     - 461.8
+     - 504.2
+     - 502.4
    * - normal, 4 units (650 to 1500)
      - 1000.7
      - 1087.7
@@ -627,11 +643,11 @@ normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode 
      - 1003.3
      - 1000.7
    * - MR1, 8 units (1500 to 2800)
-     - 1995.8
-     - 2168.6
-     - 1827.2
+     - 1996.3
+     - 2168.3
+     - 1827.1
      - 2001.1
-     - 1997.0
+     - 1997.6
 
 The whole read of the margin column (an intact link and 700, 1600 and 3000 ohm fuses, repeated)
 read 0xCCCC in normal mode, 0xEEEE in MR0 and 0x8888 in MR1, with no bit wrong in any mode
@@ -684,14 +700,14 @@ column on RT. Both rise with the tap and the fuse, because more of the leg then 
 the latch input and the switch that is on.
 
 The off program driver leaks into PL while VQPS is up, and PL's junctions change with VQPS. The
-trip bench finds the normal trip again with VQPS at 0 V, and R_on of the isolation switch and of
-its replica at each mode's trip (settled operating point, the fuse link's current standing for
-both legs' equal currents):
+trip bench finds the normal trip again with VQPS at 0 V, and the trip and trip_margin benches
+take R_on of the isolation switch and of its replica at each mode's trip (settled operating
+point, the fuse link's current standing for both legs' equal currents):
 
 .. list-table::
    :header-rows: 1
 
-   * - Trip bench
+   * - Trip and trip_margin benches
      - tt
      - ss_cold
      - ff_hot
@@ -707,13 +723,13 @@ both legs' equal currents):
      - 1001.3
      - 1087.1
      - 917.0
-     - 1002.7
+     - 1004.0
      - 1001.3
    * - R_on, isolation switch / replica, MR0 (ohm)
      - 126.7 / 126.6
-     - 198.3 / 198.0
+     - 198.2 / 198.0
      - 107.4 / 107.3
-     - 232.3 / 232.1
+     - 232.4 / 232.1
      - 123.5 / 123.4
    * - R_on, isolation switch / replica, normal (ohm)
      - 135.9 / 135.8
@@ -722,11 +738,55 @@ both legs' equal currents):
      - 256.8 / 256.5
      - 136.4 / 136.3
    * - R_on, isolation switch / replica, MR1 (ohm)
-     - 158.9 / 158.8
+     - 159.0 / 158.8
      - 324.8 / 324.0
      - 123.8 / 123.7
      - 324.0 / 323.5
      - 172.1 / 171.8
+
+Bench top
+~~~~~~~~~
+
+The trip searches and mismatch samples run on the bench top: the core with bits 0 and 1 of the
+column whole, the other bits folded into one equivalent bit for each kind of link (the kit
+devices with m set to the count), the idle driver and the VDD-good detector whole, and the
+reference column's dummy bits folded in the same way (181 schematic MOS against 517 for
+dulfuse_analog). The agreement bench runs both tops in one deck, searches the whole block's
+trip in each mode, and at that fuse compares V(FS) - V(REF) just before the strobe over each
+top's own link current (bench_top_agreement, at most 1 ohm apart):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Agreement bench (ohm)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - normal: fuse, whole block / bench top / difference
+     - 1001.0: 3.68 / 3.73 / 0.049
+     - 1087.9: 4.11 / 4.21 / 0.094
+     - 916.7: 4.64 / 4.68 / 0.034
+     - 1002.8: 2.88 / 2.99 / 0.115
+     - 1000.4: 2.65 / 2.69 / 0.046
+   * - MR0: fuse, whole block / bench top / difference
+     - 502.7: 4.82 / 4.83 / 0.007
+     - 545.3: 4.53 / 4.55 / 0.023
+     - 461.6: 6.15 / 6.16 / 0.004
+     - 504.8: 5.76 / 5.79 / 0.035
+     - 501.8: 3.61 / 3.62 / 0.006
+   * - MR1: fuse, whole block / bench top / difference
+     - 1996.9: 4.03 / 4.16 / 0.133
+     - 2168.9: 5.18 / 5.38 / 0.196
+     - 1827.4: 4.66 / 4.76 / 0.110
+     - 2001.2: 5.31 / 5.53 / 0.228
+     - 1997.0: 3.35 / 3.48 / 0.129
+
+The bench top's legs sit a little higher than the whole block's in every mode, by at most
+0.23 ohm (11 uV at 50 uA), most in MR1, where the fuse and so the legs' time constant are
+largest. Folding by width, one drain for intact and blown bits, and the driver cut to its
+output device each moved this by 1.8 to 6.6 ohm (design failures, "Bench top").
 
 Program path
 ~~~~~~~~~~~~
@@ -859,8 +919,10 @@ is extracted and the column and driver are schematics:
 The power-up bench ramps VQPS at 3.3 V/us and VDD in 1 us, VDD first and VQPS first, with every
 input low. Each run starts from an operating point with VQPS at 1 V and VDD absent, every
 shifter's latch forced by .ic, once to the off state and once to the on state, and the driver's
-gate forced to VQPS. Ten mismatch samples run at each of tt, ff_hot and fs_cold, where the
-driver's runs by hand at all five corners gave the largest link currents:
+gate forced to VQPS. Then it takes VQPS from 0 V to its level in 100 ns, as a tester's supply
+can, once with VDD at 0 V and once with VDD settled, from an operating point with every forced
+node at 0 V. Ten mismatch samples run at each of tt, ff_hot and fs_cold, where the driver's
+runs by hand at all five corners gave the largest link currents:
 
 .. list-table::
    :header-rows: 1
@@ -870,9 +932,25 @@ driver's runs by hand at all five corners gave the largest link currents:
      - ff_hot
      - fs_cold
    * - largest link current of a run, 10 samples (uA, at most 10)
-     - 0.600 to 1.295
-     - 0.644 to 1.392
-     - 0.824 to 1.796
+     - 0.617 to 1.296
+     - 0.638 to 1.392
+     - 0.869 to 1.803
+   * - supply orders and forced states, 40 cases (uA)
+     - 0.058 to 1.296
+     - 0.066 to 1.392
+     - 0.061 to 1.803
+   * - VQPS in 100 ns, VDD at 0 V, 10 cases (uA)
+     - 0.521 to 0.523
+     - 0.541 to 0.543
+     - 0.547 to 0.549
+   * - VQPS in 100 ns, VDD settled, 10 cases (uA)
+     - 0.616 to 0.619
+     - 0.638 to 0.641
+     - 0.653 to 0.657
+
+Without the two couplings (the planted fault ramp_coupling_removed) the fast ramp with VDD at
+0 V let 80.4 to 110.0 uA through a link at tt, 370.8 to 427.5 uA at ff_hot and 30.1 to 52.6 uA at
+fs_cold.
 
 Trip spread with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -902,36 +980,38 @@ below differ from earlier runs by more than their searches' resolution.
      - MR1 mean, sigma (ohm)
      - MR1 -3 to +3 sigma (ohm)
      - Offset mean, sigma (mV)
-   * - tt
-     - 1003.7, 23.8
-     - 932.2 to 1075.1
-     - 503.4, 22.5
-     - 436.0 to 570.8
-     - 2005.3, 28.3
-     - 1920.4 to 2090.3
-     - +0.05, 1.05
-   * - ss_cold
-     - 1090.3, 25.8
-     - 1012.8 to 1167.8
-     - 547.0, 24.1
-     - 474.7 to 619.4
-     - 2177.4, 30.9
-     - 2084.8 to 2270.1
-     - +0.04, 0.97
-   * - ff_hot
-     - 917.9, 23.2
-     - 848.2 to 987.5
-     - 460.8, 22.2
-     - 394.1 to 527.6
-     - 1833.9, 26.4
-     - 1754.7 to 1913.0
-     - +0.06, 1.18
+   * - tt (offset bench)
+     - 1010.8, 20.8
+     - 948.3 to 1073.3
+     - not searched
+     - 
+     - not searched
+     - 
+     - +0.27, 0.89
+   * - ss_cold (spread bench)
+     - 1097.7, 22.0
+     - 1031.7 to 1163.7
+     - 551.3, 20.6
+     - 489.5 to 613.0
+     - 2188.1, 27.5
+     - 2105.4 to 2270.7
+     - not taken
+   * - ff_hot (spread bench)
+     - 924.3, 20.7
+     - 862.2 to 986.6
+     - 465.0, 20.1
+     - 404.6 to 525.3
+     - 1842.6, 24.7
+     - 1768.4 to 1916.8
+     - not taken
 
 The project rows trip_spread, trip_margin_low_spread and trip_margin_high_spread hold mean -/+
-3 sigma within each mode's window at ff_hot and ss_cold. The tt line and the offset column were
-computed from the run logs of the same samples. The trip spread is almost all latch offset:
-the offset in ohm, Vos / I, is the same in every mode, so MR0, with the least room in ohm,
-is the tightest, at ss_cold, where I is lowest (design failures, "MR0's spread at ss_cold").
+3 sigma within each mode's window at ff_hot and ss_cold. The means, the tt line and the offset
+were computed from the run logs of the same samples. With the whole block the same seeds gave
+1.05 mV of offset sigma at tt (commit 3383740); the draws differ, as said above. The trip
+spread is almost all latch offset: the offset in ohm, Vos / I, is about the same in every mode,
+so MR0, with the least room in ohm, is the tightest, at ss_cold, where I is lowest (design
+failures, "MR0's spread at ss_cold").
 
 .. image:: plots/offset_histogram.png
 
@@ -1034,8 +1114,8 @@ Planted faults
      - trip_resistance: 300.7 ohm, the bottom of the trip bench's search, at every corner
    * - select_tenth_width_model
      - the same patch
-     - model_trip: -274.4, 87.2, 56.1, -457.1 and -29.1 ohm at ss_cold, tt, ff_hot, sf_hot and
-       fs_cold, every one outside
+     - model_trip (model_params bench): -275.9, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt,
+       ff_hot, sf_hot and fs_cold, every one outside
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
      - trip_resistance: 1824.7 to 2166.1 ohm at the five corners, every one outside
@@ -1047,7 +1127,8 @@ Planted faults
      - logic_bench_failures: 8699 failed checks
    * - mr1_tap_at_six
      - the MR1 tap taken after six units instead of eight (SPICE and core.py, GDS rebuilt)
-     - trip_margin_high: 800.4 ohm, the bottom of the MR1 search's whole range, at every corner
+     - trip_margin_high (trip_margin bench): 800.4 ohm, the bottom of the MR1 search's whole
+       range, at every corner
    * - mode_swapped
      - MR0 and MR1 decoded the wrong way round in the sequencer
      - logic_bench_failures: 7929 failed checks
@@ -1057,16 +1138,19 @@ Planted faults
    * - shifter_no_default
      - the VBAD clamp taken out of the level shifter, the cell of every sink's and the driver
        enable's shifter
-     - prog_powerup: 215.1 to 407.2 uA in all 30 runs, every one outside
+     - prog_powerup: 205.4 to 434.7 uA in all 30 runs, every one outside
    * - sink_shifter_vdd
      - the sixteen sink shifters supplied from VDD instead of VQPS (column netlists and their
        generator)
      - prog_current: 1.46 to 6.61 mA, below 6.8 mA in all 20 runs
+   * - ramp_coupling_removed
+     - the cmim couplings of the driver's gate PG and of the detector's DET to VQPS left out
+     - prog_powerup: 30.1 to 427.5 uA in all 30 runs, every one outside
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search runs below zero to find it. The
-transistors' search stops at 0 ohm, because a negative link would ring against PL's 2 pF; under
-the fault it gave 0 ohm at ss_cold and sf_hot and 19.0 to 119.1 ohm elsewhere.
+transistors' search stops at 0 ohm, because a negative link would ring against PL's 2 pF. The
+fault runs the model_params bench, which has no transistor search.
 
 The real-number model
 ---------------------
@@ -1167,10 +1251,10 @@ its planted fault read it.
      - 1994.7
      - 1992.3
    * - R_on,sel MR0 / normal / MR1 (ohm)
-     - 434.67 / 443.80 / 466.78
+     - 434.68 / 443.80 / 466.78
      - 613.97 / 644.56 / 739.95
-     - 387.39 / 391.28 / 400.40
-     - 735.88 / 760.12 / 826.91
+     - 387.44 / 391.37 / 400.55
+     - 735.91 / 760.16 / 826.98
      - 421.47 / 434.43 / 469.95
    * - R_on,rep MR0 / normal / MR1 (ohm)
      - 434.68 / 443.80 / 466.78
@@ -1185,56 +1269,58 @@ its planted fault read it.
      - 0.740
      - 0.729
    * - TC_ON (1/K)
-     - 3.19e-3
+     - 3.18e-3
      - 2.03e-3
-     - 2.94e-3
-     - 2.32e-3
+     - 2.95e-3
+     - 2.33e-3
      - 2.84e-3
    * - V_OS (mV)
-     - -0.329
-     - -1.118
-     - -0.211
-     - -1.357
-     - -0.408
+     - -0.325
+     - -1.113
+     - -0.208
+     - -1.351
+     - -0.405
    * - T_DV (ns)
      - 5.602
      - 7.659
      - 4.318
      - 7.227
-     - 6.445
+     - 6.444
    * - TAU (ns)
      - 0.638
      - 0.735
      - 0.512
-     - 0.902
+     - 0.901
      - 0.655
    * - t_read, 3 kohm fuse (ns)
      - 4.127
-     - 6.061
+     - 6.062
      - 3.058
-     - 5.135
-     - 4.931
+     - 5.136
+     - 4.932
    * - transistors' trip, normal / MR0 / MR1 (ohm)
-     - 1000.8 / 501.8 / 1996.2
-     - 1086.8 / 546.4 / 2168.9
-     - 912.6 / 457.2 / 1823.2
-     - 1003.4 / 504.7 / 2000.7
-     - 1001.2 / 501.8 / 1997.3
+     - 1000.9 / 501.9 / 1996.3
+     - 1086.9 / 545.2 / 2169.1
+     - 917.6 / 461.0 / 1828.1
+     - 1003.5 / 504.8 / 2000.8
+     - 1001.2 / 501.9 / 1997.4
    * - model's trip, normal / MR0 / MR1 (ohm)
-     - 988.9 / 491.2 / 1984.4
-     - 1056.2 / 515.7 / 2137.1
-     - 907.0 / 451.6 / 1817.6
-     - 970.3 / 471.6 / 1967.6
-     - 988.0 / 489.9 / 1984.2
+     - 989.0 / 491.2 / 1984.5
+     - 1056.3 / 515.8 / 2137.2
+     - 907.0 / 451.6 / 1817.5
+     - 970.3 / 471.7 / 1967.7
+     - 988.1 / 490.0 / 1984.2
    * - model against transistors, normal / MR0 / MR1 (%)
      - 1.187 / 2.117 / 0.595
-     - 2.818 / 5.605 / 1.470
-     - 0.616 / 1.230 / 0.308
-     - 3.301 / 6.563 / 1.655
+     - 2.817 / 5.388 / 1.469
+     - 1.158 / 2.034 / 0.581
+     - 3.301 / 6.562 / 1.656
      - 1.311 / 2.366 / 0.657
 
-- The model's default parameters are the tt column, typed in from the model bench at tt
-  of the CI run above. The sequencer's testbench runs the model on these defaults.
+- The model's default parameters were typed in from the model bench at tt in the CI run of
+  commit 1ca0154, on the whole block. The tt column above, on the bench top, is within 0.01 %
+  of them but for V_OS (-0.325 against -0.329 mV). The sequencer's testbench runs the model on
+  these defaults.
 - V_TH_ON is the fit of the R_on law at two gate voltages, not a device's threshold. It only
   scales R_on and the delay away from VDD_SET.
 - Both legs' switches now include the hv isolation switch and cascode, whose R_on grows with
@@ -1242,7 +1328,7 @@ its planted fault read it.
   legs' figures agree within 0.4 ohm in every mode and corner, because the reference leg
   holds the same devices in the same order.
 - The model's V_OS (-0.33 mV at tt) differs from the offset taken in place at the trip
-  (+0.05 mV mean, 1.05 mV sigma over 40 samples). The trip benches strobe 13 ns
+  (+0.27 mV mean, 0.89 mV sigma over 40 samples). The trip benches strobe 13 ns
   after PRE falls, about four time constants of a leg with PL's 2 pF, and the model's fixture
   drives FS from a source through the leg's small-signal resistance, whose rise differs a little
   from the leg's own. That difference makes most of the model's error against the transistors'

@@ -364,8 +364,9 @@ them are open and name the work that will close them.
        margin search of a sample starts from that sample's own normal trip, half and twice it,
        with 7 and 8 steps where a search from nothing takes 10 and 12. The bias wait fell from
        64 to 21 cycles. No row lost corners or samples. With the program path every read bench
-       simulates the column's hv devices, shifters and driver, and .ci/run takes 90 minutes
-       (commit 3383740); the 30-minute aim stays open in signoff/pending.
+       simulates the column's hv devices, shifters and driver, and .ci/run took 90 minutes
+       (commit 3383740). The bench tops (finding 27) brought it to 42 minutes (commit
+       3ca06c5); the 30-minute aim stays open in signoff/pending.
      - The wall time of .ci/run and the time table in the README.
    * - 25: PL adds 1 to 2 pF to FS behind the isolation switch, and the off program PMOS leaks
        into it at ff, 85 C and 3.45 V.
@@ -452,7 +453,7 @@ stay open and name the work that will close them.
        shifter output stays clamped. The coupling of PG alone was not enough: the enable
        shifter's output rose with VQPS, turned the hold off and let the reference path drain PG
        (122 uA at ff_hot, design failures).
-     - prog_powerup with ramps of VQPS from 0 V in 100 ns, VDD at 0 V and settled ({POWERUP});
+     - prog_powerup with ramps of VQPS from 0 V in 100 ns, VDD at 0 V and settled (0.52 to 0.66 uA; the row 1.80 uA worst);
        the fault ramp_coupling_removed.
    * - 27: the bench top as first planned can't bring CI near its aim.
      - Serious
@@ -463,7 +464,7 @@ stay open and name the work that will close them.
        normal search alone; the margin searches run in the spread bench at ff_hot and ss_cold,
        where their rows read them. The whole-circuit benches keep the whole block, with KLU and
        only the saved nodes that their figures need.
-     - The wall time of .ci/run ({WALL} minutes, {RUN}) and the time table in the README;
+     - The wall time of .ci/run (42 minutes, commit 3ca06c5) and the time table in the README;
        ci-wall-time in signoff/pending.
    * - 28: a drawn column cell with the shifters inside takes the bench top away.
      - Serious
@@ -474,7 +475,7 @@ stay open and name the work that will close them.
      - Serious
      - Closed by this work. Both tops run in one deck at the whole block's trip in each mode,
        and V(FS) - V(REF) just before the strobe over each top's own link current is compared.
-     - bench_top_agreement, at most 1 ohm ({AGREE}).
+     - bench_top_agreement, at most 1 ohm (0.110 to 0.228 ohm at the five corners).
    * - 30: an extracted link loses its self-heating.
      - Serious
      - Open: the drawn macro. The link stays a schematic cell with sw_et, drawn and checked as a

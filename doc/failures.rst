@@ -313,4 +313,31 @@ alone, whole against folded, taking a 50 uA step through 2 kohm (tt, schematic c
   in ngspice's transient fallback), and the error voided the sample, so trip_spread and both
   margin spreads had no value there (CI run of commit 2eb9d43). The transient searches of the
   same sample converged. Fix: the operating point is taken at 1075 ohm, the first step of the
-  fixed window that the search replaced, which every sample had passed in the earlier runs.
+  fixed window that the search replaced. Every sample then ran: the 80 spread samples at
+  ss_cold and ff_hot and the 40 offset samples at tt (`signoff sim`, the deck of commit
+  3ca06c5), with the spread rows within 0.5 ohm of the fixed-window search's.
+
+CI time
+-------
+
+The plan budgets 40 minutes for `.ci/run` on 8 cores, on the way to the specification's 30.
+Three runs of this work, each on a fresh clone with an empty HOME, missed it:
+
+- **46 minutes (commit 56c28a6).** Bench tops and KLU took the spec phase from 3358 s to
+  1720 s, but the fault stage took 1062 s. signoff gives each fault an equal share of -j, one
+  run at a time with ten faults on 8 cores, and the select_tenth_width_model fault reran the
+  whole model bench, transistor searches included, at five corners one after the other
+  (1059 s). Fix: the model_params bench (the model's own trips) for model_trip and its fault,
+  KLU in the model bench, MR0 and MR1 in their own trip_margin bench, searches centred on the
+  legs' balance point, and a read that ends 60 ns after done.
+- **43 minutes (commit 2eb9d43).** Spec 1662 s, faults 908 s. The fault stage then waited on
+  the two power-up faults, 30 runs each, one at a time, while the other eight had ended within
+  300 s. One spread sample also failed its operating point (above). Fix: signoff at four runs
+  a core, so that each fault runs three at once, and the margin read split into one run a mode,
+  so that no single run of 910 s is left to finish at a quarter of a core.
+- **42 minutes (commit 3ca06c5).** Spec 1979 s, faults 520 s. The fault stage fell by 388 s,
+  but the spec phase rose by 317 s: the five agreement runs, listed last, ran beside 27 others
+  and ended last. Now bench_top_agreement is listed first of the project's rows; no CI run of
+  that order is recorded here.
+
+The row ci-wall-time stays in signoff/pending with the best figure, 42 minutes.

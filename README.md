@@ -94,8 +94,8 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
   the decision, and the classical StrongARM gave 6.8 mV offset sigma over 40 samples on the
   whole read path against the 4 mV limit (offset bench, schematic, the first cut's latch). The
   input pair therefore drains straight into the NMOS regeneration pair, with equalise and reset
-  switches as planned (1.05 mV sigma on the extracted core with a 24u/0.5u pair, the CI run of
-  the results below).
+  switches as planned (0.89 mV sigma on the extracted core with a 24u/0.5u pair, the offset
+  bench on the bench top in the CI run of the results below).
 - **The decision reaches the SR latch through a decision stage, not inverters.** The first stage's
   winner stops at 0.6 to 0.85 V (schematic), so it drives only the gates of two NMOS pull-downs on
   nodes precharged while STROBE is low, held by weak cross-coupled PMOS keepers. The threshold is
@@ -135,7 +135,7 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
   (6.6 ohm), and the driver cut to its output device (1.8 ohm). dulfuse_bench therefore folds
   with the kit devices' own multiplier m, one equivalent bit for each kind of link, and holds
   the whole idle driver with the VDD-good detector: 181 schematic MOS against 517 for
-  dulfuse_analog, and bench_top_agreement {AGREE_RANGE} ohm ({RUN_NAME}).
+  dulfuse_analog, and bench_top_agreement 0.110 to 0.228 ohm at the five corners (the CI run of commit 3ca06c5).
 - **The fast VQPS ramp needs a second coupling.** The plan couples the driver's gate PG to
   VQPS. That alone left 122 uA in a link at ff_hot, because VBAD lagged the ramp, the enable
   shifter's output rose with VQPS and turned the hold off, and the reference path then drained
@@ -181,68 +181,69 @@ figures need.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 3383740, with an
-empty HOME, on 8 cores: 90 minutes in all (`signoff run signoff/dulfuse.toml`: spec 3358 s,
-446 CPU-minutes in the table below; faults 2026 s; `signoff run signoff/core.toml`: under a
-minute). Both configurations ended in SIGNOFF PASS: every row met, all nine faults of
-signoff/dulfuse.toml and the one of signoff/core.toml caught, and 54 unit tests passed. The run
-before it, on commit 1ca0154, did not sign off: the model bench stopped at fs_cold on a failed
-operating point, so the select_tenth_width_model fault could catch nothing (design failures,
-"Model bench at fs_cold" and "Model bench under the select fault"; fixed in commits 1e08bce and
-59ac075). Every other row had the same figure in both runs (their values.csv compared).
+The figures below come from one run of `.ci/run` on a fresh clone of commit 3ca06c5, with an
+empty HOME, on 8 cores: 42 minutes in all (`signoff run -j 32 signoff/dulfuse.toml`: spec
+1979 s, faults 520 s; `signoff run signoff/core.toml`: under a minute; 316 CPU-minutes of user
+time). Both configurations ended in SIGNOFF PASS: every row met, all ten faults of
+signoff/dulfuse.toml and the one of signoff/core.toml caught, and 62 unit tests passed. The
+commits after it change the order of the project's rows in signoff/dulfuse.toml and the
+documents only.
 
-CI aims at 30 minutes, and this run took three times that, because every read-path bench now
-simulates the column's hv devices, shifters and driver and the reference column beside the
-extracted core: an offset sample takes about twice as long as before the program path (121 s
-against 60 s, median). The program path's own rows take about 15 CPU-minutes (program
-and powerup), inside the plan's 25. Leaving the shifters and the driver out of a read bench saved
-only a fifth of a trip bench's time (trip at tt, 196 against 249 CPU-seconds, run by hand), so
-every bench keeps the whole column. doc/datasheet.rst holds every figure at each corner, the
-model's parameters, the trip spread with mismatch, the program path, the noise estimate and the
-plots.
+CI took 90 minutes at the program path's landing and 42 minutes here, against the plan's
+budget of 40 and the specification's aim of 30, so the pending row ci-wall-time stays open
+with this figure. Three runs on the way are in the design failures ("CI time"). The bench tops
+made a trip search step about 2.2 times cheaper (the trip bench at tt by hand, 169 s on the
+whole block against 77 s), and one offset sample at tt, timed by hand beside other runs, took
+135 s before (normal, MR0 and MR1 searches on the whole block) and 31 s after (the normal search
+on the bench top). The spec phase now does about 217 CPU-minutes of work against 446. What is left is set by the whole-circuit
+benches, the mismatch samples and the fault stage (see the time table). doc/datasheet.rst holds
+every figure at each corner, the model's parameters, the trip spread with mismatch, the program
+path, the noise estimate and the plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
-build/gds/dulfuse_core.gds with its wire capacitances, beside the schematic column (fuse cells,
-isolation, select and precharge devices, sink shifters, line estimates), the reference column,
-the program driver and the kit's buffers and flip-flop, which have no layout here. Because those cells are schematic, signoff's own table marks these rows "met on
-the schematic".
+build/gds/dulfuse_core.gds with its wire capacitances, beside schematic cells that have no
+layout here: the whole column (fuse cells, isolation, select and precharge devices, sink
+shifters, line estimates), the reference column, the program driver and the kit's buffers and
+flip-flop, or, on the bench top, the folded columns. Because those cells are schematic,
+signoff's own table marks these rows "met on the schematic".
 
 | row | limit | figure | where | netlist |
 |---|---|---|---|---|
 | read_typical | 0 bits | 0 | tt | extracted core, sequencer in d_cosim |
 | read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core, sequencer in d_cosim |
-| trip_resistance | 650 to 1500 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core |
-| trip_resistance_stretch | 800 to 1250 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core |
-| latch_offset_sigma | at most 4 mV | 1.05 | tt, 40 samples | extracted core |
-| latch_offset_sigma_stretch | at most 2.5 mV | 1.05 | tt, 40 samples | extracted core |
-| strobe_to_valid | at most 20 ns | 6.73 | ss_cold | extracted core |
+| trip_resistance | 650 to 1500 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
+| trip_resistance_stretch | 800 to 1250 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
+| latch_offset_sigma | at most 4 mV | 0.888 | tt, 40 samples | extracted core, bench top |
+| latch_offset_sigma_stretch | at most 2.5 mV | 0.888 | tt, 40 samples | extracted core, bench top |
+| strobe_to_valid | at most 20 ns | 6.73 | ss_cold | extracted core, bench columns |
 | supply_current | at most 320 uA | 215.2 | tt | extracted core |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
-| bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core |
-| model_trip_agreement | at most 10 % | 0.616 to 3.301 | worst sf_hot | model against extracted core |
+| bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core, bench columns |
+| model_trip_agreement | at most 10 % | 1.158 to 3.301 | worst sf_hot | model against extracted core, bench top |
 | logic_bench_failures | 0 checks | 0 | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
 | logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
 | flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
 | flow_setup_slack | at least 0 ns | 3.18 | slow corner, 5 % derate | routed sequencer |
 | flow_hold_slack | at least 0 ns | 0.116 | fast corner, 5 % derate | routed sequencer |
-| model_trip (project) | 650 to 1500 ohm | 907.0 to 1056.2 | ff_hot to ss_cold | model |
-| trip_others_open (project) | 650 to 1500 ohm | 888.6 to 1058.7 | ff_hot to ss_cold | extracted core |
-| trip_others_intact (project) | 650 to 1500 ohm | 917.7 to 1086.4 | ff_hot to ss_cold | extracted core |
-| decision_level (project) | at most 10 % | 0.075 worst | ff_hot vdd=1.32; every corner at 1.08 and 1.32 V | extracted core |
+| model_trip (project) | 650 to 1500 ohm | 907.0 to 1056.3 | ff_hot to ss_cold | model (model_params) |
+| trip_others_open (project) | 650 to 1500 ohm | 887.3 to 1058.7 | ff_hot to ss_cold | extracted core, bench columns |
+| trip_others_intact (project) | 650 to 1500 ohm | 917.7 to 1086.4 | ff_hot to ss_cold | extracted core, bench columns |
+| decision_level (project) | at most 10 % | 0.075 worst | ff_hot vdd=1.32; every corner at 1.08 and 1.32 V | extracted core, bench columns |
 | off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | 848.2 to 1167.8 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
-| trip_margin_low (project) | 300 to 650 ohm | 462.0 to 545.7 | ff_hot to ss_cold | extracted core |
-| trip_margin_high (project) | 1500 to 2800 ohm | 1827.2 to 2168.6 | ff_hot to ss_cold | extracted core |
-| trip_margin_low_spread (project) | 300 to 650 ohm | 394.1 to 619.4 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
-| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1754.7 to 2270.1 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core |
-| leg_capacitance_match (project) | at most 4 % | 2.12 worst | ff_hot; every corner, worst of the three modes | extracted core |
-| margin_read_errors (project) | 0 bits | 0 in each mode | tt | extracted core, sequencer in d_cosim |
-| model_margin_agreement (project) | at most 10 % | 1.230 to 6.563 | worst sf_hot | model against extracted core |
+| trip_spread (project) | 650 to 1500 ohm | 862.2 to 1163.7 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_margin_low (project) | 300 to 650 ohm | 461.8 to 545.6 | ff_hot to ss_cold | extracted core, bench top |
+| trip_margin_high (project) | 1500 to 2800 ohm | 1827.1 to 2168.3 | ff_hot to ss_cold | extracted core, bench top |
+| trip_margin_low_spread (project) | 300 to 650 ohm | 404.6 to 613.0 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1768.4 to 2270.7 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| leg_capacitance_match (project) | at most 4 % | 2.12 worst | ff_hot; every corner, worst of the three modes | extracted core, bench columns |
+| margin_read_errors (project) | 0 bits | 0 in each mode | tt, one run a mode | extracted core, sequencer in d_cosim |
+| model_margin_agreement (project) | at most 10 % | 2.034 to 6.562 | worst sf_hot | model against extracted core, bench top |
+| bench_top_agreement (project) | at most 1 ohm | 0.110 to 0.228 | worst sf_hot, MR1; every corner, worst of the three modes | extracted core, whole block against bench top |
 | read_time (project) | at most 2.3 us | 2.1587 in all 10 runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
 | prog_current (project) | 6.8 to 9.2 mA | 7.025 to 8.893 | ss_cold temp=-40 vqps=3.15 to ff_hot temp=85 vqps=3.45; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | extracted core, schematic column and driver |
 | prog_unselected (project) | at most 10 uA | 0.311 worst | ff_hot temp=85 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
 | prog_lv_stress (project) | at most 1.452 V | 1.331 worst | ff_hot temp=-40 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
-| prog_powerup (project) | at most 10 uA | 1.796 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways | extracted core, schematic column and driver |
+| prog_powerup (project) | at most 10 uA | 1.803 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled | extracted core, schematic column and driver |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
 
 | check | result |
@@ -252,46 +253,61 @@ the schematic".
 | area of the core | 10604 um2, reported and not bound |
 | area of the sequencer | 4462 um2 of cells (246), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance (300.7 ohm, the bottom of the trip bench's search, at every corner) |
-| fault select_tenth_width_model (same patch) | caught by model_trip (-274.4, 87.2, 56.1, -457.1 and -29.1 ohm at ss_cold, tt, ff_hot, sf_hot and fs_cold, every one outside) |
+| fault select_tenth_width_model (same patch) | caught by model_trip in the model_params bench (-275.9, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt, ff_hot, sf_hot and fs_cold, every one outside) |
 | fault ref_half_width | caught by trip_resistance (1824.7 to 2166.1 ohm at the five corners, every one outside) |
 | fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
-| fault mr1_tap_at_six | caught by trip_margin_high (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
+| fault mr1_tap_at_six | caught by trip_margin_high in the trip_margin bench (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
 | fault mode_swapped | caught by logic_bench_failures (7929 failed checks) |
 | fault cascode_gate_vqps | caught by prog_lv_stress (1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)) |
-| fault shifter_no_default | caught by prog_powerup (215.1 to 407.2 uA in all 30 runs, every one outside) |
+| fault shifter_no_default | caught by prog_powerup (205.4 to 434.7 uA in all 30 runs, every one outside) |
+| fault ramp_coupling_removed | caught by prog_powerup (30.1 to 427.5 uA in all 30 runs, every one outside: 80.4 to 110.0 at tt, 370.8 to 427.5 at ff_hot, 30.1 to 52.6 at fs_cold) |
 | fault sink_shifter_vdd | caught by prog_current (1.46 to 6.61 mA, below 6.8 mA in all 20 runs) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 54 passed |
+| unit tests | 62 passed |
 
-Time per run in that CI run, from the times of each run folder's files (one thread a ngspice
-run, 8 at once; the flow uses two):
+Time per run, from the times of each run folder's files, in the CI run of commit 2eb9d43: the
+same benches as above but the margin read (then three reads in one run) and the balance point
+of the mismatch searches, with signoff at one run a core, so that a run's time is its CPU
+time. The run at four runs a core stretches each run's wall time, so its folders do not give
+CPU time.
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
-| offset (one sample: normal, MR0 and MR1 searches) | 120 | 121 s | 156 s | 14518 s |
-| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 429 s | 559 s | 5033 s |
-| model (block runs, three mode trip searches) | 5 | 236 s | 397 s | 1371 s |
-| trip_others | 5 | 195 s | 416 s | 1329 s |
-| delay (decision_level and strobe_to_valid) | 11 | 96 s | 162 s | 1300 s |
-| margin_read (three whole reads) | 1 | 1092 s | 1092 s | 1092 s |
-| trip (three modes, VQPS at 0 V, R_on) | 5 | 150 s | 163 s | 752 s |
-| powerup (one sample: two orders, two forced states) | 30 | 23 s | 28 s | 689 s |
-| startup | 5 | 50 s | 160 s | 375 s |
-| program (10 us pulse, 4 combinations a corner) | 20 | 9 s | 13 s | 191 s |
-| flow (ORFS and timing) | 1 | 66 s | 66 s | 66 s |
-| legcap | 5 | 10 s | 18 s | 61 s |
-| bias_loop, logic, offstate | 16 | | 1 s | 9 s |
-| all of the spec phase | | | | 26785 s (446 CPU-minutes) |
+| spread (one sample: normal, MR0 and MR1 searches, bench top) | 80 | 48 s | 155 s | 4032 s |
+| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 329 s | 345 s | 3637 s |
+| agreement (three whole-block searches, both tops) | 5 | 188 s | 194 s | 920 s |
+| margin_read (three whole reads in one run; one read a run now, 273 to 290 s each by hand) | 1 | 910 s | 910 s | 910 s |
+| powerup (one sample: two orders, two forced states, two fast ramps) | 30 | 27 s | 30 s | about 810 s |
+| offset (one sample: normal search and the offset, bench top) | 40 | 17 s | 21 s | 699 s |
+| delay (decision_level and strobe_to_valid) | 11 | 47 s | 54 s | 518 s |
+| model (block runs, three mode trip searches) | 5 | 80 s | 86 s | 403 s |
+| trip_others | 5 | 50 s | 59 s | 258 s |
+| model_params (block runs and the model's trips) | 5 | 42 s | 46 s | 207 s |
+| trip (normal, VQPS at 0 V, R_on) | 5 | 39 s | 41 s | 191 s |
+| trip_margin (MR0 and MR1, R_on) | 5 | 29 s | 34 s | 147 s |
+| program (10 us pulse, 4 combinations a corner) | 20 | 7 s | 7 s | 135 s |
+| startup | 5 | 18 s | 19 s | 85 s |
+| flow (ORFS and timing) | 1 | 81 s | 81 s | 81 s |
+| legcap | 5 | 6 s | 9 s | 35 s |
+| bias_loop, logic, offstate | 16 | | 1 s | 11 s |
+| all of the spec phase | | | | about 13000 s (217 CPU-minutes) |
 
-The offset bench was profiled before the margin rows went in: a sample's time was almost all
-matrix factoring of its 38 ns transients. KLU and a step limit halved it (0.5 ns; 0.25 ns now,
-after two ff_hot samples stopped at 0.5 ns), which paid for most of the two margin searches
-that each sample now adds. The margin_read run is the longest single run. In the fault stage the
-faults run side by side, and its 2026 s are those of select_tenth_width_model (2024 s), which
-reruns the model bench at the five corners: 487 to 1081 s a corner under the fault, against 397 s
-at most in the spec phase. The next longest are mr1_tap_at_six (1237 s) and select_tenth_width
-(1212 s).
+The wall time of the three CI runs of this work:
+
+| run | signoff -j | spec phase | fault stage | .ci/run |
+|---|---|---|---|---|
+| commit 56c28a6: bench tops, KLU | 8 | 1720 s | 1062 s (select_tenth_width_model 1059 s) | 46 minutes, SIGNOFF PASS |
+| commit 2eb9d43: centred windows, model_params, trip_margin | 8 | 1662 s | 908 s (the two power-up faults, 30 runs each one at a time) | 43 minutes, SIGNOFF FAIL (one spread sample, design failures) |
+| commit 3ca06c5: one margin read a mode, four runs a core | 32 | 1979 s | 520 s | 42 minutes, SIGNOFF PASS |
+
+At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
+listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
+and ended last. The project's rows now list bench_top_agreement first. Against the plan's
+budget, the whole-circuit benches take about 92 CPU-minutes (read 61, margin read 15, power-up
+14, program 2; budget about 120), the trip searches and mismatch samples about 114 (spread,
+offset, agreement, the two model benches and the three trip benches; budget 110),
+and the fault stage 9 minutes of wall time (budget 8).
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
@@ -333,13 +349,19 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
 the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
-such row now. It holds two rows of the project's own: CI's wall time, 90 minutes against the
-specification's aim of 30 (see Results), and a trap of ngspice met by the power-up bench that
-the kit notes, a document outside the project, do not name.
+such row now. It holds one row of the project's own: CI's wall time, 42 minutes against the
+specification's aim of 30 (see Results).
+
+`make test` runs signoff with four runs a core (-j 32 on 8 cores, JOBS in the Makefile).
+signoff splits -j evenly among the planted faults of a configuration and does not hand a
+finished fault's share to another, so at one run a core each of the ten faults ran one run at a
+time, and the two power-up faults (30 runs each) took 908 s while the other eight had ended
+within 300 s (CI run of commit 2eb9d43). Every run is one ngspice thread, so in the spec phase
+the runs only share the cores.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows with the program path's, and the reference-width, select-width, capture-edge, MR1-tap, swapped-mode, cascode-gate, shifter-default and sink-shifter-supply faults; the core is listed with its layout, so its benches simulate the extraction |
+| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows with the program path's and the bench top's, and the reference-width, select-width, capture-edge, MR1-tap, swapped-mode, cascode-gate, shifter-default, sink-shifter-supply and fast-ramp-coupling faults; the core is listed with its layout, so its benches simulate the extraction |
 | signoff/core.toml | analog | the core alone: DRC, LVS, extraction, the off-state row and the missing-contact fault |
 
 ## Building and running
@@ -348,7 +370,7 @@ the kit notes, a document outside the project, do not name.
 |---|---|
 | `make all` | makes build/venv, types out the column and top-level netlists and checks them against the committed copies, builds the d_cosim library of the sequencer (build/cosim) and draws the core (build/gds/dulfuse_core.gds) |
 | `make read` | the whole read at typical, on the extracted core: `signoff sim signoff/dulfuse.toml read --corner tt` |
-| `make test` | `make all`, then `signoff run` on every configuration in signoff/, our rule checks on the core's GDS, the unit tests (pytest), and signoff/pending |
+| `make test` | `make all`, then `signoff run` on every configuration in signoff/ at four runs a core, our rule checks on the core's GDS, the unit tests (pytest), and signoff/pending |
 | `make crossings` | the shortest bench of each block at twelve corner crossings, on the schematic, outside CI (doc/crossings.rst) |
 | `make plots` | the layout picture and the datasheet's curves in doc/plots/, the curves from the spec folder of a whole `signoff run` (RUN, default build/signoff/dulfuse/spec); installs matplotlib into build/venv |
 | `make noise` | the latch's input-referred noise at tt on the extracted core, an estimate from .noise (benches/noise.toml, outside CI) |
@@ -362,9 +384,9 @@ One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file. The columns, the reference column and the top levels (dulfuse_column, dulfuse_analog and their variants: the margin read's intact link and 700, 1600 and 3000 ohm fuses, the program bench's with bit 7 self-heating, and the other fifteen open or intact) are typed out by gen_netlists.py; the other blocks are written by hand |
+| circuits/ | one block a file. The columns, the reference column and the top levels (dulfuse_column, dulfuse_analog and their variants: the margin read's intact link and 700, 1600 and 3000 ohm fuses, the program bench's with bit 7 self-heating, and the other fifteen open or intact) and the bench top (dulfuse_bench, dulfuse_column_bench and its open and intact variants, dulfuse_refcolumn_bench) are typed out by gen_netlists.py; the other blocks are written by hand |
 | layout/ | core.py, the layout script of the core, and rules.py, our own measure of two kit rules |
-| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml, compliance.toml) |
+| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv; with --model-only it is the model_params bench), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml, compliance.toml) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the read path |
 | tb/ | the sequencer's self-checking testbench around the model, its reset test, and their runner |
