@@ -337,7 +337,10 @@ Three runs of this work, each on a fresh clone with an empty HOME, missed it:
   so that no single run of 910 s is left to finish at a quarter of a core.
 - **42 minutes (commit 3ca06c5).** Spec 1979 s, faults 520 s. The fault stage fell by 388 s,
   but the spec phase rose by 317 s: the five agreement runs, listed last, ran beside 27 others
-  and ended last. Now bench_top_agreement is listed first of the project's rows; no CI run of
-  that order is recorded here.
+  and ended last. bench_top_agreement is now listed first of the project's rows, but a fourth
+  run (commit b10f2dd) took 1996 s for the spec phase all the same: at four runs a core every
+  run, the eleven whole reads listed first among them, stretches to about four times its CPU
+  time, and the phase does about 5 % more work than at one run a core (316 against 303
+  CPU-minutes of user time for the whole of CI).
 
 The row ci-wall-time stays in signoff/pending with the best figure, 42 minutes.

@@ -186,8 +186,9 @@ empty HOME, on 8 cores: 42 minutes in all (`signoff run -j 32 signoff/dulfuse.to
 1979 s, faults 520 s; `signoff run signoff/core.toml`: under a minute; 316 CPU-minutes of user
 time). Both configurations ended in SIGNOFF PASS: every row met, all ten faults of
 signoff/dulfuse.toml and the one of signoff/core.toml caught, and 62 unit tests passed. The
-commits after it change the order of the project's rows in signoff/dulfuse.toml and the
-documents only.
+commits after it change the order of the project's rows in signoff/dulfuse.toml, two comments
+of the generated bench top with the generator's code that types them, and the documents. A
+run of the reordered rows (commit b10f2dd) took 1996 s for its spec phase, 17 s more.
 
 CI took 90 minutes at the program path's landing and 42 minutes here, against the plan's
 budget of 40 and the specification's aim of 30, so the pending row ci-wall-time stays open
@@ -303,7 +304,9 @@ The wall time of the three CI runs of this work:
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
-and ended last. The project's rows now list bench_top_agreement first. Against the plan's
+and ended last. Listing bench_top_agreement first of the project's rows did not shorten the
+phase (1996 s, commit b10f2dd), because every run, the whole reads listed first among them,
+stretches to about four times its CPU time. Against the plan's
 budget, the whole-circuit benches take about 92 CPU-minutes (read 61, margin read 15, power-up
 14, program 2; budget about 120), the trip searches and mismatch samples about 114 (spread,
 offset, agreement, the two model benches and the three trip benches; budget 110),
