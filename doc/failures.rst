@@ -341,6 +341,7 @@ Three runs of this work, each on a fresh clone with an empty HOME, missed it:
   run (commit b10f2dd) took 1996 s for the spec phase all the same: at four runs a core every
   run, the eleven whole reads listed first among them, stretches to about four times its CPU
   time, and the phase does about 5 % more work than at one run a core (316 against 303
-  CPU-minutes of user time for the whole of CI).
+  CPU-minutes of user time for the whole of CI). Its faults took 480 s, and .ci/run 41 minutes
+  59 seconds.
 
 The row ci-wall-time stays in signoff/pending with the best figure, 42 minutes.

@@ -188,7 +188,8 @@ time). Both configurations ended in SIGNOFF PASS: every row met, all ten faults 
 signoff/dulfuse.toml and the one of signoff/core.toml caught, and 62 unit tests passed. The
 commits after it change the order of the project's rows in signoff/dulfuse.toml, two comments
 of the generated bench top with the generator's code that types them, and the documents. A
-run of the reordered rows (commit b10f2dd) took 1996 s for its spec phase, 17 s more.
+run of the reordered rows (commit b10f2dd) took 1996 s for its spec phase and 480 s for the
+fault stage, 41 minutes 59 seconds in all, with both configurations in SIGNOFF PASS.
 
 CI took 90 minutes at the program path's landing and 42 minutes here, against the plan's
 budget of 40 and the specification's aim of 30, so the pending row ci-wall-time stays open
@@ -301,6 +302,7 @@ The wall time of the three CI runs of this work:
 | commit 56c28a6: bench tops, KLU | 8 | 1720 s | 1062 s (select_tenth_width_model 1059 s) | 46 minutes, SIGNOFF PASS |
 | commit 2eb9d43: centred windows, model_params, trip_margin | 8 | 1662 s | 908 s (the two power-up faults, 30 runs each one at a time) | 43 minutes, SIGNOFF FAIL (one spread sample, design failures) |
 | commit 3ca06c5: one margin read a mode, four runs a core | 32 | 1979 s | 520 s | 42 minutes, SIGNOFF PASS |
+| commit b10f2dd: bench_top_agreement listed first | 32 | 1996 s | 480 s | 42 minutes (41 min 59 s), SIGNOFF PASS, 62 unit tests |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
