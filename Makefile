@@ -68,8 +68,9 @@ read: cosim gds
 # Sign-off of every configuration, the unit tests and our own rule checks, then the open items.
 # signoff gives each planted fault an equal share of -j and never hands a finished fault's
 # share to another, so with ten faults and -j at the core count the two power-up faults ran
-# their 30 runs one at a time for 870 s while six cores idled. Four runs a core give each
-# fault three at once; every run is one ngspice thread, so the spec phase only shares the cores.
+# their 30 runs one at a time and held the fault stage to 908 s while six cores idled. Four
+# runs a core give each fault three at once (480 to 520 s), but the spec phase, whose runs then
+# share the cores, took about 330 s longer.
 JOBS ?= $(shell echo $$(( $$(nproc) * 4 )))
 
 test: all
