@@ -14,6 +14,8 @@ Dulfuse strobe to valid bit, blown then intact fuse
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
 * KLU took the run at ss_cold from 84 to 40 s with both figures the same.
+* A 1 ns step limit in place of the 0.1 ns print step halved the run at tt; strobe_to_valid
+* moved by 7 ps (4.838 to 4.831 ns) and decision_level not at all.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -66,7 +68,7 @@ xshadow q qn clk bit vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 save v(strobe) v(bit) v(xcore.xlatch.set_b) v(xcore.xlatch.clr_b)
-tran 0.1n 0.84u
+tran 0.1n 0.84u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata delay.txt v(strobe) v(bit) v(xcore.xlatch.set_b) v(xcore.xlatch.clr_b)

@@ -18,6 +18,7 @@ Dulfuse margin read: one whole read in the mode read_mode, sequencer in d_cosim
 * 1092 s in CI to 775 s beside other runs, with no read error either way.
 .param read_mode=0
 .param mode_high={floor(read_mode / 2)} mode_low={read_mode - 2 * floor(read_mode / 2)}
+* A 2 ns step limit, as in the read.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -103,7 +104,7 @@ xwbit bit 0 cparasitic c=200f
 
 .control
 save v(vdd) v(done) v(mode1) v(mode0) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
-tran 0.1n 2.3u
+tran 0.1n 2.3u 0 2n
 
 * DATA AT DONE
 * data is final one cycle before done rises. A level left at -1 means the read never ended.

@@ -16,6 +16,8 @@ Dulfuse whole read: analog path on transistors, sequencer in d_cosim
 .param vdd=1.2 vref=0.25 vqps=3.3
 * KLU and saving only the nodes that the figures need took the run at tt from 473 to 336 s
 * with every figure the same. The run ends 60 ns after done, which rises 2.24 us in.
+* With no step limit given, ngspice held every step to the 0.1 ns print step. A 2 ns limit
+* took the run at tt to about half, with the same bits, read time and supply current to 0.01 uA.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -102,7 +104,7 @@ xwbit bit 0 cparasitic c=200f
 
 .control
 save i(vdd) v(start) v(sel0) v(done) v(err) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15)
-tran 0.1n 2.3u
+tran 0.1n 2.3u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata read_wave.txt i(vdd) v(start) v(sel0) v(done)

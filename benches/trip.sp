@@ -19,6 +19,8 @@ Dulfuse trip resistance in normal mode: bisection on the selected fuse
 * searches ended where the default solver's did, so every step decided alike. At 0.5 ns the
 * ff_hot runs of two planted faults stopped on PRE's edge (timestep too small); at 0.25 ns,
 * the limit now, they did not.
+* Each search step alters the swept link in place: a reset re-reads the whole deck, about a
+* third of a step at tt, and would also undo any alter made before it.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -56,6 +58,7 @@ save v(bit) v(vdd) v(xdut.fs) v(xdut.pl) v(xdut.xcolumn.xbit1.d) v(xdut.ref) v(x
 let lo = 0
 let hi = 0
 let mid = 0
+let r_fold = 0
 let step = 0
 let steps = 0
 let pass = 0
@@ -73,8 +76,9 @@ let hi = 3000
 let step = 0
 while step < 11
   let mid = (lo + hi) / 2
-  alterparam rtest = $&mid
-  reset
+  alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
+  let r_fold = mid / 7
+  alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
   tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
@@ -108,8 +112,9 @@ let hi = r_trip + 40
 let step = 0
 while step < 6
   let mid = (lo + hi) / 2
-  alterparam rtest = $&mid
-  reset
+  alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
+  let r_fold = mid / 7
+  alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
   tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
