@@ -83,6 +83,24 @@ Benches
   bench's MR1 search (select_tenth_width_model), so they caught nothing. Fix: every search deck
   (offset, margin offset, trip and the model bench's) steps at 0.25 ns at most; each of those
   runs, repeated so, ran to its end.
+- **The trip with VQPS at 0 V ran at the corner's VQPS.** The trip bench set VQPS to 0 V with
+  ``alter`` and then searched with ``alterparam`` and ``reset`` at each step, and a reset
+  re-reads the deck, which undoes every ``alter`` made before it (a two-resistor deck at hand
+  showed it). So the datasheet's "VQPS at 0 V" trips up to commit b42195e were a second search
+  at the corner's VQPS: at tt 1001.3 ohm against 1000.7, each within its search step of the
+  other. Fix: every search step alters the swept link in place (``alter @r...[resistance]``)
+  and no reset follows the ``alter`` of VQPS. The trip at tt with VQPS at 0 V is now 1000.1
+  ohm (signoff sim, tt). The same change took a trip bench run at tt from 46.8 to 34.7 s, since
+  a reset re-reads the whole deck; every other search, offset and agreement figure at tt and
+  two spread samples at ss_cold came out as before to the printed digits.
+- **Whole reads at the print step.** The read, margin read and delay decks gave no step limit,
+  and ngspice then holds every step to the print step, 0.1 ns, through 2.3 us of mostly quiet
+  circuit. Fix: a 2 ns limit in the read and the margin read and 1 ns in the delay bench. A
+  read at tt took 365 CPU-seconds with no limit, 196 with 1 ns and 157 with 3 ns (signoff sim,
+  each beside six to eight other runs), and every one gave the same bits, read time and supply
+  current to 0.01 uA. With 2 ns the read at ss_cold and the margin read at tt read every bit as
+  the CI run of b10f2dd did, and the read time was the same. strobe_to_valid at tt moved by 7
+  ps (4.838 to 4.831 ns).
 
 Latch
 -----
