@@ -18,8 +18,6 @@ Dulfuse bench top against the whole block: leg difference at the whole block's t
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
 .param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
-* Each search step alters the swept link in place: a reset re-reads the whole deck, about a
-* third of a step at tt, and would also undo any alter made before it.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -69,7 +67,6 @@ save v(vdd) v(bit_whole) v(xwhole.fs) v(xwhole.ref) v(xwhole.pl) v(xwhole.xcolum
 let lo = 0
 let hi = 0
 let mid = 0
-let r_fold = 0
 let step = 0
 let steps = 0
 let pass = 0
@@ -125,17 +122,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xwhole.xcolumn.xbit1.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit3.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit5.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit7.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit9.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit11.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit13.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit15.rlink[resistance] = $&mid
-    alter @r.xbench.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xbench.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit_whole)) - 1
     if v(bit_whole)[last] > 0.5 * v(vdd)[last]
@@ -162,17 +150,8 @@ print r_trip
 
 * Both tops at that fuse, just before the strobe: the leg difference over each top's own
 * link current, in ohm.
-alter @r.xwhole.xcolumn.xbit1.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit3.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit5.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit7.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit9.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit11.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit13.rlink[resistance] = $&r_trip
-alter @r.xwhole.xcolumn.xbit15.rlink[resistance] = $&r_trip
-alter @r.xbench.xcolumn.xbit1.rlink[resistance] = $&r_trip
-let r_fold = r_trip / 7
-alter @r.xbench.xcolumn.rflink1[resistance] = $&r_fold
+alterparam rtest = $&r_trip
+reset
 tran 0.2n 24n 0 0.25n
 let last = length(v(bit_whole)) - 1
 let i_whole = (v(xwhole.pl)[last] - v(xwhole.xcolumn.xbit1.d)[last]) / r_trip
@@ -209,17 +188,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xwhole.xcolumn.xbit1.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit3.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit5.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit7.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit9.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit11.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit13.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit15.rlink[resistance] = $&mid
-    alter @r.xbench.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xbench.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit_whole)) - 1
     if v(bit_whole)[last] > 0.5 * v(vdd)[last]
@@ -244,17 +214,8 @@ end
 let r_trip_low = (lo + hi) / 2
 print r_trip_low
 
-alter @r.xwhole.xcolumn.xbit1.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit3.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit5.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit7.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit9.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit11.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit13.rlink[resistance] = $&r_trip_low
-alter @r.xwhole.xcolumn.xbit15.rlink[resistance] = $&r_trip_low
-alter @r.xbench.xcolumn.xbit1.rlink[resistance] = $&r_trip_low
-let r_fold = r_trip_low / 7
-alter @r.xbench.xcolumn.rflink1[resistance] = $&r_fold
+alterparam rtest = $&r_trip_low
+reset
 tran 0.2n 24n 0 0.25n
 let last = length(v(bit_whole)) - 1
 let i_whole = (v(xwhole.pl)[last] - v(xwhole.xcolumn.xbit1.d)[last]) / r_trip_low
@@ -291,17 +252,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xwhole.xcolumn.xbit1.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit3.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit5.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit7.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit9.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit11.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit13.rlink[resistance] = $&mid
-    alter @r.xwhole.xcolumn.xbit15.rlink[resistance] = $&mid
-    alter @r.xbench.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xbench.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit_whole)) - 1
     if v(bit_whole)[last] > 0.5 * v(vdd)[last]
@@ -326,17 +278,8 @@ end
 let r_trip_high = (lo + hi) / 2
 print r_trip_high
 
-alter @r.xwhole.xcolumn.xbit1.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit3.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit5.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit7.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit9.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit11.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit13.rlink[resistance] = $&r_trip_high
-alter @r.xwhole.xcolumn.xbit15.rlink[resistance] = $&r_trip_high
-alter @r.xbench.xcolumn.xbit1.rlink[resistance] = $&r_trip_high
-let r_fold = r_trip_high / 7
-alter @r.xbench.xcolumn.rflink1[resistance] = $&r_fold
+alterparam rtest = $&r_trip_high
+reset
 tran 0.2n 24n 0 0.25n
 let last = length(v(bit_whole)) - 1
 let i_whole = (v(xwhole.pl)[last] - v(xwhole.xcolumn.xbit1.d)[last]) / r_trip_high

@@ -386,15 +386,13 @@ xwbit bit 0 cparasitic c=200f
 xshadow q qn 0 bit vdd vdd 0 sg13g2_dfrbp_1
 .control
 save v(bit) v(vdd)
-let r_fold = 0
 let low = {low}
 let high = {high}
 let step = 0
 while step < {steps}
   let middle = (low + high) / 2
-  alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&middle
-  let r_fold = middle / 7
-  alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+  alterparam rtest = $&middle
+  reset
   tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]

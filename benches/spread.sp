@@ -18,8 +18,6 @@ Dulfuse trip in normal mode, MR0 and MR1, one mismatch sample
 * ss_cold, extracted core, every search ended where the default solver's did, and vos
 * moved by under 1 nV. At 0.5 ns two ff_hot samples stopped on PRE's edge (timestep too
 * small), with KLU or without, so the limit is 0.25 ns, about a fifth slower.
-* Each search step alters the swept link in place: a reset re-reads the whole deck, about a
-* third of a step at tt, and would also undo any alter made before it.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -57,7 +55,6 @@ save v(bit) v(vdd) v(xdut.fs) v(xdut.ref) v(xdut.pl) v(xdut.xcolumn.xbit1.d)
 let lo = 0
 let hi = 0
 let mid = 0
-let r_fold = 0
 let step = 0
 let steps = 0
 let pass = 0
@@ -101,9 +98,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
@@ -155,9 +151,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
@@ -207,9 +202,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]

@@ -14,18 +14,19 @@ Dulfuse trip resistance in normal mode: bisection on the selected fuse
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
-.param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
+.param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0 vqps_on=1
 * KLU and a 0.5 ns step limit cut a search step to a third. At tt on the schematic all three
 * searches ended where the default solver's did, so every step decided alike. At 0.5 ns the
 * ff_hot runs of two planted faults stopped on PRE's edge (timestep too small); at 0.25 ns,
 * the limit now, they did not.
-* Each search step alters the swept link in place: a reset re-reads the whole deck, about a
-* third of a step at tt, and would also undo any alter made before it.
+* Each step sets the link with alterparam and a reset, which re-reads the deck and undoes any
+* alter made before it, so VQPS is switched off through vqps_on. Links altered in place
+* instead left an operating point at ss_cold that no fallback solved (design failures).
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
-vqps vqps 0 {vqps}
+vqps vqps 0 {vqps * vqps_on}
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
@@ -58,7 +59,6 @@ save v(bit) v(vdd) v(xdut.fs) v(xdut.pl) v(xdut.xcolumn.xbit1.d) v(xdut.ref) v(x
 let lo = 0
 let hi = 0
 let mid = 0
-let r_fold = 0
 let step = 0
 let steps = 0
 let pass = 0
@@ -68,7 +68,6 @@ let i_leg = 0
 let r_on_iso = 0
 let r_on_iso_rep = 0
 let r_trip_vqps0 = 0
-let vqps_level = 0
 
 * NORMAL MODE
 let lo = 300
@@ -76,9 +75,8 @@ let hi = 3000
 let step = 0
 while step < 11
   let mid = (lo + hi) / 2
-  alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-  let r_fold = mid / 7
-  alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+  alterparam rtest = $&mid
+  reset
   tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
@@ -105,16 +103,14 @@ print r_on_iso r_on_iso_rep
 * The off program driver leaks into PL while VQPS is up, and PL's junctions change with
 * it, so the normal trip is found again with the program supply down, in a window of
 * 80 ohm about the trip.
-let vqps_level = v(vqps)
-alter vqps dc = 0
+alterparam vqps_on = 0
 let lo = r_trip - 40
 let hi = r_trip + 40
 let step = 0
 while step < 6
   let mid = (lo + hi) / 2
-  alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-  let r_fold = mid / 7
-  alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+  alterparam rtest = $&mid
+  reset
   tran 0.2n 38n 0 0.25n
   let last = length(v(bit)) - 1
   if v(bit)[last] > 0.5 * v(vdd)[last]
@@ -126,6 +122,5 @@ while step < 6
 end
 let r_trip_vqps0 = (lo + hi) / 2
 print r_trip_vqps0
-alter vqps dc = $&vqps_level
 .endc
 .end

@@ -16,8 +16,6 @@ Dulfuse trip resistance in MR0 and MR1: bisection on the selected fuse
 .param vdd=1.2 vref=0.25 vqps=3.3
 .param rtest=1k tap_lo=1 tap_nom=0 tap_hi=0
 * KLU and a 0.25 ns step limit, as in the trip bench.
-* Each search step alters the swept link in place: a reset re-reads the whole deck, about a
-* third of a step at tt, and would also undo any alter made before it.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -55,7 +53,6 @@ save v(bit) v(vdd) v(xdut.fs) v(xdut.pl) v(xdut.xcolumn.xbit1.d) v(xdut.ref) v(x
 let lo = 0
 let hi = 0
 let mid = 0
-let r_fold = 0
 let step = 0
 let steps = 0
 let pass = 0
@@ -99,9 +96,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]
@@ -161,9 +157,8 @@ while pass < 2
   let step = 0
   while step < steps
     let mid = (lo + hi) / 2
-    alter @r.xdut.xcolumn.xbit1.rlink[resistance] = $&mid
-    let r_fold = mid / 7
-    alter @r.xdut.xcolumn.rflink1[resistance] = $&r_fold
+    alterparam rtest = $&mid
+    reset
     tran 0.2n 38n 0 0.25n
     let last = length(v(bit)) - 1
     if v(bit)[last] > 0.5 * v(vdd)[last]

@@ -17,8 +17,6 @@ Dulfuse trip resistance with the other fifteen fuses open, and all intact
 .param rtest_open=1k rtest_intact=1k
 * KLU and a 0.25 ns step limit, as in the trip bench, where 0.5 ns stopped two ff_hot runs
 * on PRE's edge. At tt both searches ended where the default solver's did.
-* Each search step alters the swept link in place: a reset re-reads the whole deck, about a
-* third of a step at tt, and would also undo any alter made before it.
 .options method=gear reltol=1e-4 klu
 
 * SUPPLIES AND REFERENCE
@@ -68,8 +66,6 @@ xwref_intact ref_intact 0 cparasitic c=5f
 xwbit_intact bit_intact 0 cparasitic c=200f
 
 .control
-let mid_open = 0
-let mid_intact = 0
 let lo_open = 300
 let hi_open = 3000
 let lo_intact = 300
@@ -78,8 +74,9 @@ let step = 0
 while step < 11
   let mid_open = (lo_open + hi_open) / 2
   let mid_intact = (lo_intact + hi_intact) / 2
-  alter @r.xcolumn_open.xbit0.rlink[resistance] = $&mid_open
-  alter @r.xcolumn_intact.xbit0.rlink[resistance] = $&mid_intact
+  alterparam rtest_open = $&mid_open
+  alterparam rtest_intact = $&mid_intact
+  reset
   tran 0.2n 38n 0 0.25n
   let last = length(v(bit_open)) - 1
   if v(bit_open)[last] > 0.5 * v(VDD)[last]

@@ -88,11 +88,24 @@ Benches
   re-reads the deck, which undoes every ``alter`` made before it (a two-resistor deck at hand
   showed it). So the datasheet's "VQPS at 0 V" trips up to commit b42195e were a second search
   at the corner's VQPS: at tt 1001.3 ohm against 1000.7, each within its search step of the
-  other. Fix: every search step alters the swept link in place (``alter @r...[resistance]``)
-  and no reset follows the ``alter`` of VQPS. The trip at tt with VQPS at 0 V is now 1000.1
-  ohm (signoff sim, tt). The same change took a trip bench run at tt from 46.8 to 34.7 s, since
-  a reset re-reads the whole deck; every other search, offset and agreement figure at tt and
-  two spread samples at ss_cold came out as before to the printed digits.
+  other. Fix: the VQPS source is ``{vqps * vqps_on}``, and the search with VQPS down sets
+  vqps_on to 0 with ``alterparam``, which a reset keeps. The trips with VQPS at 0 V are now
+  1000.1, 1087.1, 917.0, 1004.0 and 1001.3 ohm at tt, ss_cold, ff_hot, sf_hot and fs_cold
+  (signoff sim, the deck of this fix).
+- **Links altered in place lost an operating point at ss_cold.** To save the reset at each
+  search step (a trip bench run at tt took 34.7 s against 46.8 s), the steps altered the swept
+  link and its folded copies in place (commit 56fe5e3). At tt every search, offset and
+  agreement figure came out as before, but in the CI run of that commit the MR0 search of the
+  trip_margin bench at ss_cold lost the operating point of its step at 552.4 ohm (gmin and
+  source stepping failed, then "timestep too small" in the transient fallback), so
+  trip_margin_low and trip_margin_high had no value there and the fault mr1_tap_at_six could
+  not be judged. The same step also failed with a reset before the alter, and passed with
+  ``alterparam`` and a reset, so the operating point at ss_cold turns on the last bits of the
+  resistor values, not on the state that the previous step left. Fix: the searches are back to
+  ``alterparam`` and ``reset``, the form that every CI run before that commit solved at each
+  corner; the trip_margin bench at ss_cold then gave 545.6 and 2168.3 ohm, as in the CI run of
+  b10f2dd. The operating point at ss_cold stays a weak spot: one step of each of the trip and
+  trip_margin runs there still needs ngspice's transient fallback.
 - **Whole reads at the print step.** The read, margin read and delay decks gave no step limit,
   and ngspice then holds every step to the print step, 0.1 ns, through 2.3 us of mostly quiet
   circuit. Fix: a 2 ns limit in the read and the margin read and 1 ns in the delay bench. A
