@@ -315,7 +315,10 @@ Every figure in this section comes from one run of `.ci/run` on a fresh clone of
 3ca06c5, with an empty HOME, on 8 cores (42 minutes), unless a line says otherwise. Both
 configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
 plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
-RUN=...`).
+RUN=...`). The CI run of commit 12d7397 (29 minutes, SIGNOFF PASS), with step limits in the
+read, margin read and delay benches, gave every row the same figure (signoff's tables compared
+row by row); a strobe-to-valid figure off the worst corner may differ from the plot by a few
+ps (4.838 against 4.831 ns at tt).
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
 core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
@@ -720,7 +723,7 @@ point, the fuse link's current standing for both legs' equal currents):
      - 1003.3
      - 1000.7
    * - normal trip, VQPS at 0 V (ohm)
-     - 1001.3
+     - 1000.1
      - 1087.1
      - 917.0
      - 1004.0
@@ -743,6 +746,11 @@ point, the fuse link's current standing for both legs' equal currents):
      - 123.8 / 123.7
      - 324.0 / 323.5
      - 172.1 / 171.8
+
+The table is from the CI run of commit 12d7397. With VQPS at 0 V the trip moves by at most 0.7
+ohm, within the 1.25 ohm step of its search, so the off driver's leakage and PL's junctions do
+not show at this resolution. Up to commit b42195e the "VQPS at 0 V" row was, by a bench error,
+a second search at the corner's VQPS (design failures, "Benches").
 
 Bench top
 ~~~~~~~~~

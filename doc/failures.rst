@@ -352,7 +352,8 @@ CI time
 -------
 
 The plan budgets 40 minutes for `.ci/run` on 8 cores, on the way to the specification's 30.
-Three runs of this work, each on a fresh clone with an empty HOME, missed it:
+Four runs of this work, each on a fresh clone with an empty HOME, missed it, a fifth failed its
+sign-off, and a sixth met both the budget and the aim:
 
 - **46 minutes (commit 56c28a6).** Bench tops and KLU took the spec phase from 3358 s to
   1720 s, but the fault stage took 1062 s. signoff gives each fault an equal share of -j, one
@@ -375,4 +376,16 @@ Three runs of this work, each on a fresh clone with an empty HOME, missed it:
   CPU-minutes of user time for the whole of CI). Its faults took 480 s, and .ci/run 41 minutes
   59 seconds.
 
-The row ci-wall-time stays in signoff/pending with the best figure, 42 minutes.
+- **21 minutes, SIGNOFF FAIL (commit 56fe5e3).** Searches that altered the swept link in place
+  of a reset, and step limits in the whole reads, took the spec phase to 981 s and the fault
+  stage to 285 s, but the trip_margin run at ss_cold lost an operating point (design failures,
+  "Benches"), so the run failed. Fix: the searches went back to ``alterparam`` and a reset;
+  the step limits stayed.
+- **29 minutes, SIGNOFF PASS (commit 12d7397).** Spec 1192 s, faults 531 s, 200 CPU-minutes of
+  user time against 316 in the run of 3ca06c5, every row's figure as in the run of b10f2dd.
+  The step limits of the whole reads and the delay bench did most of it: a read at tt took 365
+  CPU-seconds with no limit and about 160 to 200 with one. The machine also ran about 13 CPU-minutes of other simulations during this
+  run, so its wall time is, if anything, long.
+
+At 29 minutes the specification's aim of 30 is met, so the row ci-wall-time left
+signoff/pending.

@@ -181,26 +181,24 @@ figures need.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 3ca06c5, with an
-empty HOME, on 8 cores: 42 minutes in all (`signoff run -j 32 signoff/dulfuse.toml`: spec
-1979 s, faults 520 s; `signoff run signoff/core.toml`: under a minute; 316 CPU-minutes of user
+The figures below come from one run of `.ci/run` on a fresh clone of commit 12d7397, with an
+empty HOME, on 8 cores: 29 minutes in all (`signoff run -j 32 signoff/dulfuse.toml`: spec
+1192 s, faults 531 s; `signoff run signoff/core.toml`: under a minute; 200 CPU-minutes of user
 time). Both configurations ended in SIGNOFF PASS: every row met, all ten faults of
-signoff/dulfuse.toml and the one of signoff/core.toml caught, and 62 unit tests passed. The
-commits after it change the order of the project's rows in signoff/dulfuse.toml, two comments
-of the generated bench top with the generator's code that types them, and the documents. A
-run of the reordered rows (commit b10f2dd) took 1996 s for its spec phase and 480 s for the
-fault stage, 41 minutes 59 seconds in all, with both configurations in SIGNOFF PASS.
+signoff/dulfuse.toml and the one of signoff/core.toml caught, and 62 unit tests passed. Every
+row's figure is the one of the earlier runs of 3ca06c5 and b10f2dd (signoff's table of each
+run, compared row by row).
 
-CI took 90 minutes at the program path's landing and 42 minutes here, against the plan's
-budget of 40 and the specification's aim of 30, so the pending row ci-wall-time stays open
-with this figure. Three runs on the way are in the design failures ("CI time"). The bench tops
-made a trip search step about 2.2 times cheaper (the trip bench at tt by hand, 169 s on the
-whole block against 77 s), and one offset sample at tt, timed by hand beside other runs, took
-135 s before (normal, MR0 and MR1 searches on the whole block) and 31 s after (the normal search
-on the bench top). The spec phase now does about 217 CPU-minutes of work against 446. What is left is set by the whole-circuit
-benches, the mismatch samples and the fault stage (see the time table). doc/datasheet.rst holds
-every figure at each corner, the model's parameters, the trip spread with mismatch, the program
-path, the noise estimate and the plots.
+CI took 90 minutes at the program path's landing and 29 minutes here, within the plan's budget
+of 40 and the specification's aim of 30. The runs on the way are in the design failures ("CI
+time"). The bench tops made a trip search step about 2.2 times cheaper (the trip bench at tt
+by hand, 169 s on the whole block against 77 s), and one offset sample at tt, timed by hand
+beside other runs, took 135 s before (normal, MR0 and MR1 searches on the whole block) and
+31 s after (the normal search on the bench top). Step limits in the whole reads (2 ns) and the
+delay bench (1 ns), which ngspice otherwise held to the 0.1 ns print step, took a read at tt
+from 365 CPU-seconds to about 160 to 200. doc/datasheet.rst holds every figure at each corner,
+the model's parameters, the trip spread with mismatch, the program path, the noise estimate
+and the plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
 build/gds/dulfuse_core.gds with its wire capacitances, beside schematic cells that have no
@@ -269,10 +267,12 @@ signoff's own table marks these rows "met on the schematic".
 | unit tests | 62 passed |
 
 Time per run, from the times of each run folder's files, in the CI run of commit 2eb9d43: the
-same benches as above but the margin read (then three reads in one run) and the balance point
-of the mismatch searches, with signoff at one run a core, so that a run's time is its CPU
-time. The run at four runs a core stretches each run's wall time, so its folders do not give
-CPU time.
+same benches as above but the margin read (then three reads in one run), the balance point
+of the mismatch searches and the step limits of the read, margin read and delay benches, with
+signoff at one run a core, so that a run's time is its CPU time. The runs at four runs a core
+stretch each run's wall time, so their folders do not give CPU time. Since then the read takes
+about 160 to 200 s a run and the margin read about 190 s a mode (signoff sim at tt, beside
+other runs), and the delay bench about half its time here.
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
@@ -295,7 +295,7 @@ CPU time.
 | bias_loop, logic, offstate | 16 | | 1 s | 11 s |
 | all of the spec phase | | | | about 13000 s (217 CPU-minutes) |
 
-The wall time of the three CI runs of this work:
+The wall time of the CI runs of this work:
 
 | run | signoff -j | spec phase | fault stage | .ci/run |
 |---|---|---|---|---|
@@ -303,16 +303,19 @@ The wall time of the three CI runs of this work:
 | commit 2eb9d43: centred windows, model_params, trip_margin | 8 | 1662 s | 908 s (the two power-up faults, 30 runs each one at a time) | 43 minutes, SIGNOFF FAIL (one spread sample, design failures) |
 | commit 3ca06c5: one margin read a mode, four runs a core | 32 | 1979 s | 520 s | 42 minutes, SIGNOFF PASS |
 | commit b10f2dd: bench_top_agreement listed first | 32 | 1996 s | 480 s | 42 minutes (41 min 59 s), SIGNOFF PASS, 62 unit tests |
+| commit 56fe5e3: links altered in place, step limits in the whole reads | 32 | 981 s | 285 s | 21 minutes, SIGNOFF FAIL (trip_margin at ss_cold lost an operating point, design failures) |
+| commit 12d7397: searches back to alterparam and reset | 32 | 1192 s | 531 s | 29 minutes, SIGNOFF PASS, 62 unit tests |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
 and ended last. Listing bench_top_agreement first of the project's rows did not shorten the
 phase (1996 s, commit b10f2dd), because every run, the whole reads listed first among them,
-stretches to about four times its CPU time. Against the plan's
-budget, the whole-circuit benches take about 92 CPU-minutes (read 61, margin read 15, power-up
-14, program 2; budget about 120), the trip searches and mismatch samples about 114 (spread,
-offset, agreement, the two model benches and the three trip benches; budget 110),
-and the fault stage 9 minutes of wall time (budget 8).
+stretches to about four times its CPU time. The step limits of the whole reads then took the
+whole of CI from 316 to 200 CPU-minutes (commit 12d7397). Against the plan's budget, in the
+run of 2eb9d43 the whole-circuit benches took about 92 CPU-minutes (read 61, margin read 15,
+power-up 14, program 2; budget about 120) and the trip searches and mismatch samples about 114
+(budget 110); with the step limits the reads are about half as long. The fault stage took 9
+minutes of wall time in the run of 12d7397 (budget 8), most of it the two power-up faults.
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
@@ -354,7 +357,7 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
 the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
-such row now. It holds one row of the project's own: CI's wall time, 42 minutes against the
+such row now, and no row of the project's own: CI's wall time, 29 minutes, meets the
 specification's aim of 30 (see Results).
 
 `make test` runs signoff with four runs a core (-j 32 on 8 cores, JOBS in the Makefile).
