@@ -1,4 +1,5 @@
 COSIM := build/cosim
+COSIM_TENTH := build/cosim_tenth
 COSIM_SOURCES := rtl/dulfuse_seq.sv rtl/dulfuse_seq_cosim.sv
 NGSPICE_SHIM ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 PDK_ROOT ?= /opt/pdk
@@ -26,20 +27,29 @@ netlists: $(PYTHON)
 	$(PYTHON) circuits/gen_netlists.py
 	git diff --exit-code -- $(GENERATED)
 
-# COSIMULATION LIBRARY
-cosim: $(COSIM)/dulfuse_seq.so
+# COSIMULATION LIBRARIES
+# The product's sequencer, and one with program pulses a tenth as long (1, 2 and 4 us) for
+# the program-and-verify runs on transistors.
+cosim: $(COSIM)/dulfuse_seq.so $(COSIM_TENTH)/dulfuse_seq_tenth.so
 
-# The stock shim tests output bits with an int shift (1 << i), which reads bits 31 and up
-# of the 36-bit output vector wrongly, so a patched copy in the build folder is used. vlnggen
-# takes it from there because its search path starts at the current folder, and it names the
-# library after the one *.v argument.
+# The stock shim tests bits with an int shift (1 << i), which reads bits 31 and up of the
+# 58-bit output and 39-bit input vectors wrongly, so a patched copy in the build folder is
+# used. vlnggen takes it from there because its search path starts at the current folder,
+# and it names the library after the one *.v argument.
+define cosim_library
+	rm -rf $(1) && mkdir -p $(1)
+	cp -r $(NGSPICE_SHIM) $(1)/src
+	sed -i 's/(1 << /(1ULL << /' $(1)/src/verilator_shim.cpp
+	printf '`include "%s"\n' $(abspath $(COSIM_SOURCES)) > $(1)/$(2).v
+	cd $(1) && ngspice vlnggen -- --top-module dulfuse_seq_cosim $(3) $(2).v
+	test -f $(1)/$(2).so
+endef
+
 $(COSIM)/dulfuse_seq.so: $(COSIM_SOURCES)
-	rm -rf $(COSIM) && mkdir -p $(COSIM)
-	cp -r $(NGSPICE_SHIM) $(COSIM)/src
-	sed -i 's/(1 << /(1ULL << /' $(COSIM)/src/verilator_shim.cpp
-	printf '`include "%s"\n' $(abspath $(COSIM_SOURCES)) > $(COSIM)/dulfuse_seq.v
-	cd $(COSIM) && ngspice vlnggen -- --top-module dulfuse_seq_cosim dulfuse_seq.v
-	test -f $@
+	$(call cosim_library,$(COSIM),dulfuse_seq,)
+
+$(COSIM_TENTH)/dulfuse_seq_tenth.so: $(COSIM_SOURCES)
+	$(call cosim_library,$(COSIM_TENTH),dulfuse_seq_tenth,-GPULSE_CYCLES=40)
 
 # LAYOUT
 # Always redrawn: a planted fault patches the script and rebuilds through this target.

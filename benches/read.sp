@@ -47,12 +47,13 @@ rmode0 mode0_src mode0 1k
 
 * SEQUENCER
 * d_cosim binds the first node of each list to the top bit of the wrapper's vector.
+* No program is started: prog_start, the word and the key are held low.
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model sequencer d_cosim simulation="$ROOT/build/cosim/dulfuse_seq.so"
-ain [clk rstn start mode1 mode0 bit] [clk_d rstn_d start_d mode1_d mode0_d bit_d] to_logic
-aseq [clk_d rstn_d start_d mode1_d mode0_d bit_d] [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d prog_en_d prog_sel15_d prog_sel14_d prog_sel13_d prog_sel12_d prog_sel11_d prog_sel10_d prog_sel9_d prog_sel8_d prog_sel7_d prog_sel6_d prog_sel5_d prog_sel4_d prog_sel3_d prog_sel2_d prog_sel1_d prog_sel0_d] sequencer
-aout [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d prog_en_d prog_sel15_d prog_sel14_d prog_sel13_d prog_sel12_d prog_sel11_d prog_sel10_d prog_sel9_d prog_sel8_d prog_sel7_d prog_sel6_d prog_sel5_d prog_sel4_d prog_sel3_d prog_sel2_d prog_sel1_d prog_sel0_d] [bias_en_l tap_lo_l tap_nom_l tap_hi_l sel15_l sel14_l sel13_l sel12_l sel11_l sel10_l sel9_l sel8_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l pre_l strobe_l data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done err prog_en_l prog_sel15_l prog_sel14_l prog_sel13_l prog_sel12_l prog_sel11_l prog_sel10_l prog_sel9_l prog_sel8_l prog_sel7_l prog_sel6_l prog_sel5_l prog_sel4_l prog_sel3_l prog_sel2_l prog_sel1_l prog_sel0_l] to_analog
+ain [clk rstn start mode1 mode0 bit 0] [clk_d rstn_d start_d mode1_d mode0_d bit_d low_d] to_logic
+aseq [clk_d rstn_d start_d mode1_d mode0_d bit_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d] [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d busy_d prog_en_d prog_sel15_d prog_sel14_d prog_sel13_d prog_sel12_d prog_sel11_d prog_sel10_d prog_sel9_d prog_sel8_d prog_sel7_d prog_sel6_d prog_sel5_d prog_sel4_d prog_sel3_d prog_sel2_d prog_sel1_d prog_sel0_d] sequencer
+aout [bias_en_d tap_lo_d tap_nom_d tap_hi_d sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d strobe_d data15_d data14_d data13_d data12_d data11_d data10_d data9_d data8_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d done_d err_d busy_d prog_en_d prog_sel15_d prog_sel14_d prog_sel13_d prog_sel12_d prog_sel11_d prog_sel10_d prog_sel9_d prog_sel8_d prog_sel7_d prog_sel6_d prog_sel5_d prog_sel4_d prog_sel3_d prog_sel2_d prog_sel1_d prog_sel0_d] [bias_en_l tap_lo_l tap_nom_l tap_hi_l sel15_l sel14_l sel13_l sel12_l sel11_l sel10_l sel9_l sel8_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l pre_l strobe_l data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 done err busy prog_en_l prog_sel15_l prog_sel14_l prog_sel13_l prog_sel12_l prog_sel11_l prog_sel10_l prog_sel9_l prog_sel8_l prog_sel7_l prog_sel6_l prog_sel5_l prog_sel4_l prog_sel3_l prog_sel2_l prog_sel1_l prog_sel0_l] to_analog
 
 * LOGIC TO ANALOG
 * Each control line leaves the logic through 1 kohm, as from a standard-cell output.

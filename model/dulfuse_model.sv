@@ -1,4 +1,4 @@
-// Real-number model of the eFuse read path: fuse resistance, supply and temperature in, bit and read delay out.
+// Real-number model of the eFuse read and program paths: fuse resistance, supplies and temperature in, bit, read delay, program current and blown links out.
 
 `timescale 1ns / 1ps
 
@@ -28,7 +28,21 @@ module dulfuse_model #(
     parameter real T_DV       = 5.60191,      // ns, strobe to BIT at |dv| = DV_DELAY
     parameter real TAU        = 0.638044,     // ns, regeneration time constant
     parameter real DV_DELAY   = 10.0e-3,      // V
-    parameter real DV_FULL    = 0.15          // V, difference that steers the whole tail
+    parameter real DV_FULL    = 0.15,         // V, difference that steers the whole tail
+    // PROGRAM PATH
+    // Regulated current at T_SET and VQPS_SET into an intact link, and the driver's
+    // compliance: the current falls to (VQPS - V_HEAD) / (R + R_SINK) once the link needs more
+    // than the driver's headroom. The blowing law is an assumption, not a kit figure: a link
+    // blows once the charge that one pulse carries above I_FLOOR reaches Q_BLOW.
+    parameter real VQPS_SET   = 3.30,         // V
+    parameter real I_PROG     = 8.0e-3,       // A
+    parameter real TC_PROG    = 0.0,          // 1/K
+    parameter real K_VQPS     = 0.0,          // 1/V
+    parameter real V_HEAD     = 0.5,          // V, VQPS less the driver's output drop
+    parameter real R_SINK     = 40.0,         // ohm, sink and cascode below the link
+    parameter real I_FLOOR    = 5.0e-3,       // A
+    parameter real Q_BLOW     = 15.0e-9,      // C, 5 us at 8 mA
+    parameter logic [15:0] NEVER_BLOWS = '0   // links that no pulse blows
 ) (
     input  real  r_fuse,                   // ohm, selected fuse link
     input  real  vdd,                      // V
@@ -39,7 +53,13 @@ module dulfuse_model #(
     input  logic strobe,
     input  logic en,
     output logic bit_out,                  // 1 for a blown fuse
-    output real  t_read                    // ns, last strobe to bit
+    output real  t_read,                   // ns, last strobe to bit
+    input  real  vqps,                     // V
+    input  logic prog_en,
+    input  logic [15:0] prog_sel,
+    input  real  r_prog,                   // ohm, hot, link that prog_sel selects
+    output real  i_prog,                   // A, into that link
+    output logic [15:0] blown              // link that the last pulse blew
 );
 
     // REFERENCE TAP
@@ -121,6 +141,49 @@ module dulfuse_model #(
             t_read = read_delay(dv, overdrive);
             fork
                 land(taps_clash ? 1'bx : !leg_open && dv > 0.0, t_read, clears);
+            join_none
+        end
+    end
+
+    // PROGRAM CURRENT
+    // i = min(I_PROG (1 + TC_PROG dT) (1 + K_VQPS dVQPS), (VQPS - V_HEAD) / (r_prog + R_SINK)),
+    // with one sink selected; none or two or more selected carry no modelled current.
+    real i_regulated, i_comply;
+    logic one_selected;
+
+    assign one_selected = prog_sel != '0 && (prog_sel & (prog_sel - 16'd1)) == '0;
+
+    always @* begin
+        i_regulated = I_PROG * (1.0 + TC_PROG * (temp - T_SET)) * (1.0 + K_VQPS * (vqps - VQPS_SET));
+        i_comply    = (vqps > V_HEAD) ? (vqps - V_HEAD) / (r_prog + R_SINK) : 0.0;
+        if (prog_en === 1'b1 && one_selected)
+            i_prog = (i_comply < i_regulated) ? i_comply : i_regulated;
+        else
+            i_prog = 0.0;
+    end
+
+    // BLOWING
+    // Each pulse starts from no charge, so a longer pulse blows a link that a shorter one
+    // left. The current is taken at PROG_EN's rise and held through the pulse.
+    integer pulses = 0;
+
+    initial blown = '0;
+
+    always @(negedge prog_en)
+        pulses = pulses + 1;
+
+    task automatic blow(input logic [15:0] link, input real delay, input integer pulse);
+        #(delay);
+        if (pulses == pulse && prog_en === 1'b1 && prog_sel === link)
+            blown = link & ~NEVER_BLOWS;
+    endtask
+
+    always @(posedge prog_en) begin
+        blown = '0;
+        #0;
+        if (one_selected && i_prog > I_FLOOR) begin
+            fork
+                blow(prog_sel, 1.0e9 * Q_BLOW / (i_prog - I_FLOOR), pulses);
             join_none
         end
     end

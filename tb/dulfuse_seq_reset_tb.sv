@@ -1,4 +1,4 @@
-// Reset test of the read sequencer: counts outputs left unknown or floating.
+// Reset test of the sequencer: counts outputs left unknown or floating.
 
 `timescale 1ns / 1ps
 
@@ -21,8 +21,12 @@ module dulfuse_seq_reset_tb;
     logic [15:0] data;
     logic        done;
     logic        err;
+    logic        busy;
     logic        prog_en;
     logic [15:0] prog_sel;
+    logic        prog_start = 1'b0;
+    logic [15:0] prog_word = 16'h0005;
+    logic [15:0] prog_key = 16'hC59A;
 
     integer unknowns = 0;
     integer samples = 0;
@@ -30,21 +34,22 @@ module dulfuse_seq_reset_tb;
     always #(PERIOD / 2.0) if (running) clk = !clk;
 
     dulfuse_seq dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .bit_in(bit_in),
+        .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .prog_start(prog_start),
+        .prog_word(prog_word), .prog_key(prog_key), .bit_in(bit_in),
         .bias_en(bias_en), .tap_lo(tap_lo), .tap_nom(tap_nom), .tap_hi(tap_hi),
         .sel(sel), .pre(pre), .strobe(strobe), .data(data), .done(done), .err(err),
-        .prog_en(prog_en), .prog_sel(prog_sel)
+        .busy(busy), .prog_en(prog_en), .prog_sel(prog_sel)
     );
 
     integer read_cycles = dut.BIAS_WAIT + 16 * 4 + 1;
 
     // Each bit alone, so z counts as well as x
     task automatic sample(input string phase);
-        logic [56:0] outputs;
+        logic [57:0] outputs;
         integer found;
-        outputs = {bias_en, tap_lo, tap_nom, tap_hi, sel, pre, strobe, data, done, err, prog_en, prog_sel};
+        outputs = {bias_en, tap_lo, tap_nom, tap_hi, sel, pre, strobe, data, done, err, busy, prog_en, prog_sel};
         found = 0;
-        for (int i = 0; i < 57; i++)
+        for (int i = 0; i < 58; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 found = found + 1;
         if (found > 0)
@@ -96,6 +101,15 @@ module dulfuse_seq_reset_tb;
         // Reset while err is high
         mode = 2'b01;
         release_with(1'b0, AFTER_RELEASE, "after no mode");
+
+        // Reset in a program pulse, then released with a program start held high
+        mode = 2'b00;
+        @(negedge clk) prog_start = 1'b1;
+        @(negedge clk) prog_start = 1'b0;
+        repeat (dut.PULSE_CYCLES / 2) @(negedge clk);
+        prog_start = 1'b1;
+        release_with(1'b0, dut.PULSE_CYCLES * 2, "during a program pulse");
+        prog_start = 1'b0;
 
         $display("samples = %0d", samples);
         $display("unknowns = %0d", unknowns);
