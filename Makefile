@@ -22,7 +22,7 @@ $(PYTHON):
 # NETLISTS
 # The columns and the top levels are typed out by a script; the committed copies
 # must equal what it writes.
-GENERATED := $(addprefix circuits/dulfuse_,column.spice column_margin.spice column_program.spice column_open.spice column_intact.spice refcolumn.spice analog.spice analog_margin.spice analog_program.spice bench.spice column_bench.spice column_bench_open.spice column_bench_intact.spice refcolumn_bench.spice)
+GENERATED := $(addprefix circuits/dulfuse_,column.spice column_margin.spice column_program.spice column_verify.spice column_open.spice column_intact.spice refcolumn.spice analog.spice analog_margin.spice analog_program.spice analog_verify.spice bench.spice column_bench.spice column_bench_open.spice column_bench_intact.spice refcolumn_bench.spice)
 netlists: $(PYTHON)
 	$(PYTHON) circuits/gen_netlists.py
 	git diff --exit-code -- $(GENERATED)

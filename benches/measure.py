@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures that the decks leave to a script: strobe to valid bit, decision levels, read errors, read time and supply current."""
+"""Figures that the decks leave to a script: strobe to valid bit, decision levels, read errors, read time,
+supply current and the errors of a program-and-verify run."""
 
 import argparse
 import math
@@ -233,9 +234,105 @@ def post_margin(folder, vdd):
     print(f"errors = {sum(errors.values())}")
 
 
+# PROGRAM AND VERIFY
+
+CYCLE = 25e-9
+# Pulses of the sequencer built for the transistor runs: a tenth of the product's 10, 20 and 40 us.
+TENTH_PULSES = (1e-6, 2e-6, 4e-6)
+BIAS_WAIT = 21 * CYCLE
+
+
+def intervals(time, values, level):
+    """(rise, fall) of each time that values is above level; a fall missing at the end is None."""
+    rises, falls = crossings(time, values, level, "rise"), crossings(time, values, level, "fall")
+    if values[0] > level:
+        rises = [time[0]] + rises
+    found = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        found.append((rise, later[0] if later else None))
+    return found
+
+
+def verify_errors(wave, vdd, blows, pulses=TENTH_PULSES):
+    """Departures of one program-and-verify run of bit 7 from its expected sequence.
+
+    A link that blows takes one pulse and verifies; one that never blows takes every pulse,
+    each followed by a verify read, and sets bit 7 alone in the fail mask. Each departure
+    counts one error. Returns (errors, pulses seen, fail mask read at the end as 0 or 1)."""
+    half, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    time = column(wave, "time")
+    get = lambda name: column(wave, name)
+    expected = pulses[:1] if blows else pulses
+    errors = 0
+    program = intervals(time, get("v(prog_en)"), half)
+    errors += abs(len(program) - len(expected))
+    # Pulse lengths within half a cycle.
+    for (rise, fall), length in zip(program, expected):
+        if fall is None or abs(fall - rise - length) > CYCLE / 2:
+            errors += 1
+    # PSEL7 at least one cycle either side of each pulse, less 1 ns for the edges.
+    selects = intervals(time, get("v(prog_sel7)"), half)
+    errors += abs(len(selects) - len(program))
+    for rise, fall in program:
+        around = [(up, down) for up, down in selects if up <= rise and (down is None or fall is None or down >= fall)]
+        if not around or fall is None or around[0][1] is None:
+            errors += 1
+        elif rise - around[0][0] < CYCLE - 1e-9 or around[0][1] - fall < CYCLE - 1e-9:
+            errors += 1
+    # No other select of either kind, and never PROG_EN with BIAS_EN.
+    errors += any(level > half for level in get("psel_others"))
+    errors += any(level > half for level in get("sel_others"))
+    errors += any(p > half and b > half for p, b in zip(get("v(prog_en)"), get("v(bias_en)")))
+    # One verify read after each pulse: MR1, bit 7 alone, after the bias wait.
+    strobes = intervals(time, get("v(strobe)"), half)
+    errors += abs(len(strobes) - len(program))
+    bias = crossings(time, get("v(bias_en)"), half, "rise")
+    for number, (rise, fall) in enumerate(program):
+        after = fall if fall is not None else time[-1]
+        before = program[number + 1][0] if number + 1 < len(program) else time[-1]
+        inside = [(up, down) for up, down in strobes if after < up < before]
+        if len(inside) != 1 or inside[0][1] is None:
+            errors += 1
+            continue
+        up, down = inside[0]
+        waited = [moment for moment in bias if after < moment < up]
+        if not waited or up - waited[-1] < BIAS_WAIT - 1e-9:
+            errors += 1
+        if value_at(time, get("v(sel7)"), up) < high or value_at(time, get("v(tap_hi)"), up) < high:
+            errors += 1
+        # BIT just before the strobe ends: 1 once blown, else 0.
+        level = value_at(time, get("v(bit)"), down - 1e-9)
+        last = number == len(expected) - 1
+        wanted = 1 if blows and last else 0
+        if wanted and level < high or not wanted and level > low:
+            errors += 1
+    # The end: done, no err, not busy, bit 7 of the fail mask alone as expected.
+    end = {name: get(name)[-1] for name in ("v(done)", "v(err)", "v(busy)", "v(data7)", "data_others")}
+    errors += end["v(done)"] < high
+    errors += end["v(err)"] > low
+    errors += end["v(busy)"] > low
+    errors += end["data_others"] > low
+    fail = 1 if end["v(data7)"] > high else 0 if end["v(data7)"] < low else None
+    errors += fail != (0 if blows else 1)
+    return errors, len(program), fail
+
+
+def post_verify(folder, vdd):
+    wave = load(folder / "verify_wave.txt")
+    flag = column(wave, "v(blows)")[0]
+    if flag not in (0.0, 1.0):
+        raise MeasureError(f"v(blows) is {flag:g}, neither 0 nor 1")
+    errors, count, fail = verify_errors(wave, vdd, flag == 1.0)
+    print(f"errors = {errors}")
+    print(f"pulses = {count}")
+    if fail is not None:
+        print(f"fail_bit7 = {fail}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["delay", "read", "margin"])
+    parser.add_argument("bench", choices=["delay", "read", "margin", "verify"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--pattern", type=lambda word: int(word, 0), default=0xAAAA)
@@ -247,6 +344,8 @@ def main(arguments=None):
         post_delay(folder, options.vdd)
     elif options.bench == "margin":
         post_margin(folder, options.vdd)
+    elif options.bench == "verify":
+        post_verify(folder, options.vdd)
     else:
         post_read(folder, options.vdd, options.pattern)
 

@@ -45,6 +45,7 @@ xvbsw VBT ONB VQPS VQPS sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 * stays saturated and well below the lv limit.
 xrvbt VBT VB VSS rhigh w=0.5u l=50u
 xrvbb VB VSS VSS rhigh w=0.5u l=50u
+xvboff VB PENB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; VB down within about 2 ns of PROG_EN's fall
 
 * MIRROR
 * xdrain holds xref's drain at PL, so xref and xout see the same Vsg and Vsd and keep their

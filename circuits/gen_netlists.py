@@ -29,9 +29,10 @@ def words(prefix, count=BITS):
     return " ".join(f"{prefix}{k}" for k in range(count))
 
 
-def column(name, title, links, heated=None):
+def column(name, title, links, heated=None, under_test=None):
     """links[k] is None for an intact rsil link, else the resistance that stands in for it.
-    The heated bit's link has the kit's electrothermal model switched on."""
+    The heated bit's link has the kit's electrothermal model switched on. The bit under test
+    is dulfuse_fuse_under_test, a cell that the bench defines."""
     lines = [note(title),
              f".subckt {name} FS PL VDD VQPS VSS EN VBAD {words('SEL')} PRE {words('PSEL')} rblown=3k",
              "* ISOLATION",
@@ -41,7 +42,9 @@ def column(name, title, links, heated=None):
              "", "* FUSE BITS"]
     for k, link in enumerate(links):
         ports = f"PL VDD VSS SEL{k} pg{k}"
-        if link is None:
+        if k == under_test:
+            lines.append(f"xbit{k} {ports} dulfuse_fuse_under_test    ; the bench's link")
+        elif link is None:
             lines.append(f"xbit{k} {ports} dulfuse_fuse_bit" + (" et=1" if k == heated else ""))
         else:
             lines.append(f"xbit{k} {ports} dulfuse_fuse_blown rlink={link}")
@@ -222,6 +225,8 @@ if __name__ == "__main__":
     assert program[PROGRAMMED] is None and program[PROGRAMMED - 1] is None and program[PROGRAMMED + 1] is not None
     write("dulfuse_column_program", column("dulfuse_column_program",
           f"Pattern 0x{PROGRAM_PATTERN:04X}, bit {PROGRAMMED} programmed with the link's self-heating on.", program, PROGRAMMED))
+    write("dulfuse_column_verify", column("dulfuse_column_verify",
+          f"Pattern 0x{PROGRAM_PATTERN:04X}, bit {PROGRAMMED} the bench's link under test.", program, under_test=PROGRAMMED))
     for name, other in (("open", "1Meg"), ("intact", None)):
         write(f"dulfuse_column_{name}", column(f"dulfuse_column_{name}",
               f"Fuse 0 is the one under test, the other fifteen {name}.", ["{rblown}"] + [other] * (BITS - 1)))
@@ -235,5 +240,6 @@ if __name__ == "__main__":
     write("dulfuse_refcolumn_bench", bench_reference_column())
     write("dulfuse_bench", bench_top())
     for name, column_name in (("dulfuse_analog", "dulfuse_column"), ("dulfuse_analog_margin", "dulfuse_column_margin"),
-                              ("dulfuse_analog_program", "dulfuse_column_program")):
+                              ("dulfuse_analog_program", "dulfuse_column_program"),
+                              ("dulfuse_analog_verify", "dulfuse_column_verify")):
         write(name, analog(name, column_name))

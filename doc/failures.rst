@@ -270,6 +270,20 @@ Program driver and level shifters
   rose between about 1.2 and 1.55 V with VDD absent, which released every clamp (power-up
   bench, schematic). Fix: a feedback PMOS (xkeep) holds the detector's node at VQPS until VDD
   turns the sense device on, and both output inverters lean towards VBAD high.
+- **lv nodes under the cascodes at the end of a pulse into a blown link.** Once a link blows,
+  the driver leaves regulation and PL sits about 40 mV below VQPS. When PROG_EN fell, the
+  OTA's output OG dropped at once and turned the regulating devices off, while VB, the
+  cascodes' gate on a 68 kohm divider, was kicked up to 2.1 V through the cascodes'
+  gate-drain capacitance and fell only as the enable shifter turned its supply off. Z and ZF,
+  the lv drains under the cascodes, then charged to VB less a threshold: ZF reached 1.512 V
+  against the 1.452 V limit (program_verify_lv_stress with the link that blows, tt, signoff
+  sim) and up to 1.98 V at ff, -40 C and VQPS 3.45 V (the driver, the VDD-good detector and
+  the bench's blowing link alone, by hand), and both were then left floating near 1.2 V. The
+  program bench had not seen it: its link never blows, and its window ends with the pulse.
+  Fix: an hv NMOS on VB, gated by PENB from the VDD side, pulls VB down within about 2 ns of
+  PROG_EN's fall, so the cascodes turn off before Z and ZF can rise. The same block runs then
+  gave at most 0.98 V at the five corner sets, with Z and ZF in the pulse as before to the
+  printed digits.
 
 Benches of the program path
 ---------------------------

@@ -10,7 +10,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # DRIVERS AND LOADS
-set inputs [get_ports {start mode[*] bit_in}]
+set inputs [get_ports {start mode[*] prog_start prog_word[*] prog_key[*] bit_in}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 $outputs  ;# kit buffer input and wire, pF

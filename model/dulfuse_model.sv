@@ -30,18 +30,19 @@ module dulfuse_model #(
     parameter real DV_DELAY   = 10.0e-3,      // V
     parameter real DV_FULL    = 0.15,         // V, difference that steers the whole tail
     // PROGRAM PATH
-    // Regulated current at T_SET and VQPS_SET into an intact link, and the driver's
+    // Typed in from the model program bench at tt. Regulated current at T_SET and VQPS_SET
+    // into an intact link, and the driver's
     // compliance: the current falls to (VQPS - V_HEAD) / (R + R_SINK) once the link needs more
     // than the driver's headroom. The blowing law is an assumption, not a kit figure: a link
     // blows once the charge that one pulse carries above I_FLOOR reaches Q_BLOW.
     parameter real VQPS_SET   = 3.30,         // V
-    parameter real I_PROG     = 8.0e-3,       // A
-    parameter real TC_PROG    = 0.0,          // 1/K
-    parameter real K_VQPS     = 0.0,          // 1/V
-    parameter real V_HEAD     = 0.5,          // V, VQPS less the driver's output drop
-    parameter real R_SINK     = 40.0,         // ohm, sink and cascode below the link
+    parameter real I_PROG     = 7.8766e-3,    // A
+    parameter real TC_PROG    = 1.1655e-4,    // 1/K
+    parameter real K_VQPS     = 5.8909e-3,    // 1/V
+    parameter real V_HEAD     = -0.013155,    // V, fitted; the output device sits in R_SINK
+    parameter real R_SINK     = 58.47,        // ohm, sink, cascode and the output device in triode
     parameter real I_FLOOR    = 5.0e-3,       // A
-    parameter real Q_BLOW     = 15.0e-9,      // C, 5 us at 8 mA
+    parameter real Q_BLOW     = 15.0e-9,      // C, 5.2 us at I_PROG
     parameter logic [15:0] NEVER_BLOWS = '0   // links that no pulse blows
 ) (
     input  real  r_fuse,                   // ohm, selected fuse link

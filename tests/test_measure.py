@@ -271,6 +271,83 @@ def test_margin_errors_refuses_a_missing_bit_or_garbled_line(tmp_path):
         measure.margin_errors(tmp_path / "absent.txt", VDD, patterns)
 
 
+# PROGRAM AND VERIFY
+
+CYCLE = 25e-9
+
+
+def verify_run(blows, pulses=(1e-6, 2e-6, 4e-6), step=1e-9, overlap=False, stray_psel=False, skip_verify=None):
+    """The waveforms of a program-and-verify run of bit 7, as the sequencer drives them, with
+    1 ns edges. Intervals of each line are built first, then sampled."""
+    lines = {name: [] for name in ("v(prog_en)", "v(prog_sel7)", "v(bias_en)", "v(tap_hi)", "v(sel7)", "v(strobe)", "v(bit)")}
+    moment = 200e-9
+    for number, length in enumerate(pulses):
+        lines["v(prog_sel7)"].append((moment, moment + CYCLE + length + 2 * CYCLE))
+        lines["v(prog_en)"].append((moment + CYCLE, moment + CYCLE + length))
+        moment += 4 * CYCLE + length
+        bias = moment + CYCLE
+        end = bias + 21 * CYCLE + 4 * CYCLE
+        if overlap and number == 0:
+            bias -= 8 * CYCLE
+        if skip_verify != number:
+            lines["v(bias_en)"].append((bias, end + CYCLE))
+            lines["v(tap_hi)"].append((bias, end + CYCLE))
+            lines["v(sel7)"].append((bias + 21 * CYCLE, end))
+            lines["v(strobe)"].append((end - CYCLE, end))
+            if blows and number == len(pulses) - 1:
+                lines["v(bit)"].append((end - CYCLE + 2e-9, end + 10 * CYCLE))
+        moment = end + 2 * CYCLE
+    stop = moment + 4 * CYCLE
+    lines["v(done)"] = [(moment, stop + 1)]
+    lines["v(data7)"] = [] if blows else [(moment - CYCLE, stop + 1)]
+    lines["psel_others"] = [(300e-9, 340e-9)] if stray_psel else []
+    for name in ("v(err)", "v(busy)", "sel_others", "data_others"):
+        lines[name] = []
+    time = [index * step for index in range(round(stop / step) + 1)]
+    wave = {"time": time, "v(blows)": [float(blows)] * len(time)}
+    for name, spans in lines.items():
+        values = []
+        for moment in time:
+            level = 0.0
+            for rise, fall in spans:
+                level = max(level, VDD * min(1.0, max(0.0, (moment - rise) / 1e-9)) * min(1.0, max(0.0, (fall - moment) / 1e-9)))
+            values.append(level)
+        wave[name] = values
+    return wave
+
+
+@pytest.mark.parametrize("blows", [True, False])
+def test_verify_of_the_expected_sequence_has_no_error(blows):
+    pulses = (1e-6,) if blows else (1e-6, 2e-6, 4e-6)
+    errors, count, fail = measure.verify_errors(verify_run(blows, pulses), VDD, blows)
+    assert (errors, count, fail) == (0, len(pulses), 0 if blows else 1)
+
+
+def test_verify_counts_retries_that_are_not_doubled():
+    errors, count, _ = measure.verify_errors(verify_run(False, (1e-6,) * 3), VDD, False)
+    assert count == 3 and errors == 2
+
+
+def test_verify_counts_a_link_that_blows_late_or_never():
+    errors, _, _ = measure.verify_errors(verify_run(False), VDD, True)
+    assert errors >= 3
+
+
+def test_verify_counts_prog_en_with_bias_en_a_stray_select_and_a_missing_read():
+    assert measure.verify_errors(verify_run(False, overlap=True), VDD, False)[0] >= 1
+    assert measure.verify_errors(verify_run(False, stray_psel=True), VDD, False)[0] == 1
+    assert measure.verify_errors(verify_run(False, skip_verify=1), VDD, False)[0] >= 2
+
+
+def test_verify_post_prints_errors_pulses_and_the_fail_bit(tmp_path, capsys):
+    wave = verify_run(True, (1e-6,), step=2e-9)
+    names = list(wave)
+    rows = [" ".join(names)] + [" ".join(f"{wave[name][index]:.6g}" for name in names) for index in range(len(wave["time"]))]
+    (tmp_path / "verify_wave.txt").write_text("\n".join(rows) + "\n")
+    measure.main(["verify", "--folder", str(tmp_path), "--vdd", str(VDD)])
+    assert capsys.readouterr().out.split("\n")[:3] == ["errors = 0", "pulses = 1", "fail_bit7 = 0"]
+
+
 # GARBLED INPUT
 
 def test_a_garbled_file_fails():
