@@ -79,9 +79,10 @@ read: cosim gds
 # signoff gives each planted fault an equal share of -j and never hands a finished fault's
 # share to another, so with ten faults and -j at the core count the two power-up faults ran
 # their 30 runs one at a time and held the fault stage to 908 s while six cores idled. Four
-# runs a core give each fault three at once (480 to 520 s), but the spec phase, whose runs then
-# share the cores, took about 330 s longer.
-JOBS ?= $(shell echo $$(( $$(nproc) * 4 )))
+# runs a core gave each of ten faults three at once (480 to 531 s), but the spec phase, whose
+# runs then share the cores, took about 330 s longer. With twelve faults, four and a half runs
+# a core keep three each.
+JOBS ?= $(shell echo $$(( $$(nproc) * 9 / 2 )))
 
 test: all
 	status=0; \

@@ -16,9 +16,11 @@ Dulfuse program and verify: bit 7 programmed by the sequencer in d_cosim, whole 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
 * link_blows 1: bit 7 blows in its first pulse. 0: it is the kit's link, which never blows,
-* so it takes all three pulses and sets its place in the fail mask. The run ends after done.
+* so it takes all three pulses and sets its place in the fail mask. done rises 1.89 and 9.44 us
+* in, and each run ends about 0.1 us after it. A 5 ns step limit holds the run with three
+* pulses to about four CPU-minutes.
 .param link_blows=1
-.csparam t_stop={link_blows == 1 ? 2.4u : 10.2u}
+.csparam t_stop={link_blows == 1 ? 2.0u : 9.6u}
 .options method=gear reltol=1e-4 klu
 
 * LINK UNDER TEST
@@ -132,6 +134,8 @@ foreach node vdd xdut.fs xdut.ref xdut.xcolumn.xbit0.s xdut.xcolumn.xbit1.s xdut
   end
 end
 print lv_stress
+let fs_max = vecmax(v(xdut.fs))
+print fs_max
 echo lv_stress_node $lv_stress_node
 .endc
 .end

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
 import model  # noqa: E402
+import model_prog  # noqa: E402
 
 ROOT = pathlib.Path(__file__).parents[1]
 
@@ -132,3 +133,31 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(model.BenchError, match="SIGNOFF_DIR"):
         model.main()
+
+
+# MODEL PROGRAM CURRENT
+
+PROGRAM = {"T_SET": 27.0, "VQPS_SET": 3.3, "I_PROG": 8.0e-3, "TC_PROG": 2.0e-4, "K_VQPS": 5.0e-3,
+           "V_HEAD": 0.1, "R_SINK": 60.0}
+
+
+def program_from_equations(p, temp, vqps, r_prog):
+    regulated = p["I_PROG"] * (1 + p["TC_PROG"] * (temp - p["T_SET"])) * (1 + p["K_VQPS"] * (vqps - p["VQPS_SET"]))
+    return min(regulated, (vqps - p["V_HEAD"]) / (r_prog + p["R_SINK"]))
+
+
+@pytest.mark.parametrize("temp, vqps, r_prog", [(-40.0, 3.15, 120.0), (85.0, 3.45, 190.0), (27.0, 3.3, 600.0)])
+def test_model_program_current_follows_the_equations(tmp_path, temp, vqps, r_prog):
+    current = model_prog.model_current(tmp_path, PROGRAM, temp, vqps, r_prog)
+    assert current == pytest.approx(program_from_equations(PROGRAM, temp, vqps, r_prog), rel=1e-6)
+
+
+def test_model_program_current_in_compliance_at_a_high_link(tmp_path):
+    current = model_prog.model_current(tmp_path, PROGRAM, 27.0, 3.3, 600.0)
+    assert current == pytest.approx((3.3 - 0.1) / 660.0, rel=1e-6) and current < PROGRAM["I_PROG"]
+
+
+def test_model_program_bench_refuses_to_run_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(model.BenchError, match="SIGNOFF_DIR"):
+        model_prog.main()

@@ -32,10 +32,10 @@ it misreads in the field:
 
 ```
  VREF 0.25 V        VDD 1.08 to 1.32 V                      dulfuse_seq (SystemVerilog, 40 MHz)
-    |                                                   clk rst_n start mode[1:0] bit -> data[15:0] done err
+    |                        clk rst_n start mode[1:0] prog_start prog_word prog_key bit -> data done err busy
  [ dulfuse_bias: 5T OTA -> NMOS -> mirror master, R_B = 20 rppd units, start-up ]   |
     | NG NC                              bias_en tap_lo tap_nom tap_hi sel[15:0] pre strobe
- [ dulfuse_mirror: LV PMOS cascode, IB  IREF 50 uA  IFUSE 50 uA  ITAIL ]   prog_en prog_sel[15:0] (held low)
+ [ dulfuse_mirror: LV PMOS cascode, IB  IREF 50 uA  IFUSE 50 uA  ITAIL ]   prog_en prog_sel[15:0]
     | IREF                          | IFUSE                              kit buffers sg13g2_buf_*
     | REF                           | FS                                                 |
     +---> [ dulfuse_latch: PMOS input pair into NMOS regeneration, decision stage,
@@ -59,8 +59,12 @@ are pulled to ground, so every net of the core has a defined level.
 
 The real-number model (model/dulfuse_model.sv) gives the bit and the read delay from the fuse
 resistance, the supply, the temperature and the read mode, with parameters that the model bench
-takes from block runs at each corner. The sequencer (rtl/dulfuse_seq.sv) is checked around the model in
-Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
+takes from block runs at each corner. Its program mode gives the current into the selected link
+from VQPS, the temperature and the link's hot resistance, with the driver's regulated current
+and compliance fitted by the model_prog bench at each corner, and blows a link under a stated
+assumption (a charge above a current floor). The sequencer (rtl/dulfuse_seq.sv) reads the word
+and programs and verifies it; it is checked around the model in Icarus and goes through the
+kit's stock OpenROAD flow (flow/run.sh).
 
 ## Ports
 
@@ -79,12 +83,38 @@ Icarus and goes through the kit's stock OpenROAD flow (flow/run.sh).
 | | BIT | output | 1 for a blown fuse |
 | dulfuse_seq | clk, rst_n | input | 40 MHz; asynchronous reset, active low |
 | | start, mode[1:0] | input | a rising edge starts a read in the mode sampled with it |
+| | prog_start | input | a rising edge starts a program of prog_word, with mode 00 and the key |
+| | prog_word[15:0], prog_key[15:0] | input | links to blow, and the key 0xC59A, sampled on the launching edge |
 | | bit_in | input | BIT |
 | | bias_en, tap_lo, tap_nom, tap_hi, sel[15:0], pre, strobe | output | to the analog block |
-| | data[15:0], done, err | output | shadow register; high after a read; high with done after a start with mode 11 |
-| | prog_en, prog_sel[15:0] | output | to PROG_EN and PSEL0 to PSEL15, held low (no program mode yet) |
+| | data[15:0] | output | shadow register after a read; fail mask after a program |
+| | done, err, busy | output | high after a read or a program; high after a refused start; high while a read or a program runs |
+| | prog_en, prog_sel[15:0] | output | to PROG_EN and PSEL0 to PSEL15 |
 
-The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence.
+The d_cosim shim carries each vector in one 64-bit integer, so the wrapper
+(rtl/dulfuse_seq_cosim.sv) takes 39 input bits and gives 58 output bits. A separate 16-bit fail
+mask beside data, busy and the rest would need 74, so data holds the fail mask once a program
+ends. The datasheet (doc/datasheet.rst) holds the ports' buffers, the read sequence and the
+program sequence.
+
+## Program sequence
+
+A tester programs a word in one go: mode 00, the word, the key 0xC59A and a rising edge of
+prog_start. Nothing is driven unless the key matches.
+
+- The set bits go lowest first, one at a time. PSEL_k rises one cycle before PROG_EN and falls
+  two cycles after it, and BIAS_EN stays low from PSEL_k's rise to its fall.
+- PROG_EN stays high for 400 cycles, 10 us at 40 MHz (PULSE_CYCLES, a parameter). Then an MR1
+  read of that bit alone follows, after the bias wait of 21 cycles. A bit that reads 0 gets a
+  pulse twice as long, 20 us and then 40 us. A bit that still reads 0 after the third pulse sets
+  its place in the fail mask, and the next bit goes on.
+- done rises when the last bit is through, with the fail mask in data and busy low.
+- Refused with err and done, and nothing driven: a program start with mode bits other than 00, a
+  wrong key, or a read start on the same edge. A start of either kind while busy sets err, and
+  the running read or program goes on.
+
+The transistor runs use a sequencer built with PULSE_CYCLES = 40, pulses of 1, 2 and 4 us, so
+that a whole-circuit run stays within about four CPU-minutes.
 
 ## Departures from the planned architecture
 
@@ -151,7 +181,12 @@ The datasheet (doc/datasheet.rst) holds the ports' buffers and the read sequence
 
 Every row runs on the smallest top that decides it. The whole dulfuse_analog (517 schematic MOS
 beside the extracted core) stays in the benches that judge the whole circuit: read,
-margin_read, program and powerup. The trip searches and the mismatch samples (trip,
+margin_read, program, powerup and program_verify. The program-and-verify runs use
+dulfuse_analog_verify, the same block with bit 7 left to the bench: in one run a bench-only
+cell (benches/dulfuse_fuse_blowing.spice) that is the kit's rsil with self-heating until the
+charge above 5 mA reaches 1.5 nC and a plain 3.0 kohm after it, in the other the kit's link,
+which never blows. The model_prog bench fits and checks the model's program current on the
+driver, the VDD-good detector and one bit alone. The trip searches and the mismatch samples (trip,
 trip_margin, offset, spread, trip_others, delay, startup, legcap and the model bench) run on
 dulfuse_bench, 181 schematic MOS beside the extracted core, which circuits/gen_netlists.py types
 out with its columns:
