@@ -18,7 +18,9 @@ Dulfuse bench top against the whole block: leg difference at the whole block's t
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2 vref=0.25 vqps=3.3
 .param rtest=1k tap_lo=0 tap_nom=1 tap_hi=0
-.options method=gear reltol=1e-4 klu
+* 1 Tohm from every node to ground: the idle driver's and the off bits' floating nodes made
+* the operating points at ss_cold near-singular, and some failed (design failures).
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

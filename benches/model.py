@@ -56,6 +56,7 @@ def run_deck(folder, name, body):
         f"{includes}"
         f".include {STDCELLS}\n"
         f".options klu\n"    # 143 to 88 s at tt, the model trip 0.01 ohm apart
+        f".options rshunt=1e12\n"    # floating idle nodes, as in the search decks
         f"{body}\n.end\n")
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,

@@ -18,7 +18,9 @@ Dulfuse trip in normal mode, MR0 and MR1, one mismatch sample
 * ss_cold, extracted core, every search ended where the default solver's did, and vos
 * moved by under 1 nV. At 0.5 ns two ff_hot samples stopped on PRE's edge (timestep too
 * small), with KLU or without, so the limit is 0.25 ns, about a fifth slower.
-.options method=gear reltol=1e-4 klu
+* 1 Tohm from every node to ground: the idle driver's and the off bits' floating nodes made
+* the operating points at ss_cold near-singular, and some failed (design failures).
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

@@ -22,7 +22,9 @@ Dulfuse trip resistance in normal mode: bisection on the selected fuse
 * Each step sets the link with alterparam and a reset, which re-reads the deck and undoes any
 * alter made before it, so VQPS is switched off through vqps_on. Links altered in place
 * instead left an operating point at ss_cold that no fallback solved (design failures).
-.options method=gear reltol=1e-4 klu
+* 1 Tohm from every node to ground: the idle driver's and the off bits' floating nodes made
+* the operating points at ss_cold near-singular, and some failed (design failures).
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

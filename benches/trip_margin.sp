@@ -16,7 +16,9 @@ Dulfuse trip resistance in MR0 and MR1: bisection on the selected fuse
 .param vdd=1.2 vref=0.25 vqps=3.3
 .param rtest=1k tap_lo=1 tap_nom=0 tap_hi=0
 * KLU and a 0.25 ns step limit, as in the trip bench.
-.options method=gear reltol=1e-4 klu
+* 1 Tohm from every node to ground: the idle driver's and the off bits' floating nodes made
+* the operating points at ss_cold near-singular, and some failed (design failures).
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

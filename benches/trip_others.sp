@@ -17,7 +17,9 @@ Dulfuse trip resistance with the other fifteen fuses open, and all intact
 .param rtest_open=1k rtest_intact=1k
 * KLU and a 0.25 ns step limit, as in the trip bench, where 0.5 ns stopped two ff_hot runs
 * on PRE's edge. At tt both searches ended where the default solver's did.
-.options method=gear reltol=1e-4 klu
+* 1 Tohm from every node to ground: the idle driver's and the off bits' floating nodes made
+* the operating points at ss_cold near-singular, and some failed (design failures).
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vqps vqps 0 {vqps}

@@ -185,30 +185,50 @@ The sequencer (dulfuse_seq):
      - asynchronous reset, active low
    * - start
      - input
-     - a rising edge starts a read; ignored while bias_en is high
+     - a rising edge starts a read; refused with err while busy
    * - mode[1:0]
      - input
-     - read mode, sampled on the edge that takes start: 00 normal, 01 MR0, 10 MR1, 11 none
+     - read mode, sampled on the edge that takes start: 00 normal, 01 MR0, 10 MR1, 11 none;
+       00 for a program
+   * - prog_start
+     - input
+     - a rising edge starts a program of prog_word
+   * - prog_word[15:0]
+     - input
+     - links to blow, bit k for fuse k, sampled on the edge that takes prog_start
+   * - prog_key[15:0]
+     - input
+     - must equal 0xC59A on that edge, or the program is refused and nothing is driven
    * - bit_in
      - input
      - BIT of the analog block
    * - bias_en, tap_lo, tap_nom, tap_hi, sel[15:0], pre, strobe
      - output
      - to the analog block's BIAS_EN, TAP_LO, TAP_NOM, TAP_HI, SEL, PRE and STROBE; the tap
-       of the sampled mode is high while bias_en is high
+       of the sampled mode is high while bias_en is high (TAP_HI in a verify read)
    * - data[15:0]
      - output
-     - shadow register, bit k from fuse k; kept by a start with mode 11
+     - after a read, the shadow register, bit k from fuse k; after a program, the fail mask,
+       bit k set where fuse k still read 0 after its third pulse; kept by a refused start
    * - done
      - output
-     - high from the end of a read to the next start
+     - high from the end of a read or a program, or a refused start while idle, to the next
+       start
    * - err
      - output
-     - high with done after a start with mode 11, which reads nothing; cleared by the next
-       start with a mode
+     - high after a refused start: mode 11, a program start with mode bits or a wrong key,
+       both starts on one edge (each with done, nothing driven), or any start while busy (the
+       running read or program goes on); cleared by the next start that launches
+   * - busy
+     - output
+     - high from the launching edge of a read or a program to done
    * - prog_en, prog_sel[15:0]
      - output
-     - to PROG_EN and PSEL0 to PSEL15, held low: the sequencer has no program mode yet
+     - to PROG_EN and PSEL0 to PSEL15; at most one prog_sel high, and prog_en only with it
+
+The d_cosim wrapper (rtl/dulfuse_seq_cosim.sv) packs the inputs into 39 bits and the outputs
+into 58, because the shim carries each vector in one 64-bit integer; a fail mask of its own
+beside data would take the outputs to 74 bits, so data carries it.
 
 Operating conditions
 --------------------
@@ -960,6 +980,105 @@ Without the two couplings (the planted fault ramp_coupling_removed) the fast ram
 0 V let 80.4 to 110.0 uA through a link at tt, 370.8 to 427.5 uA at ff_hot and 30.1 to 52.6 uA at
 fs_cold.
 
+Program sequence
+~~~~~~~~~~~~~~~~
+
+A program starts on the clock edge that sees prog_start rise with mode 00, the key 0xC59A on
+prog_key and no read start; prog_word is taken on that edge. busy rises, done and err fall and
+data clears. The set bits go lowest first, each alone, and each pulse is followed by an MR1
+read of that bit alone. In cycles of 25 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - At 40 MHz
+   * - launching edge to PSEL_k up
+     - 1
+     - 25 ns
+   * - PSEL_k up to PROG_EN up
+     - 1
+     - 25 ns
+   * - PROG_EN high, first, second and third pulse (PULSE_CYCLES = 400)
+     - 400, 800, 1600
+     - 10, 20, 40 us
+   * - PROG_EN down to PSEL_k down
+     - 2
+     - 50 ns
+   * - PSEL_k down to BIAS_EN and TAP_HI up
+     - 1
+     - 25 ns
+   * - BIAS_EN up to SEL_k and PRE up (bias wait)
+     - 21
+     - 525 ns
+   * - SEL_k up to STROBE up
+     - 3
+     - 75 ns
+   * - STROBE high; BIT taken on its falling edge, with SEL_k down
+     - 1
+     - 25 ns
+   * - STROBE down to BIAS_EN down
+     - 1
+     - 25 ns
+   * - BIAS_EN down to the next PSEL, or to done
+     - 1
+     - 25 ns
+
+A pulse and its verify read take PULSE_CYCLES x 2^attempt + 31 cycles: a bit that blows in its
+first pulse takes 10.8 us, one that fails all three 72.3 us. A whole word of sixteen bits takes
+172 us if every link blows in its first pulse and 1.16 ms at most. BIAS_EN is low from each
+PSEL's rise to its fall, so PROG_EN is never high with it, and PSEL's two cycles after PROG_EN
+let the sink pull PL down through the link before the isolation switch closes. A bit that
+still reads 0 after its third pulse sets its place in the fail mask, which data holds at done;
+a word of zeros ends at once with an empty mask. A link that is already blown takes one pulse
+and verifies. A reset at any point drops every output at once.
+
+Refused with err and done, and nothing driven: a program start with mode bits other than 00, a
+wrong key, or both starts on one edge. A start of either kind while busy sets err and leaves
+the running read or program to finish. The key is a constant of the RTL with mixed ones and
+zeros, so no stuck or shorted word of the key lines unlocks the driver.
+
+Program and verify on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The program_verify bench runs the whole circuit with the sequencer in d_cosim, built with
+PULSE_CYCLES = 40 (pulses of 1, 2 and 4 us), and programs bit 7 (word 0x0080, column pattern
+0x552A: bit 6 intact, bit 8 blown). Bit 7 is the bench's link (dulfuse_analog_verify):
+
+- link_blows = 1: a bench-only cell, benches/dulfuse_fuse_blowing.spice, which is the kit's rsil
+  0.5u x 5u with self-heating until the charge that it has carried above 5 mA reaches 1.5 nC,
+  and a plain 3.0 kohm, the specification's blown fuse, from then on. That is the model's
+  blowing law with a tenth of its charge, for pulses a tenth as long.
+- link_blows = 0: the kit's link with self-heating, which never blows.
+
+RESULTS_PROGRAM_VERIFY
+
+The model's program current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model (model/dulfuse_model.sv) gives the current into the selected link as
+
+  i = min(I_PROG (1 + TC_PROG (T - T_SET)) (1 + K_VQPS (VQPS - VQPS_SET)), (VQPS - V_HEAD) / (r_prog + R_SINK))
+
+with one sink selected and PROG_EN high, and no current otherwise; r_prog is the link's hot
+resistance. The model_prog bench fits the parameters at each corner from operating points of
+the driver, the VDD-good detector and one bit with a plain link: I_PROG into 100 ohm at the
+corner's temperature and VQPS, TC_PROG from 10 K above it, K_VQPS from 0.1 V above it, and V_HEAD
+and R_SINK from 500 and 700 ohm, both deep in compliance. It then runs the program bench's 10 us
+pulse on the same block with the kit's self-heating link at -40 and 85 C and VQPS 3.15 and
+3.45 V, and gives the model the hot link's resistance at the end of each pulse
+(model_prog_agreement: the model's current within 5 % of the transistors').
+
+RESULTS_MODEL_PROG
+
+The blowing law is an assumption, not a figure of the kit, whose rsil never blows: a link blows
+once the charge that one pulse carries above I_FLOOR = 5 mA reaches Q_BLOW = 15 nC, 5.2 us into
+a pulse at the typical 7.88 mA. Each pulse starts from no charge, so a longer pulse blows a
+link that a shorter one left. NEVER_BLOWS marks links that no pulse blows. The logic bench
+builds its links from this law: one that blows in the first pulse, in the second or in the third,
+one already blown, and one that never blows.
+
 Trip spread with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1349,8 +1468,8 @@ The sequencer
 
 rtl/dulfuse_seq.sv runs at 40 MHz. Its self-checking testbench (tb/dulfuse_seq_tb.sv, Icarus, a
 fixed seed) puts the model in place of the analog block, with the model's default trips of
-989, 491 and 1984 ohm, and runs 109 reads and 4 starts with mode 11, with prog_en and
-prog_sel checked low at every cycle:
+989, 491 and 1984 ohm, and runs 115 reads, 15 programs with 74 pulses and 15 refused starts,
+with the sequencer built for pulses of 40 cycles and the model's Q_BLOW scaled with them:
 
 - in normal mode, random fuse patterns on both sides of the trip (150 ohm to 0.8 times the
   trip and 1.3 times the trip to 5 kohm, a quarter within 2 % of those bounds) and open fuses
@@ -1364,9 +1483,20 @@ prog_sel checked low at every cycle:
   during bias settling, just after a strobe, after the decision, in the closing cycle and
   while done is high, in normal and margin reads and while err is high;
 - fuses changed between strobes, which must not change the stored bits, and at random times
-  in each mode.
+  in each mode;
+- programs of one bit, of every bit and of mixed words over links that blow in the first,
+  second or third pulse, links already blown, links that never blow within three pulses and
+  one that the model never blows, each word read back in every mode; an empty word; programs
+  at VQPS 3.15 V and 85 C and 3.45 V and -40 C;
+- program starts with wrong keys (all zeros, all ones, one bit off at either end, inverted),
+  with mode bits 10 and 11, and on the same edge as a read start; a read start and a program
+  start while a program runs, and a program start during a read; resets in a pulse, about
+  PROG_EN's fall and in a verify read.
 
-A reference computes every output at every cycle. The reset test (tb/dulfuse_seq_reset_tb.sv)
+A reference computes every output at every cycle. A program monitor counts, in cycles, each
+PSEL's lead and lag on PROG_EN, each pulse's length, BIAS_EN low from PSEL's rise to its fall,
+the MR1 read of that bit alone after the bias wait, the order of the bits and of the retries,
+and the fail mask at done; outside a program prog_en and prog_sel must stay low. The reset test (tb/dulfuse_seq_reset_tb.sv)
 counts output bits that are unknown or floating after reset, with start low and high at its
 release and with a reset in the middle of a read.
 

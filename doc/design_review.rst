@@ -366,7 +366,8 @@ them are open and name the work that will close them.
        64 to 21 cycles. No row lost corners or samples. With the program path every read bench
        simulates the column's hv devices, shifters and driver, and .ci/run took 90 minutes
        (commit 3383740). The bench tops (finding 27) brought it to 42 minutes (commit
-       3ca06c5); the 30-minute aim stays open in signoff/pending.
+       3ca06c5), and step limits in the whole reads to 29 minutes (commit 12d7397), within
+       the 30-minute aim.
      - The wall time of .ci/run and the time table in the README.
    * - 25: PL adds 1 to 2 pF to FS behind the isolation switch, and the off program PMOS leaks
        into it at ff, 85 C and 3.45 V.
@@ -433,9 +434,9 @@ Review of the bench tops, program-and-verify and the drawn macro
 At the program path's landing one review measured the cost of one search step on the whole
 block, ran a fast VQPS ramp on the project's top level with the extracted core, and read the
 plan's sections on the bench tops, program-and-verify and the drawn macro (findings 26 to 31
-of the plan's design review). The bench tops and the repair of the fast ramp are built here.
-Program-and-verify and the drawn macro are not, so the findings that concern the drawn macro
-stay open and name the work that will close them.
+of the plan's design review). The bench tops, the repair of the fast ramp and
+program-and-verify are built here. The drawn macro is not, so the findings that concern it stay
+open and name the work that will close them.
 
 .. list-table::
    :header-rows: 1
@@ -457,15 +458,16 @@ stay open and name the work that will close them.
        the fault ramp_coupling_removed.
    * - 27: the bench top as first planned can't bring CI near its aim.
      - Serious
-     - Closed for the bench top; the CI aim stays open. Trip searches and mismatch samples run
+     - Closed by this work. Trip searches and mismatch samples run
        on dulfuse_bench: the core, bits 0 and 1, the off bits folded into one equivalent bit for
        each kind of link (the kit devices' own multiplier m), the reference column's dummy bits
        likewise, and the idle driver whole. The offset bench runs its 40 samples at tt with the
        normal search alone; the margin searches run in the spread bench at ff_hot and ss_cold,
-       where their rows read them. The whole-circuit benches keep the whole block, with KLU and
-       only the saved nodes that their figures need.
-     - The wall time of .ci/run (42 minutes, commit 3ca06c5) and the time table in the README;
-       ci-wall-time in signoff/pending.
+       where their rows read them. The whole-circuit benches keep the whole block, with KLU,
+       only the saved nodes that their figures need, and a step limit. The program-and-verify
+       runs are one deck a case, the link that blows and the kit's link, run side by side with
+       pulses a tenth as long.
+     - The wall time of .ci/run (29 minutes, commit 12d7397) and the time table in the README.
    * - 28: a drawn column cell with the shifters inside takes the bench top away.
      - Serious
      - Open: the drawn macro. The bit array and the shifters with the detector will be two leaf

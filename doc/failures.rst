@@ -106,6 +106,20 @@ Benches
   corner; the trip_margin bench at ss_cold then gave 545.6 and 2168.3 ohm, as in the CI run of
   b10f2dd. The operating point at ss_cold stays a weak spot: one step of each of the trip and
   trip_margin runs there still needs ngspice's transient fallback.
+- **Operating points at ss_cold near-singular.** The hold-down of VB at a pulse's end (program
+  driver, above) added a device to the bench top, which moved the mismatch draws. In the next
+  CI run (commit 7ce7ce3) two spread samples at ss_cold, 36 and 40, lost an operating point
+  (gmin and source stepping, then "timestep too small" in the transient fallback), and the
+  trip, startup, agreement, spread and trip_margin benches each needed the fallback somewhere.
+  ngspice's singular-matrix warnings named nodes that the off devices leave floating at -40 C:
+  the idle driver's OTA and output, RT, REF and resistor nodes of the core. Nodesets on the
+  bias nodes saved both samples but left four fallbacks. Fix: 1 Tohm from every node to ground
+  (``rshunt``) in the search and sample decks (trip, trip_margin, trip_others, offset, spread,
+  agreement and the model bench), not in the benches that judge the off state. Both samples
+  then ran with no fallback and no singular matrix, with the same trips to 1e-8 ohm but for
+  one MR1 step, and the 40 spread samples at ss_cold and the trip, trip_margin, trip_others,
+  agreement, model, model_params and offset benches at every corner ran with no fallback
+  (signoff sim).
 - **Whole reads at the print step.** The read, margin read and delay decks gave no step limit,
   and ngspice then holds every step to the print step, 0.1 ns, through 2.3 us of mostly quiet
   circuit. Fix: a 2 ns limit in the read and the margin read and 1 ns in the delay bench. A

@@ -395,25 +395,26 @@ the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The 
 such row now, and no row of the project's own: CI's wall time, 29 minutes, meets the
 specification's aim of 30 (see Results).
 
-`make test` runs signoff with four runs a core (-j 32 on 8 cores, JOBS in the Makefile).
-signoff splits -j evenly among the planted faults of a configuration and does not hand a
-finished fault's share to another, so at one run a core each of the ten faults ran one run at a
-time, and the two power-up faults (30 runs each) took 908 s while the other eight had ended
-within 300 s (CI run of commit 2eb9d43). Every run is one ngspice thread, so in the spec phase
-the runs only share the cores.
+`make test` runs signoff with four and a half runs a core (-j 36 on 8 cores, JOBS in the
+Makefile). signoff splits -j evenly among the planted faults of a configuration and does not
+hand a finished fault's share to another, so at one run a core each of ten faults ran one run
+at a time, and the two power-up faults (30 runs each) took 908 s while the other eight had
+ended within 300 s (CI run of commit 2eb9d43). With twelve faults, -j 36 gives each three runs
+at once. Every run is one ngspice thread, so in the spec phase the runs only share the
+cores.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows with the program path's and the bench top's, and the reference-width, select-width, capture-edge, MR1-tap, swapped-mode, cascode-gate, shifter-default, sink-shifter-supply and fast-ramp-coupling faults; the core is listed with its layout, so its benches simulate the extraction |
+| signoff/dulfuse.toml | models | every locked row (it includes signoff/dulfuse.limits.toml), the project's rows with the program path's and the bench top's, and the reference-width, select-width, capture-edge, MR1-tap, swapped-mode, key-comparison, retry-length, cascode-gate, shifter-default, sink-shifter-supply and fast-ramp-coupling faults; the core is listed with its layout, so its benches simulate the extraction |
 | signoff/core.toml | analog | the core alone: DRC, LVS, extraction, the off-state row and the missing-contact fault |
 
 ## Building and running
 
 | command | what it does |
 |---|---|
-| `make all` | makes build/venv, types out the column and top-level netlists and checks them against the committed copies, builds the d_cosim library of the sequencer (build/cosim) and draws the core (build/gds/dulfuse_core.gds) |
+| `make all` | makes build/venv, types out the column and top-level netlists and checks them against the committed copies, builds the d_cosim libraries of the sequencer (build/cosim, and build/cosim_tenth with pulses a tenth as long for the program-and-verify runs) and draws the core (build/gds/dulfuse_core.gds) |
 | `make read` | the whole read at typical, on the extracted core: `signoff sim signoff/dulfuse.toml read --corner tt` |
-| `make test` | `make all`, then `signoff run` on every configuration in signoff/ at four runs a core, our rule checks on the core's GDS, the unit tests (pytest), and signoff/pending |
+| `make test` | `make all`, then `signoff run` on every configuration in signoff/ at four and a half runs a core, our rule checks on the core's GDS, the unit tests (pytest), and signoff/pending |
 | `make crossings` | the shortest bench of each block at twelve corner crossings, on the schematic, outside CI (doc/crossings.rst) |
 | `make plots` | the layout picture and the datasheet's curves in doc/plots/, the curves from the spec folder of a whole `signoff run` (RUN, default build/signoff/dulfuse/spec); installs matplotlib into build/venv |
 | `make noise` | the latch's input-referred noise at tt on the extracted core, an estimate from .noise (benches/noise.toml, outside CI) |
@@ -427,11 +428,11 @@ One bench at one corner: `signoff sim signoff/dulfuse.toml BENCH --corner tt`.
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file. The columns, the reference column and the top levels (dulfuse_column, dulfuse_analog and their variants: the margin read's intact link and 700, 1600 and 3000 ohm fuses, the program bench's with bit 7 self-heating, and the other fifteen open or intact) and the bench top (dulfuse_bench, dulfuse_column_bench and its open and intact variants, dulfuse_refcolumn_bench) are typed out by gen_netlists.py; the other blocks are written by hand |
+| circuits/ | one block a file. The columns, the reference column and the top levels (dulfuse_column, dulfuse_analog and their variants: the margin read's intact link and 700, 1600 and 3000 ohm fuses, the program bench's with bit 7 self-heating, the program-and-verify bench's with bit 7 left to the bench, and the other fifteen open or intact) and the bench top (dulfuse_bench, dulfuse_column_bench and its open and intact variants, dulfuse_refcolumn_bench) are typed out by gen_netlists.py; the other blocks are written by hand |
 | layout/ | core.py, the layout script of the core, and rules.py, our own measure of two kit rules |
-| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the model bench (model.py and its trip search model_trip.sv; with --model-only it is the model_params bench), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml, compliance.toml) |
-| rtl/ | the sequencer and its d_cosim wrapper |
-| model/ | the real-number model of the read path |
+| benches/ | ngspice decks, one a bench, measure.py for the figures that a deck writes to a file, the bench-only blowing link of the program-and-verify bench (dulfuse_fuse_blowing.spice), the model bench (model.py and its trip search model_trip.sv; with --model-only it is the model_params bench), the model's program bench (model_prog.py and model_prog.sv), and the configurations of the runs outside CI (crossings.toml, noise.toml, margin_offset.toml, compliance.toml) |
+| rtl/ | the sequencer (read, program and verify) and its d_cosim wrapper |
+| model/ | the real-number model of the read and program paths |
 | tb/ | the sequencer's self-checking testbench around the model, its reset test, and their runner |
 | flow/ | the stock OpenROAD flow of the sequencer (ORFS, ihp-sg13g2), its constraints and its timing script |
 | signoff/ | dulfuse.toml, core.toml, the locked limits, and the open items |
