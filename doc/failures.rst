@@ -116,7 +116,7 @@ Benches
   bias nodes saved both samples but left four fallbacks. Fix: 1 Tohm from every node to ground
   (``rshunt``) in the search and sample decks (trip, trip_margin, trip_others, offset, spread,
   agreement and the model bench), not in the benches that judge the off state. Both samples
-  then ran with no fallback and no singular matrix, with the same trips to 1e-8 ohm but for
+  then ran with no fallback and no singular matrix, with the same trips to 0.00001 ohm but for
   one MR1 step, and the 40 spread samples at ss_cold and the trip, trip_margin, trip_others,
   agreement, model, model_params and offset benches at every corner ran with no fallback
   (signoff sim).
