@@ -332,13 +332,12 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-3ca06c5, with an empty HOME, on 8 cores (42 minutes), unless a line says otherwise. Both
+691301b, with an empty HOME, on 8 cores (31 minutes), unless a line says otherwise. Both
 configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
 plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
-RUN=...`). The CI run of commit 12d7397 (29 minutes, SIGNOFF PASS), with step limits in the
-read, margin read and delay benches, gave every row the same figure (signoff's tables compared
-row by row); a strobe-to-valid figure off the worst corner may differ from the plot by a few
-ps (4.838 against 4.831 ns at tt).
+RUN=...`). Against the earlier runs of 3ca06c5 and 12d7397, the program driver's VB hold-down
+moved the mismatch draws and the power-up figures a little, and the 1 Tohm shunts of the search
+decks moved a few searches by one step; the figures below are this run's.
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
 core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
@@ -381,12 +380,12 @@ Rows of the specification:
      - extracted core
    * - latch_offset_sigma
      - at most 4 mV
-     - 0.888
+     - 0.889
      - tt, 40 samples
      - extracted core
    * - latch_offset_sigma_stretch
      - at most 2.5 mV
-     - 0.888
+     - 0.889
      - tt, 40 samples
      - extracted core
    * - strobe_to_valid
@@ -431,12 +430,12 @@ Rows of the specification:
      - routed sequencer
    * - flow_setup_slack
      - at least 0 ns
-     - 3.18
+     - 2.82
      - slow corner, 5 % derate
      - routed sequencer
    * - flow_hold_slack
      - at least 0 ns
-     - 0.116
+     - 0.107
      - fast corner, 5 % derate
      - routed sequencer
 
@@ -452,12 +451,12 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - Netlist
    * - model_trip
      - 650 to 1500 ohm
-     - 907.0 to 1056.3
+     - 907.0 to 1055.7
      - ff_hot to ss_cold
      - model (model_params bench)
    * - trip_others_open
      - 650 to 1500 ohm
-     - 887.3 to 1058.7
+     - 887.3 to 1060.0
      - ff_hot to ss_cold
      - extracted core
    * - trip_others_intact
@@ -477,7 +476,7 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, kit devices as the column's load
    * - trip_spread
      - 650 to 1500 ohm
-     - 862.2 to 1163.7
+     - 862.5 to 1163.4
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_low
@@ -492,12 +491,12 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core
    * - trip_margin_low_spread
      - 300 to 650 ohm
-     - 404.6 to 613.0
+     - 405.0 to 612.8
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_high_spread
      - 1500 to 2800 ohm
-     - 1768.4 to 2270.7
+     - 1768.7 to 2270.2
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - leg_capacitance_match
@@ -542,7 +541,7 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, schematic column and driver
    * - prog_powerup
      - at most 10 uA
-     - 1.803 worst
+     - 1.799 worst
      - fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled
      - extracted core, schematic column and driver
 
@@ -565,7 +564,7 @@ Figures at each corner (extracted core, model for the model lines):
      - 1000.7
    * - trip, other fifteen fuses open (ohm)
      - 973.0
-     - 1058.7
+     - 1060.0
      - 887.3
      - 973.0
      - 982.3
@@ -601,7 +600,7 @@ Figures at each corner (extracted core, model for the model lines):
      - 0
    * - model trip (ohm)
      - 989.0
-     - 1056.3
+     - 1055.7
      - 907.0
      - 970.3
      - 988.1
@@ -767,9 +766,9 @@ point, the fuse link's current standing for both legs' equal currents):
      - 324.0 / 323.5
      - 172.1 / 171.8
 
-The table is from the CI run of commit 12d7397. With VQPS at 0 V the trip moves by at most 0.7
-ohm, within the 1.25 ohm step of its search, so the off driver's leakage and PL's junctions do
-not show at this resolution. Up to commit b42195e the "VQPS at 0 V" row was, by a bench error,
+The table is from the CI run of commit 691301b, as in that of 12d7397. With VQPS at 0 V the
+trip moves by at most 0.7 ohm, within the 1.25 ohm step of its search, so the off driver's
+leakage and PL's junctions do not show at this resolution. Up to commit b42195e the "VQPS at 0 V" row was, by a bench error,
 a second search at the corner's VQPS (design failures, "Benches").
 
 Bench top
@@ -828,7 +827,10 @@ change R_P's unit count n (I_PROG = 80.4 x 0.25 V / (n x 250 ohm)), and the foll
 resistor with it, which is 10 R_P. The rppd corners and VREF take about 13 % of the window, so
 the mirror has a regulated drain: a PMOS follower from PL sets the gate of a device that holds
 the reference device's drain at PL, and both mirror devices see the same Vsg and Vsd even where
-the hot link leaves the output in triode.
+the hot link leaves the output in triode. The lv regulating devices sit under hv cascodes whose
+gate VB is half of VQPS while programming; an hv NMOS driven from PENB pulls VB down within about
+2 ns of PROG_EN's fall, so that the cascodes turn off before the lv drains can follow PL, which
+sits near VQPS once a link has blown (program_verify_lv_stress).
 
 The link is rsil 0.5u x 5u, short enough for the driver's compliance (design review, finding 20).
 The kit's model alone (sw_et=1, a 9.2 mA pulse of 10 us from 0, 85 C, rsil at wcs; a one-off
@@ -960,24 +962,24 @@ runs by hand at all five corners gave the largest link currents:
      - ff_hot
      - fs_cold
    * - largest link current of a run, 10 samples (uA, at most 10)
-     - 0.617 to 1.296
-     - 0.638 to 1.392
-     - 0.869 to 1.803
+     - 0.618 to 1.302
+     - 0.640 to 1.392
+     - 0.868 to 1.799
    * - supply orders and forced states, 40 cases (uA)
-     - 0.058 to 1.296
+     - 0.058 to 1.302
      - 0.066 to 1.392
-     - 0.061 to 1.803
+     - 0.061 to 1.799
    * - VQPS in 100 ns, VDD at 0 V, 10 cases (uA)
      - 0.521 to 0.523
-     - 0.541 to 0.543
-     - 0.547 to 0.549
+     - 0.541 to 0.542
+     - 0.548 to 0.549
    * - VQPS in 100 ns, VDD settled, 10 cases (uA)
-     - 0.616 to 0.619
-     - 0.638 to 0.641
-     - 0.653 to 0.657
+     - 0.617 to 0.620
+     - 0.638 to 0.640
+     - 0.653 to 0.656
 
 Without the two couplings (the planted fault ramp_coupling_removed) the fast ramp with VDD at
-0 V let 80.4 to 110.0 uA through a link at tt, 370.8 to 427.5 uA at ff_hot and 30.1 to 52.6 uA at
+0 V let 81.3 to 110.7 uA through a link at tt, 373.6 to 427.4 uA at ff_hot and 30.6 to 53.1 uA at
 fs_cold.
 
 Program sequence
@@ -1052,7 +1054,55 @@ PULSE_CYCLES = 40 (pulses of 1, 2 and 4 us), and programs bit 7 (word 0x0080, co
   blowing law with a tenth of its charge, for pulses a tenth as long.
 - link_blows = 0: the kit's link with self-heating, which never blows.
 
-RESULTS_PROGRAM_VERIFY
+In the CI run of commit 691301b (tt, whole circuit, extracted core, sequencer in d_cosim), from
+the prog_start edge at 87.5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - link that blows
+     - kit's link
+   * - PROG_EN pulses (us)
+     - 1.000
+     - 1.000, 2.000, 4.000
+   * - PSEL7 before and after each pulse (ns)
+     - 25, 50
+     - 25, 50 each
+   * - verify reads (MR1, bit 7 alone; BIAS_EN to STROBE)
+     - one, 600 ns
+     - three, 600 ns each
+   * - BIT at the end of each verify strobe
+     - 1
+     - 0, 0, 0
+   * - done (us after the start edge)
+     - 1.80
+     - 9.35
+   * - fail mask (data) at done
+     - 0x0000
+     - 0x0080
+   * - other PSEL or SEL high; PROG_EN with BIAS_EN
+     - never; never
+     - never; never
+   * - program_verify_errors (at most 0)
+     - 0
+     - 0
+   * - program_verify_lv_stress (at most 1.452 V)
+     - 1.217 V, BP in the driver's OTA
+     - 1.217 V, BP in the driver's OTA
+   * - highest V(FS) over the run
+     - 1.202 V
+     - 1.202 V
+
+The measure script (benches/measure.py verify) counts every departure from that sequence as
+one error: the number and length of the pulses (within half a cycle), PSEL's lead and lag of
+at least one cycle, a stray PSEL or SEL, PROG_EN with BIAS_EN, one verify strobe after each pulse
+with SEL7 and TAP_HI high after the bias wait, BIT at each strobe's end, and done, err, busy and
+the fail mask at the end. FS stays at VDD's level when EN joins it to PL after a pulse, since
+PSEL holds the sink on for two cycles after PROG_EN falls. Before the VB hold-down (design
+failures, "Program driver"), the run with the link that blows put 1.512 V on ZF, the
+follower's regulating drain, when its pulse ended. The runs took 80 and 312 CPU-seconds
+(the CI run's time table in the README).
 
 The model's program current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1070,7 +1120,77 @@ pulse on the same block with the kit's self-heating link at -40 and 85 C and VQP
 3.45 V, and gives the model the hot link's resistance at the end of each pulse
 (model_prog_agreement: the model's current within 5 % of the transistors').
 
-RESULTS_MODEL_PROG
+In the CI run of commit 691301b, on the driver block (schematic driver and VDD-good detector,
+one bit with the kit's self-heating link); the tt column gives the model's defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - T_SET (C), VQPS_SET (V)
+     - 27, 3.30
+     - -40, 3.15
+     - 85, 3.45
+     - 85, 3.15
+     - -40, 3.45
+   * - I_PROG (mA)
+     - 7.877
+     - 7.032
+     - 8.934
+     - 7.893
+     - 7.807
+   * - TC_PROG (ppm/K)
+     - 117
+     - 127
+     - 328
+     - 105
+     - 145
+   * - K_VQPS (%/V)
+     - 0.589
+     - 0.556
+     - 0.696
+     - 0.725
+     - 0.505
+   * - V_HEAD (mV), R_SINK (ohm)
+     - -13, 58.5
+     - -12, 55.5
+     - -14, 60.6
+     - -21, 71.4
+     - -9, 47.5
+   * - transistors' current, -40 C, 3.15 / 3.45 V (mA)
+     - 7.789 / 7.803
+     - 7.025 / 7.037
+     - 8.701 / 8.717
+     - 7.765 / 7.780
+     - 7.786 / 7.799
+   * - transistors' current, 85 C, 3.15 / 3.45 V (mA)
+     - 7.891 / 7.899
+     - 7.083 / 7.094
+     - 8.889 / 8.893
+     - 7.864 / 7.875
+     - 7.873 / 7.879
+   * - hot link, -40 C / 85 C (ohm)
+     - 119 / 186
+     - 123 / 189
+     - 116 / 188
+     - 119 / 185
+     - 119 / 186
+   * - model_prog_agreement, worst of four (%, at most 5)
+     - 0.482
+     - 0.869
+     - 1.733
+     - 0.449
+     - 0.878
+
+V_HEAD comes out near zero: once the link needs more than the driver's headroom, the output
+device sits in triode and acts as a resistance, which the fit puts into R_SINK. The worst case,
+ff_hot at -40 C, is 125 K from the corner's own 85 C, where TC_PROG was taken; the current is
+regulated at every check point, so the compliance term does not decide any of them.
 
 The blowing law is an assumption, not a figure of the kit, whose rsil never blows: a link blows
 once the charge that one pulse carries above I_FLOOR = 5 mA reaches Q_BLOW = 15 nC, 5.2 us into
@@ -1116,20 +1236,20 @@ below differ from earlier runs by more than their searches' resolution.
      - 
      - +0.27, 0.89
    * - ss_cold (spread bench)
-     - 1097.7, 22.0
-     - 1031.7 to 1163.7
-     - 551.3, 20.6
-     - 489.5 to 613.0
-     - 2188.1, 27.5
-     - 2105.4 to 2270.7
+     - 1097.8, 21.9
+     - 1032.2 to 1163.4
+     - 551.3, 20.5
+     - 489.9 to 612.8
+     - 2188.0, 27.4
+     - 2105.7 to 2270.2
      - not taken
    * - ff_hot (spread bench)
-     - 924.3, 20.7
-     - 862.2 to 986.6
-     - 465.0, 20.1
-     - 404.6 to 525.3
-     - 1842.6, 24.7
-     - 1768.4 to 1916.8
+     - 924.5, 20.7
+     - 862.5 to 986.4
+     - 464.9, 19.9
+     - 405.0 to 524.7
+     - 1842.6, 24.6
+     - 1768.7 to 1916.4
      - not taken
 
 The project rows trip_spread, trip_margin_low_spread and trip_margin_high_spread hold mean -/+
@@ -1241,7 +1361,7 @@ Planted faults
      - trip_resistance: 300.7 ohm, the bottom of the trip bench's search, at every corner
    * - select_tenth_width_model
      - the same patch
-     - model_trip (model_params bench): -275.9, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt,
+     - model_trip (model_params bench): -276.5, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt,
        ff_hot, sf_hot and fs_cold, every one outside
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
@@ -1251,28 +1371,34 @@ Planted faults
      - LVS in core.toml
    * - capture_on_strobe
      - the shadow register captures BIT on strobe's own rising edge
-     - logic_bench_failures: 8699 failed checks
+     - logic_bench_failures: 9068 failed checks
    * - mr1_tap_at_six
      - the MR1 tap taken after six units instead of eight (SPICE and core.py, GDS rebuilt)
      - trip_margin_high (trip_margin bench): 800.4 ohm, the bottom of the MR1 search's whole
        range, at every corner
    * - mode_swapped
      - MR0 and MR1 decoded the wrong way round in the sequencer
-     - logic_bench_failures: 7929 failed checks
+     - logic_bench_failures: 8393 failed checks
+   * - key_not_compared
+     - the program key no longer compared: any word on the key lines unlocks the driver
+     - logic_bench_failures: 20166 failed checks
+   * - retries_not_doubled
+     - every retry pulse as long as the first
+     - logic_bench_failures: 38 failed checks
    * - cascode_gate_vqps
      - every bit's cascode gate on VQPS instead of VDD (column netlists and their generator)
-     - prog_lv_stress: 1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)
+     - prog_lv_stress: 1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit0.s, at ff_hot)
    * - shifter_no_default
      - the VBAD clamp taken out of the level shifter, the cell of every sink's and the driver
        enable's shifter
-     - prog_powerup: 205.4 to 434.7 uA in all 30 runs, every one outside
+     - prog_powerup: 205.7 to 428.1 uA in all 30 runs, every one outside
    * - sink_shifter_vdd
      - the sixteen sink shifters supplied from VDD instead of VQPS (column netlists and their
        generator)
      - prog_current: 1.46 to 6.61 mA, below 6.8 mA in all 20 runs
    * - ramp_coupling_removed
      - the cmim couplings of the driver's gate PG and of the detector's DET to VQPS left out
-     - prog_powerup: 30.1 to 427.5 uA in all 30 runs, every one outside
+     - prog_powerup: 30.6 to 427.4 uA in all 30 runs, every one outside
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search runs below zero to find it. The
@@ -1403,44 +1529,44 @@ its planted fault read it.
      - 2.84e-3
    * - V_OS (mV)
      - -0.325
-     - -1.113
+     - -1.140
      - -0.208
      - -1.351
      - -0.405
    * - T_DV (ns)
      - 5.602
-     - 7.659
+     - 7.663
      - 4.318
      - 7.227
      - 6.444
    * - TAU (ns)
      - 0.638
-     - 0.735
+     - 0.739
      - 0.512
      - 0.901
      - 0.655
    * - t_read, 3 kohm fuse (ns)
      - 4.127
-     - 6.062
+     - 6.056
      - 3.058
      - 5.136
      - 4.932
    * - transistors' trip, normal / MR0 / MR1 (ohm)
      - 1000.9 / 501.9 / 1996.3
-     - 1086.9 / 545.2 / 2169.1
-     - 917.6 / 461.0 / 1828.1
+     - 1087.6 / 545.9 / 2168.5
+     - 917.6 / 461.0 / 1826.9
      - 1003.5 / 504.8 / 2000.8
      - 1001.2 / 501.9 / 1997.4
    * - model's trip, normal / MR0 / MR1 (ohm)
      - 989.0 / 491.2 / 1984.5
-     - 1056.3 / 515.8 / 2137.2
+     - 1055.7 / 515.3 / 2136.6
      - 907.0 / 451.6 / 1817.5
      - 970.3 / 471.7 / 1967.7
      - 988.1 / 490.0 / 1984.2
    * - model against transistors, normal / MR0 / MR1 (%)
      - 1.187 / 2.117 / 0.595
-     - 2.817 / 5.388 / 1.469
-     - 1.158 / 2.034 / 0.581
+     - 2.931 / 5.610 / 1.470
+     - 1.158 / 2.034 / 0.513
      - 3.301 / 6.562 / 1.656
      - 1.311 / 2.366 / 0.657
 
@@ -1512,17 +1638,17 @@ routed netlist with its extracted parasitics and a 5 % derate.
    * - route violations
      - 0
    * - setup slack, slow / fast
-     - 3.18 / 4.23 ns
+     - 2.82 / 4.08 ns
    * - hold slack, slow / fast
-     - 0.350 / 0.116 ns
+     - 0.335 / 0.107 ns
    * - standard-cell area (no fillers)
-     - 4462 um2, 246 cells (49 flip-flops, 17 tie-low cells on prog_en and prog_sel)
+     - 13194 um2, 832 cells (122 flip-flops)
    * - die / core
-     - 150.5 x 150.5 um / 13064 um2
+     - 227.3 x 227.3 um / 36288 um2
 
 The setup figure is the release of rst_n, bounded to 5 ns; the worst path within the clock
-domain, from the start input, has 13.1 ns. The worst hold path is the data[0] output at the fast
-corner. Both corners are
+domain, from the mode[0] input, has 12.4 ns. The worst hold path is the prog_sel[2] output at
+the fast corner. Both corners are
 timed on one RC extraction, with no separate worst and best RC corners.
 
 Area
@@ -1538,7 +1664,7 @@ Area
      - 10604 um2
      - layout/core.py, DRC clean, LVS matched (core.toml)
    * - sequencer
-     - 4462 um2 of cells in a 150.5 x 150.5 um die
+     - 13194 um2 of cells in a 227.3 x 227.3 um die
      - ORFS, ihp-sg13g2
 
 The column, the input buffers and the program path are not drawn here. Area is reported and

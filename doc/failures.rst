@@ -119,7 +119,8 @@ Benches
   then ran with no fallback and no singular matrix, with the same trips to 0.00001 ohm but for
   one MR1 step, and the 40 spread samples at ss_cold and the trip, trip_margin, trip_others,
   agreement, model, model_params and offset benches at every corner ran with no fallback
-  (signoff sim).
+  (signoff sim). In the CI run of 691301b only the startup bench at ss_cold still took one
+  operating point through the fallback; it has no shunt, and its row was met as before.
 - **Whole reads at the print step.** The read, margin read and delay decks gave no step limit,
   and ngspice then holds every step to the print step, 0.1 ns, through 2.3 us of mostly quiet
   circuit. Fix: a 2 ns limit in the read and the margin read and 1 ns in the delay bench. A
@@ -415,5 +416,17 @@ sign-off, and a sixth met both the budget and the aim:
   CPU-seconds with no limit and about 160 to 200 with one. The machine also ran about 13 CPU-minutes of other simulations during this
   run, so its wall time is, if anything, long.
 
-At 29 minutes the specification's aim of 30 is met, so the row ci-wall-time left
-signoff/pending.
+At 29 minutes the specification's aim of 30 was met, so the row ci-wall-time left
+signoff/pending. Program-and-verify then added two whole-circuit runs (392 CPU-seconds), the
+model's program bench, a larger sequencer through the flow and two faults:
+
+- **28 minutes, SIGNOFF FAIL (commit 7ce7ce3).** Two spread samples at ss_cold lost an
+  operating point (design failures, "Benches"), and the cascode_gate_vqps patch, regenerated for
+  the verify column with a shell redirection that emptied the file before its first lines were
+  read, lost the lines that say it is a deliberate test bug, so signoff refused it. Fix: the
+  shunts in the search decks, and the patch's three first lines restored.
+- **31 minutes, SIGNOFF PASS (commit 691301b).** Spec 1351 s, faults 491 s, 217 CPU-minutes of
+  user time, at -j 36 so that each of the twelve faults keeps three runs at once. The two
+  power-up faults (30 runs each) still set the fault stage.
+
+The row ci-wall-time is back in signoff/pending with 31 minutes.

@@ -216,24 +216,23 @@ figures need.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 12d7397, with an
-empty HOME, on 8 cores: 29 minutes in all (`signoff run -j 32 signoff/dulfuse.toml`: spec
-1192 s, faults 531 s; `signoff run signoff/core.toml`: under a minute; 200 CPU-minutes of user
-time). Both configurations ended in SIGNOFF PASS: every row met, all ten faults of
-signoff/dulfuse.toml and the one of signoff/core.toml caught, and 62 unit tests passed. Every
-row's figure is the one of the earlier runs of 3ca06c5 and b10f2dd (signoff's table of each
-run, compared row by row).
+The figures below come from one run of `.ci/run` on a fresh clone of commit 691301b, with an
+empty HOME, on 8 cores: 31 minutes in all (`signoff run -j 36 signoff/dulfuse.toml`: spec
+1351 s, faults 491 s; `signoff run signoff/core.toml`: under a minute; 217 CPU-minutes of user
+time). Both configurations ended in SIGNOFF PASS: every row met, all twelve faults of
+signoff/dulfuse.toml and the one of signoff/core.toml caught, and 73 unit tests passed.
 
-CI took 90 minutes at the program path's landing and 29 minutes here, within the plan's budget
-of 40 and the specification's aim of 30. The runs on the way are in the design failures ("CI
-time"). The bench tops made a trip search step about 2.2 times cheaper (the trip bench at tt
-by hand, 169 s on the whole block against 77 s), and one offset sample at tt, timed by hand
-beside other runs, took 135 s before (normal, MR0 and MR1 searches on the whole block) and
-31 s after (the normal search on the bench top). Step limits in the whole reads (2 ns) and the
-delay bench (1 ns), which ngspice otherwise held to the 0.1 ns print step, took a read at tt
-from 365 CPU-seconds to about 160 to 200. doc/datasheet.rst holds every figure at each corner,
-the model's parameters, the trip spread with mismatch, the program path, the noise estimate
-and the plots.
+CI took 90 minutes at the program path's landing, 29 minutes before program-and-verify (commit
+12d7397) and 31 minutes with it, within the plan's budget of 40; the specification's aim of 30
+is missed by a minute, so the row ci-wall-time is back in signoff/pending. The runs on the way
+are in the design failures ("CI time"). The bench tops made a trip search step about 2.2 times
+cheaper (the trip bench at tt by hand, 169 s on the whole block against 77 s), and one offset
+sample at tt, timed by hand beside other runs, took 135 s before (normal, MR0 and MR1 searches
+on the whole block) and 31 s after (the normal search on the bench top). Step limits in the
+whole reads (2 ns) and the delay bench (1 ns), which ngspice otherwise held to the 0.1 ns print
+step, took a read at tt from 365 CPU-seconds to about 140. doc/datasheet.rst holds every figure
+at each corner, the model's parameters, the trip spread with mismatch, the program path, the
+program sequence and its runs on transistors, the noise estimate and the plots.
 
 The netlist column says what each bench simulated. "Extracted core" is Magic's extraction of
 build/gds/dulfuse_core.gds with its wire capacitances, beside schematic cells that have no
@@ -248,28 +247,28 @@ signoff's own table marks these rows "met on the schematic".
 | read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core, sequencer in d_cosim |
 | trip_resistance | 650 to 1500 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
 | trip_resistance_stretch | 800 to 1250 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
-| latch_offset_sigma | at most 4 mV | 0.888 | tt, 40 samples | extracted core, bench top |
-| latch_offset_sigma_stretch | at most 2.5 mV | 0.888 | tt, 40 samples | extracted core, bench top |
+| latch_offset_sigma | at most 4 mV | 0.889 | tt, 40 samples | extracted core, bench top |
+| latch_offset_sigma_stretch | at most 2.5 mV | 0.889 | tt, 40 samples | extracted core, bench top |
 | strobe_to_valid | at most 20 ns | 6.73 | ss_cold | extracted core, bench columns |
 | supply_current | at most 320 uA | 215.2 | tt | extracted core |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
 | bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core, bench columns |
 | model_trip_agreement | at most 10 % | 1.158 to 3.301 | worst sf_hot | model against extracted core, bench top |
-| logic_bench_failures | 0 checks | 0 | 109 reads and 4 starts with mode 11, Icarus | RTL and model |
+| logic_bench_failures | 0 checks | 0 | 115 reads, 15 programs with 74 pulses, 15 refused starts, Icarus | RTL and model |
 | logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
 | flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
-| flow_setup_slack | at least 0 ns | 3.18 | slow corner, 5 % derate | routed sequencer |
-| flow_hold_slack | at least 0 ns | 0.116 | fast corner, 5 % derate | routed sequencer |
-| model_trip (project) | 650 to 1500 ohm | 907.0 to 1056.3 | ff_hot to ss_cold | model (model_params) |
-| trip_others_open (project) | 650 to 1500 ohm | 887.3 to 1058.7 | ff_hot to ss_cold | extracted core, bench columns |
+| flow_setup_slack | at least 0 ns | 2.82 | slow corner, 5 % derate | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.107 | fast corner, 5 % derate | routed sequencer |
+| model_trip (project) | 650 to 1500 ohm | 907.0 to 1055.7 | ff_hot to ss_cold | model (model_params) |
+| trip_others_open (project) | 650 to 1500 ohm | 887.3 to 1060.0 | ff_hot to ss_cold | extracted core, bench columns |
 | trip_others_intact (project) | 650 to 1500 ohm | 917.7 to 1086.4 | ff_hot to ss_cold | extracted core, bench columns |
 | decision_level (project) | at most 10 % | 0.075 worst | ff_hot vdd=1.32; every corner at 1.08 and 1.32 V | extracted core, bench columns |
 | off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | 862.2 to 1163.7 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_spread (project) | 650 to 1500 ohm | 862.5 to 1163.4 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
 | trip_margin_low (project) | 300 to 650 ohm | 461.8 to 545.6 | ff_hot to ss_cold | extracted core, bench top |
 | trip_margin_high (project) | 1500 to 2800 ohm | 1827.1 to 2168.3 | ff_hot to ss_cold | extracted core, bench top |
-| trip_margin_low_spread (project) | 300 to 650 ohm | 404.6 to 613.0 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
-| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1768.4 to 2270.7 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_margin_low_spread (project) | 300 to 650 ohm | 405.0 to 612.8 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1768.7 to 2270.2 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
 | leg_capacitance_match (project) | at most 4 % | 2.12 worst | ff_hot; every corner, worst of the three modes | extracted core, bench columns |
 | margin_read_errors (project) | 0 bits | 0 in each mode | tt, one run a mode | extracted core, sequencer in d_cosim |
 | model_margin_agreement (project) | at most 10 % | 2.034 to 6.562 | worst sf_hot | model against extracted core, bench top |
@@ -278,7 +277,10 @@ signoff's own table marks these rows "met on the schematic".
 | prog_current (project) | 6.8 to 9.2 mA | 7.025 to 8.893 | ss_cold temp=-40 vqps=3.15 to ff_hot temp=85 vqps=3.45; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | extracted core, schematic column and driver |
 | prog_unselected (project) | at most 10 uA | 0.311 worst | ff_hot temp=85 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
 | prog_lv_stress (project) | at most 1.452 V | 1.331 worst | ff_hot temp=-40 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
-| prog_powerup (project) | at most 10 uA | 1.803 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled | extracted core, schematic column and driver |
+| prog_powerup (project) | at most 10 uA | 1.799 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled | extracted core, schematic column and driver |
+| model_prog_agreement (project) | at most 5 % | 0.449 to 1.733 | worst ff_hot; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | model against the driver, the VDD-good detector and one bit |
+| program_verify_errors (project) | 0 errors | 0 in both runs | tt: the link that blows takes one pulse, the kit's link three and sets bit 7 of the fail mask | whole circuit, extracted core, sequencer in d_cosim with pulses of 1, 2 and 4 us |
+| program_verify_lv_stress (project) | at most 1.452 V | 1.217 | tt, both runs: BP in the driver's OTA, 17 mV above VDD | the same two runs |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
 
 | check | result |
@@ -286,49 +288,54 @@ signoff's own table marks these rows "met on the schematic".
 | DRC of the core (core.toml) | 0 errors |
 | LVS of the core (core.toml) | match |
 | area of the core | 10604 um2, reported and not bound |
-| area of the sequencer | 4462 um2 of cells (246), reported and not bound |
+| area of the sequencer | 13194 um2 of cells (832, 122 flip-flops), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance (300.7 ohm, the bottom of the trip bench's search, at every corner) |
-| fault select_tenth_width_model (same patch) | caught by model_trip in the model_params bench (-275.9, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt, ff_hot, sf_hot and fs_cold, every one outside) |
+| fault select_tenth_width_model (same patch) | caught by model_trip in the model_params bench (-276.5, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt, ff_hot, sf_hot and fs_cold, every one outside) |
 | fault ref_half_width | caught by trip_resistance (1824.7 to 2166.1 ohm at the five corners, every one outside) |
-| fault capture_on_strobe | caught by logic_bench_failures (8699 failed checks) |
+| fault capture_on_strobe | caught by logic_bench_failures (9068 failed checks) |
 | fault mr1_tap_at_six | caught by trip_margin_high in the trip_margin bench (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
-| fault mode_swapped | caught by logic_bench_failures (7929 failed checks) |
-| fault cascode_gate_vqps | caught by prog_lv_stress (1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit9.s, at ff_hot)) |
-| fault shifter_no_default | caught by prog_powerup (205.4 to 434.7 uA in all 30 runs, every one outside) |
-| fault ramp_coupling_removed | caught by prog_powerup (30.1 to 427.5 uA in all 30 runs, every one outside: 80.4 to 110.0 at tt, 370.8 to 427.5 at ff_hot, 30.1 to 52.6 at fs_cold) |
+| fault mode_swapped | caught by logic_bench_failures (8393 failed checks) |
+| fault key_not_compared | caught by logic_bench_failures (20166 failed checks) |
+| fault retries_not_doubled | caught by logic_bench_failures (38 failed checks) |
+| fault cascode_gate_vqps | caught by prog_lv_stress (1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit0.s, at ff_hot)) |
+| fault shifter_no_default | caught by prog_powerup (205.7 to 428.1 uA in all 30 runs, every one outside) |
+| fault ramp_coupling_removed | caught by prog_powerup (30.6 to 427.4 uA in all 30 runs, every one outside: 81.3 to 110.7 at tt, 373.6 to 427.4 at ff_hot, 30.6 to 53.1 at fs_cold) |
 | fault sink_shifter_vdd | caught by prog_current (1.46 to 6.61 mA, below 6.8 mA in all 20 runs) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 62 passed |
+| unit tests | 73 passed |
 
-Time per run, from the times of each run folder's files, in the CI run of commit 2eb9d43: the
-same benches as above but the margin read (then three reads in one run), the balance point
-of the mismatch searches and the step limits of the read, margin read and delay benches, with
-signoff at one run a core, so that a run's time is its CPU time. The runs at four runs a core
-stretch each run's wall time, so their folders do not give CPU time. Since then the read takes
-about 160 to 200 s a run and the margin read about 190 s a mode (signoff sim at tt, beside
-other runs), and the delay bench about half its time here.
+CPU time per run in the CI run of commit 691301b, read once a second from /proc for every
+process whose working folder was a run folder of that run (ngspice, and the model benches'
+Python with the ngspice and Icarus runs that they start). At four and a half runs a core a
+process's CPU time is its own work; the runs' wall times are about four times longer. Processes
+that ended within a second of starting are missed, and the flow's tools, which run in the
+flow's own folders, were not read.
 
 | bench | runs | median | longest | sum |
 |---|---|---|---|---|
-| spread (one sample: normal, MR0 and MR1 searches, bench top) | 80 | 48 s | 155 s | 4032 s |
-| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 329 s | 345 s | 3637 s |
-| agreement (three whole-block searches, both tops) | 5 | 188 s | 194 s | 920 s |
-| margin_read (three whole reads in one run; one read a run now, 273 to 290 s each by hand) | 1 | 910 s | 910 s | 910 s |
-| powerup (one sample: two orders, two forced states, two fast ramps) | 30 | 27 s | 30 s | about 810 s |
-| offset (one sample: normal search and the offset, bench top) | 40 | 17 s | 21 s | 699 s |
-| delay (decision_level and strobe_to_valid) | 11 | 47 s | 54 s | 518 s |
-| model (block runs, three mode trip searches) | 5 | 80 s | 86 s | 403 s |
-| trip_others | 5 | 50 s | 59 s | 258 s |
-| model_params (block runs and the model's trips) | 5 | 42 s | 46 s | 207 s |
-| trip (normal, VQPS at 0 V, R_on) | 5 | 39 s | 41 s | 191 s |
-| trip_margin (MR0 and MR1, R_on) | 5 | 29 s | 34 s | 147 s |
-| program (10 us pulse, 4 combinations a corner) | 20 | 7 s | 7 s | 135 s |
-| startup | 5 | 18 s | 19 s | 85 s |
-| flow (ORFS and timing) | 1 | 81 s | 81 s | 81 s |
-| legcap | 5 | 6 s | 9 s | 35 s |
-| bias_loop, logic, offstate | 16 | | 1 s | 11 s |
-| all of the spec phase | | | | about 13000 s (217 CPU-minutes) |
+| spread (one sample: normal, MR0 and MR1 searches, bench top) | 80 | 49 s | 68 s | 3938 s |
+| read (extracted, 16 bits, 10 corner runs and tt) | 11 | 140 s | 148 s | 1516 s |
+| agreement (three whole-block searches, both tops) | 5 | 170 s | 179 s | 849 s |
+| powerup (one sample: two orders, two forced states, two fast ramps) | 30 | 25 s | 27 s | 733 s |
+| offset (one sample: normal search and the offset, bench top) | 40 | 15 s | 17 s | 573 s |
+| margin_read (one whole read a mode) | 3 | 138 s | 139 s | 414 s |
+| program_verify (link that blows, 2.0 us; kit's link, 9.6 us) | 2 | 80 s and 312 s | 312 s | 392 s |
+| model (block runs, three mode trip searches) | 5 | 72 s | 74 s | 356 s |
+| trip_others | 5 | 40 s | 41 s | 199 s |
+| model_params (block runs and the model's trips) | 5 | 38 s | 42 s | 193 s |
+| delay (decision_level and strobe_to_valid) | 11 | 15 s | 17 s | 169 s |
+| trip (normal, VQPS at 0 V, R_on) | 5 | 32 s | 34 s | 159 s |
+| trip_margin (MR0 and MR1, R_on) | 5 | 30 s | 31 s | 147 s |
+| program (10 us pulse, 4 combinations a corner) | 20 | 6 s | 7 s | 130 s |
+| startup | 5 | 14 s | 19 s | 77 s |
+| legcap | 5 | 5 s | 8 s | 30 s |
+| model_prog (block fits and four pulses) | 5 | 2 s | 2 s | 10 s |
+| bias_loop, logic, offstate | 16 | | 1 s | 5 s |
+| flow (ORFS and timing) | 1 | | | not read; 653 s of wall time in the run |
+| all of the spec phase | | | | 9888 s (165 CPU-minutes) |
+| fault stage: the two power-up faults, 30 runs each | 60 | | | 1601 s |
+| fault stage: the other ten | | | | 1188 s |
 
 The wall time of the CI runs of this work:
 
@@ -340,6 +347,8 @@ The wall time of the CI runs of this work:
 | commit b10f2dd: bench_top_agreement listed first | 32 | 1996 s | 480 s | 42 minutes (41 min 59 s), SIGNOFF PASS, 62 unit tests |
 | commit 56fe5e3: links altered in place, step limits in the whole reads | 32 | 981 s | 285 s | 21 minutes, SIGNOFF FAIL (trip_margin at ss_cold lost an operating point, design failures) |
 | commit 12d7397: searches back to alterparam and reset | 32 | 1192 s | 531 s | 29 minutes, SIGNOFF PASS, 62 unit tests |
+| commit 7ce7ce3: program-and-verify, twelve faults | 36 | 1334 s | 343 s | 28 minutes, SIGNOFF FAIL (two spread samples at ss_cold lost an operating point, and a fault patch lost its first lines, design failures) |
+| commit 691301b: 1 Tohm shunts in the search and sample decks | 36 | 1351 s | 491 s | 31 minutes, SIGNOFF PASS, 73 unit tests |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
@@ -347,10 +356,11 @@ and ended last. Listing bench_top_agreement first of the project's rows did not 
 phase (1996 s, commit b10f2dd), because every run, the whole reads listed first among them,
 stretches to about four times its CPU time. The step limits of the whole reads then took the
 whole of CI from 316 to 200 CPU-minutes (commit 12d7397). Against the plan's budget, in the
-run of 2eb9d43 the whole-circuit benches took about 92 CPU-minutes (read 61, margin read 15,
-power-up 14, program 2; budget about 120) and the trip searches and mismatch samples about 114
-(budget 110); with the step limits the reads are about half as long. The fault stage took 9
-minutes of wall time in the run of 12d7397 (budget 8), most of it the two power-up faults.
+run of 691301b the whole-circuit benches took about 53 CPU-minutes (read 25, power-up 12,
+margin read 7, program-and-verify 7, program 2; budget about 120) and the trip searches and
+mismatch samples about 107 with the model benches (budget 110). The fault stage took 8 minutes
+of wall time (budget 8), most of it the two power-up faults, whose 30 runs each go three at a
+time.
 
 The twelve corner crossings, run on the schematic outside CI, are in doc/crossings.rst.
 
@@ -392,7 +402,7 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
 the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
-such row now, and no row of the project's own: CI's wall time, 29 minutes, meets the
+such row now. It holds one row of the project's own: CI's wall time, 31 minutes against the
 specification's aim of 30 (see Results).
 
 `make test` runs signoff with four and a half runs a core (-j 36 on 8 cores, JOBS in the
