@@ -212,7 +212,10 @@ coarser interval than before (at most 1.56 ohm, against 1.66 ohm in the old offs
 offset bench searches the normal trip alone at tt, where latch_offset_sigma reads it, and the
 spread bench searches all three modes at ff_hot and ss_cold, where the spread rows read them.
 Every transient bench of the sign-off uses KLU, and the read saves only the nodes that its
-figures need.
+figures need. The search and sample decks (trip, trip_margin, trip_others, offset, spread,
+agreement and the model benches) hang 1 Tohm from every node to ground (ngspice's rshunt): the
+nodes that off devices leave floating at ss_cold made their operating points near-singular, and
+some failed (design failures, "Benches"). The benches that judge an off state have no shunt.
 
 ## Results
 
