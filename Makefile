@@ -81,9 +81,9 @@ read: cosim gds
 # their 30 runs one at a time and held the fault stage to 908 s while six cores idled. Four
 # runs a core gave each of ten faults three at once (480 to 531 s), but the spec phase, whose
 # runs then share the cores, took about 330 s longer. With twelve faults, four and a half runs
-# a core kept three each, and the fault stage took 491 s for 2789 CPU-seconds; six runs a core
-# give each four.
-JOBS ?= $(shell echo $$(( $$(nproc) * 6 )))
+# a core keep three each (spec 1351 s, faults 491 s); six runs a core gave each four but took the
+# spec phase to 1623 s, with 9 % more CPU time.
+JOBS ?= $(shell echo $$(( $$(nproc) * 9 / 2 )))
 
 test: all
 	status=0; \

@@ -429,4 +429,10 @@ model's program bench, a larger sequencer through the flow and two faults:
   user time, at -j 36 so that each of the twelve faults keeps three runs at once. The two
   power-up faults (30 runs each) still set the fault stage.
 
+- **34 minutes, SIGNOFF PASS (commit a4ef53e).** Six runs a core gave each fault four at once
+  and took the fault stage to 359 s, but the spec phase rose to 1623 s: its CPU time grew by
+  9 % (10766 against 9888 s, read from /proc as for the README's time table), and the kit's-link
+  program-and-verify run, stretched to 24 minutes, ended last. Fix: back to four and a half
+  runs a core.
+
 The row ci-wall-time is back in signoff/pending with 31 minutes.

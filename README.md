@@ -352,6 +352,7 @@ The wall time of the CI runs of this work:
 | commit 12d7397: searches back to alterparam and reset | 32 | 1192 s | 531 s | 29 minutes, SIGNOFF PASS, 62 unit tests |
 | commit 7ce7ce3: program-and-verify, twelve faults | 36 | 1334 s | 343 s | 28 minutes, SIGNOFF FAIL (two spread samples at ss_cold lost an operating point, and a fault patch lost its first lines, design failures) |
 | commit 691301b: 1 Tohm shunts in the search and sample decks | 36 | 1351 s | 491 s | 31 minutes, SIGNOFF PASS, 73 unit tests |
+| commit a4ef53e: six runs a core | 48 | 1623 s | 359 s | 34 minutes (33 min 47 s), SIGNOFF PASS; JOBS back to four and a half runs a core |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
