@@ -17,8 +17,8 @@ Dulfuse program and verify: bit 7 programmed by the sequencer in d_cosim, whole 
 .param vdd=1.2 vref=0.25 vqps=3.3
 * link_blows 1: bit 7 blows in its first pulse. 0: it is the kit's link, which never blows,
 * so it takes all three pulses and sets its place in the fail mask. done rises 1.89 and 9.44 us
-* in, and each run ends about 0.1 us after it. A 5 ns step limit holds the run with three
-* pulses to about four CPU-minutes.
+* in, and each run ends about 0.1 us after it. The clock edges set the steps: with three
+* pulses the run took 251 s with a 5 ns step limit and 245 s with 20 ns (tt, by hand).
 .param link_blows=1
 .csparam t_stop={link_blows == 1 ? 2.0u : 9.6u}
 .options method=gear reltol=1e-4 klu

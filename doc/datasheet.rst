@@ -416,7 +416,7 @@ Rows of the specification:
    * - logic_bench_failures
      - 0 checks
      - 0
-     - 109 reads and 4 starts with mode 11, Icarus
+     - 115 reads, 15 programs with 74 pulses, 15 refused starts, Icarus
      - RTL and model
    * - logic_reset_unknowns
      - 0 outputs
@@ -544,6 +544,21 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - 1.799 worst
      - fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled
      - extracted core, schematic column and driver
+   * - model_prog_agreement
+     - at most 5 %
+     - 0.449 to 1.733
+     - worst ff_hot; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V
+     - model against the schematic driver, VDD-good detector and one bit
+   * - program_verify_errors
+     - 0 errors
+     - 0 in both runs
+     - tt; a link that blows in its first pulse, and the kit's link, which never blows
+     - extracted core, schematic column and driver, sequencer in d_cosim with pulses of 1, 2 and 4 us
+   * - program_verify_lv_stress
+     - at most 1.452 V
+     - 1.217 worst
+     - tt, both runs (BP in the driver's OTA)
+     - the same two runs
 
 Figures at each corner (extracted core, model for the model lines):
 

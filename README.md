@@ -114,7 +114,7 @@ prog_start. Nothing is driven unless the key matches.
   the running read or program goes on.
 
 The transistor runs use a sequencer built with PULSE_CYCLES = 40, pulses of 1, 2 and 4 us, so
-that a whole-circuit run stays within about four CPU-minutes.
+that a whole-circuit run stays within about five CPU-minutes (250 s alone, 312 s in CI).
 
 ## Departures from the planned architecture
 
