@@ -121,16 +121,15 @@ echo "result r_hot $&r_hot"
 
 def model_current(folder, parameters, temp, vqps, r_prog):
     program = folder / "model_prog.vvp"
-    if not program.exists():
-        defparams = folder / "model_prog_parameters.sv"
-        defparams.write_text("module model_parameters;\n" + "".join(
-            f"    defparam model_prog.dut.{name} = {value!r};\n" for name, value in parameters.items())
-            + "endmodule\n")
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model/dulfuse_model.sv"),
-                                   str(ROOT / "benches/model_prog.sv"), str(defparams)],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise BenchError(f"iverilog: {compiled.stderr.strip()}")
+    defparams = folder / "model_prog_parameters.sv"
+    defparams.write_text("module model_parameters;\n" + "".join(
+        f"    defparam model_prog.dut.{name} = {value!r};\n" for name, value in parameters.items())
+        + "endmodule\n")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model/dulfuse_model.sv"),
+                               str(ROOT / "benches/model_prog.sv"), str(defparams)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog: {compiled.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(program), f"+temp={temp!r}", f"+vqps={vqps!r}", f"+r_prog={r_prog!r}",
                           f"+sel={PROGRAMMED}"], cwd=folder, capture_output=True, text=True)
     with open(folder / "model_prog.log", "a") as log:

@@ -846,7 +846,7 @@ the mirror has a regulated drain: a PMOS follower from PL sets the gate of a dev
 the reference device's drain at PL, and both mirror devices see the same Vsg and Vsd even where
 the hot link leaves the output in triode. The lv regulating devices sit under hv cascodes whose
 gate VB is half of VQPS while programming; an hv NMOS driven from PENB pulls VB down within about
-2 ns of PROG_EN's fall, so that the cascodes turn off before the lv drains can follow PL, which
+2 ns of PROG_EN's fall (the driver block alone at tt, by hand), so that the cascodes turn off before the lv drains can follow PL, which
 sits near VQPS once a link has blown (program_verify_lv_stress).
 
 The link is rsil 0.5u x 5u, short enough for the driver's compliance (design review, finding 20).
@@ -1044,7 +1044,8 @@ read of that bit alone. In cycles of 25 ns:
      - 1
      - 25 ns
 
-A pulse and its verify read take PULSE_CYCLES x 2^attempt + 31 cycles: a bit that blows in its
+By the RTL's cycle counts, which the program_verify runs showed at a tenth of the pulse length,
+a pulse and its verify read take PULSE_CYCLES x 2^attempt + 31 cycles: a bit that blows in its
 first pulse takes 10.8 us, one that fails all three 72.3 us. A whole word of sixteen bits takes
 172 us if every link blows in its first pulse and 1.16 ms at most. BIAS_EN is low from each
 PSEL's rise to its fall, so PROG_EN is never high with it, and PSEL's two cycles after PROG_EN

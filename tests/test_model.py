@@ -161,3 +161,9 @@ def test_model_program_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(model.BenchError, match="SIGNOFF_DIR"):
         model_prog.main()
+
+
+def test_model_program_current_takes_each_calls_parameters_in_one_folder(tmp_path):
+    first = model_prog.model_current(tmp_path, PROGRAM, 27.0, 3.3, 120.0)
+    doubled = model_prog.model_current(tmp_path, {**PROGRAM, "I_PROG": 16.0e-3}, 27.0, 3.3, 120.0)
+    assert doubled == pytest.approx(min(2 * first, 3.2 / 180.0), rel=1e-6)

@@ -114,7 +114,7 @@ prog_start. Nothing is driven unless the key matches.
   the running read or program goes on.
 
 The transistor runs use a sequencer built with PULSE_CYCLES = 40, pulses of 1, 2 and 4 us, so
-that a whole-circuit run stays within about five CPU-minutes (250 s alone, 312 s in CI).
+that a whole-circuit run stays within about five CPU-minutes (250 s at tt alone by hand, 312 s in the CI run of 691301b).
 
 ## Departures from the planned architecture
 
@@ -237,7 +237,8 @@ cheaper (the trip bench at tt by hand, 169 s on the whole block against 77 s), a
 sample at tt, timed by hand beside other runs, took 135 s before (normal, MR0 and MR1 searches
 on the whole block) and 31 s after (the normal search on the bench top). Step limits in the
 whole reads (2 ns) and the delay bench (1 ns), which ngspice otherwise held to the 0.1 ns print
-step, took a read at tt from 365 CPU-seconds to about 140. doc/datasheet.rst holds every figure
+step, took a read at tt from 365 CPU-seconds (signoff sim, before the limits) to about 140 (the
+time table below, CI run of 691301b). doc/datasheet.rst holds every figure
 at each corner, the model's parameters, the trip spread with mismatch, the program path, the
 program sequence and its runs on transistors, the noise estimate and the plots.
 
