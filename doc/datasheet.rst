@@ -334,8 +334,8 @@ Results
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
 691301b, with an empty HOME, on 8 cores (31 minutes), unless a line says otherwise. Both
 configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
-run of fdf5e35, the same tree but for documents and a comment of the Makefile, gave every row
-and fault the same figure (29 minutes). The
+runs of fdf5e35 and 6fe0827, with the same circuits and benches, gave every row and fault the
+same figure (29 minutes each). The
 plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
 RUN=...`). Against the earlier runs of 3ca06c5 and 12d7397, the program driver's VB hold-down
 moved the mismatch draws and the power-up figures a little, and the 1 Tohm shunts of the search

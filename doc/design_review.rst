@@ -467,7 +467,7 @@ open and name the work that will close them.
        only the saved nodes that their figures need, and a step limit. The program-and-verify
        runs are one deck a case, the link that blows and the kit's link, run side by side with
        pulses a tenth as long.
-     - The wall time of .ci/run (29 minutes with program-and-verify, commit fdf5e35) and the
+     - The wall time of .ci/run (29 minutes with program-and-verify, commits fdf5e35 and 6fe0827) and the
        time table in the README.
    * - 28: a drawn column cell with the shifters inside takes the bench top away.
      - Serious

@@ -439,5 +439,8 @@ model's program bench, a larger sequencer through the flow and two faults:
   a core again: spec 1342 s, faults 386 s, every figure as in the run of 691301b. The two runs
   of one tree differ by 2 minutes, most of it in the fault stage (491 against 386 s).
 
+- **29 minutes, SIGNOFF PASS (commit 6fe0827).** Spec 1327 s, faults 354 s, every figure the
+  same again.
+
 At 29 minutes the row ci-wall-time left signoff/pending again; a run near 31 minutes stays
 possible on this tree.

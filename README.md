@@ -219,18 +219,18 @@ some failed (design failures, "Benches"). The benches that judge an off state ha
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit fdf5e35, with an
-empty HOME, on 8 cores: 29 minutes 22 seconds in all (`signoff run -j 36
-signoff/dulfuse.toml`: spec 1342 s, faults 386 s; `signoff run signoff/core.toml`: under a
-minute; 212 CPU-minutes of user time). Both configurations ended in SIGNOFF PASS: every row
-met, all twelve faults of signoff/dulfuse.toml and the one of signoff/core.toml caught, and 73
-unit tests passed. The run of 691301b, the same tree but for documents and a comment of the
-Makefile, gave every row and fault the same figure in 31 minutes 16 seconds (spec 1351 s,
-faults 491 s).
+The figures below come from one run of `.ci/run` on a fresh clone of commit 6fe0827, with an
+empty HOME, on 8 cores: 28 minutes 38 seconds in all (`signoff run -j 36
+signoff/dulfuse.toml`: spec 1327 s, faults 354 s; `signoff run signoff/core.toml`: under a
+minute; 210 CPU-minutes of user time). Both configurations ended in SIGNOFF PASS: every row
+met, all twelve faults of signoff/dulfuse.toml and the one of signoff/core.toml caught, and 74
+unit tests passed. The runs of 691301b and fdf5e35, the same circuits and benches, gave every
+row and fault the same figure in 31 minutes 16 seconds and 29 minutes 22 seconds. `make read`
+on another fresh clone, with nothing run first, read every bit right in 2 minutes.
 
 CI took 90 minutes at the program path's landing, 29 minutes before program-and-verify (commit
-12d7397), and 29 and 31 minutes with it in two runs of one tree, within the plan's budget of
-40 and, in the later run, the specification's aim of 30. Most of the spread lies in the fault
+12d7397), and 29 to 31 minutes with it in three runs, within the plan's budget of 40 and, in
+the last two, the specification's aim of 30. Most of the spread lies in the fault
 stage, where the two power-up faults' 30 runs each go three at a time. The runs on the way are
 in the design failures ("CI time"). The bench tops made a trip search step about 2.2 times
 cheaper (the trip bench at tt by hand, 169 s on the whole block against 77 s), and one offset
@@ -311,7 +311,7 @@ signoff's own table marks these rows "met on the schematic".
 | fault sink_shifter_vdd | caught by prog_current (1.46 to 6.61 mA, below 6.8 mA in all 20 runs) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
-| unit tests | 73 passed |
+| unit tests | 74 passed |
 
 CPU time per run in the CI run of commit 691301b, read once a second from /proc for every
 process whose working folder was a run folder of that run (ngspice, and the model benches'
@@ -359,6 +359,7 @@ The wall time of the CI runs of this work:
 | commit 691301b: 1 Tohm shunts in the search and sample decks | 36 | 1351 s | 491 s | 31 minutes, SIGNOFF PASS, 73 unit tests |
 | commit a4ef53e: six runs a core | 48 | 1623 s | 359 s | 34 minutes (33 min 47 s), SIGNOFF PASS; JOBS back to four and a half runs a core |
 | commit fdf5e35: four and a half runs a core again, the tree of 691301b | 36 | 1342 s | 386 s | 29 minutes (29 min 22 s), SIGNOFF PASS, 73 unit tests |
+| commit 6fe0827: the model program bench compiles the model at each call | 36 | 1327 s | 354 s | 29 minutes (28 min 38 s), SIGNOFF PASS, 74 unit tests |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
@@ -412,9 +413,9 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
 the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
-such row now, and no row of the project's own: CI's wall time, 29 minutes in the run of
-fdf5e35, meets the specification's aim of 30, though the run before it on the same tree took 31
-(see Results).
+such row now, and no row of the project's own: CI's wall time, 29 minutes in the runs of
+fdf5e35 and 6fe0827, meets the specification's aim of 30, though a run of the same circuits and
+benches (691301b) took 31 (see Results).
 
 `make test` runs signoff with four and a half runs a core (-j 36 on 8 cores, JOBS in the
 Makefile). signoff splits -j evenly among the planted faults of a configuration and does not
