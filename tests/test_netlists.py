@@ -5,6 +5,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).parents[1]
+CASES = pathlib.Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "circuits"))
 import gen_netlists  # noqa: E402
 
@@ -64,3 +65,55 @@ def test_reference_column_folds_every_dummy_bit():
 def test_a_folded_device_keeps_one_copy_geometry():
     line = gen_netlists.device("xa", "d", "g", "s", "sg13_hv_nmos", 10, 0.45, 14)
     assert " w=10u " in line and " as=3.4p " in line and " ps=20.68u " in line and line.endswith(" m=14")
+
+
+# NET NAMES
+# ngspice and netgen fold case, so an inner net spelled like a port in other case is that port.
+
+def nodes(line):
+    words = line.split()
+    if words[0][0] in "rc":
+        return words[1:3]
+    plain = [word for word in words[1:] if "=" not in word]
+    return plain[:-1]
+
+
+def folded_nets(text):
+    """(subcircuit, net) for every net of a subcircuit's body that equals one of its ports only
+    with case folded."""
+    found, ports = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name, ports = words[1], [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            ports = None
+        elif words[0].startswith((".", "+")):
+            raise ValueError(f"unread line: {line}")
+        elif ports is not None:
+            for net in nodes(line):
+                if net not in ports and net.lower() in {port.lower() for port in ports}:
+                    found.append((name, net))
+    if ports is not None:
+        raise ValueError("a subcircuit has no .ends")
+    return found
+
+
+def test_folded_net_is_found():
+    assert folded_nets((CASES / "net_folds_onto_port.spice").read_text()) == [("case_buffered", "strobe")]
+
+
+def test_net_apart_from_its_port_passes():
+    assert folded_nets((CASES / "net_apart_from_port.spice").read_text()) == []
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(ValueError):
+        folded_nets((CASES / "net_apart_from_port.spice").read_text().replace(".ends case_buffered", ""))
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "circuits").glob("*.spice")), ids=lambda path: path.name)
+def test_no_inner_net_folds_onto_a_port(path):
+    assert folded_nets(path.read_text()) == []
