@@ -76,41 +76,56 @@ def reference_column():
     return lines
 
 
+def inner(port):
+    """The core's side of a port's input buffer. ngspice and netgen fold case, so the net must
+    differ from the port by more than case, or the buffer's output is its own input."""
+    return "en" if port == "BIAS_EN" else f"{port.lower()}_buf"
+
+
 def read_buffers(selects):
     """Kit buffers on the read path's logic inputs, with the first `selects` select lines."""
     return ["* INPUT BUFFERS",
-            "xbufen en BIAS_EN VDD VSS sg13g2_buf_2    ; bias pull-ups, latch clear",
-            "xbufstrobe strobe STROBE VDD VSS sg13g2_buf_2    ; latch tail and resets",
-            "xbufpre pre PRE VDD VSS sg13g2_buf_1",
-            *[f"xbuf{tap.lower()} {tap.lower()} {tap} VDD VSS sg13g2_buf_1" for tap in TAPS],
-            *[f"xbufsel{k} sel{k} SEL{k} VDD VSS sg13g2_buf_1" for k in range(selects)]]
+            f"xbufen {inner('BIAS_EN')} BIAS_EN VDD VSS sg13g2_buf_2    ; bias pull-ups, latch clear",
+            f"xbufstrobe {inner('STROBE')} STROBE VDD VSS sg13g2_buf_2    ; latch tail and resets",
+            f"xbufpre {inner('PRE')} PRE VDD VSS sg13g2_buf_1",
+            *[f"xbuf{tap.lower()} {inner(tap)} {tap} VDD VSS sg13g2_buf_1" for tap in TAPS],
+            *[f"xbufsel{k} {inner(f'SEL{k}')} SEL{k} VDD VSS sg13g2_buf_1" for k in range(selects)]]
 
 
 def read_wires(selects):
-    return ["xwen en VSS cparasitic c=10f", "xwstrobe strobe VSS cparasitic c=10f", "xwpre pre VSS cparasitic c=10f",
-            *[f"xw{tap.lower()} {tap.lower()} VSS cparasitic c=5f" for tap in TAPS],
-            *[f"xwsel{k} sel{k} VSS cparasitic c=5f" for k in range(selects)]]
+    return [f"xwen {inner('BIAS_EN')} VSS cparasitic c=10f", f"xwstrobe {inner('STROBE')} VSS cparasitic c=10f",
+            f"xwpre {inner('PRE')} VSS cparasitic c=10f",
+            *[f"xw{tap.lower()} {inner(tap)} VSS cparasitic c=5f" for tap in TAPS],
+            *[f"xwsel{k} {inner(f'SEL{k}')} VSS cparasitic c=5f" for k in range(selects)]]
+
+
+def inners(prefix, count=BITS):
+    return " ".join(inner(f"{prefix}{k}") for k in range(count))
+
+
+def core():
+    taps = " ".join(inner(tap) for tap in TAPS)
+    return f"xcore VDD VSS VREF {inner('BIAS_EN')} {taps} {inner('STROBE')} FS REF RT BIT dulfuse_core"
 
 
 def analog(name, column_name):
     lines = [note(f"Core, {column_name}, program driver and a kit buffer on every logic input."),
              f".subckt {name} VDD VQPS VSS VREF BIAS_EN {' '.join(TAPS)} {words('SEL')} PRE STROBE PROG_EN {words('PSEL')} BIT rblown=3k",
              *read_buffers(BITS)]
-    lines += ["xbufprog prog_en PROG_EN VDD VSS sg13g2_buf_1"]
-    lines += [f"xbufpsel{k} psel{k} PSEL{k} VDD VSS sg13g2_buf_1" for k in range(BITS)]
-    lines += ["", "* CORE AND COLUMN",
-              f"xcore VDD VSS VREF en {' '.join(tap.lower() for tap in TAPS)} strobe FS REF RT BIT dulfuse_core",
-              f"xcolumn FS PL VDD VQPS VSS en vbad {words('sel')} pre {words('psel')} {column_name} rblown={{rblown}}",
-              "xrefcolumn REF RT VDD VQPS VSS pre dulfuse_refcolumn",
+    lines += [f"xbufprog {inner('PROG_EN')} PROG_EN VDD VSS sg13g2_buf_1"]
+    lines += [f"xbufpsel{k} {inner(f'PSEL{k}')} PSEL{k} VDD VSS sg13g2_buf_1" for k in range(BITS)]
+    lines += ["", "* CORE AND COLUMN", core(),
+              f"xcolumn FS PL VDD VQPS VSS {inner('BIAS_EN')} vbad {inners('SEL')} {inner('PRE')} {inners('PSEL')} {column_name} rblown={{rblown}}",
+              f"xrefcolumn REF RT VDD VQPS VSS {inner('PRE')} dulfuse_refcolumn",
               "xwfs FS VSS cparasitic c=5f    ; isolation switch to the latch",
               "xwref REF VSS cparasitic c=5f",
               "", "* PROGRAM DRIVER",
               "xvddgood VQPS VDD VSS vbad dulfuse_vddgood",
-              "xdriver VQPS VDD VSS VREF prog_en vbad PL dulfuse_driver",
+              f"xdriver VQPS VDD VSS VREF {inner('PROG_EN')} vbad PL dulfuse_driver",
               "", "* WIRE LOADS", "* Estimates for the buffered lines between the logic edge and the core.",
               *read_wires(BITS)]
-    lines += ["xwprog prog_en VSS cparasitic c=5f"]
-    lines += [f"xwpsel{k} psel{k} VSS cparasitic c=5f" for k in range(BITS)]
+    lines += [f"xwprog {inner('PROG_EN')} VSS cparasitic c=5f"]
+    lines += [f"xwpsel{k} {inner(f'PSEL{k}')} VSS cparasitic c=5f" for k in range(BITS)]
     lines += [f".ends {name}"]
     return lines
 
@@ -201,10 +216,9 @@ def bench_top():
     lines = [note("Core, dulfuse_column_bench and dulfuse_refcolumn_bench, for searches and samples."),
              f".subckt dulfuse_bench VDD VQPS VSS VREF BIAS_EN {' '.join(TAPS)} {selects} PRE STROBE BIT rblown=3k",
              *read_buffers(KEPT)]
-    lines += ["", "* CORE AND COLUMNS",
-              f"xcore VDD VSS VREF en {' '.join(tap.lower() for tap in TAPS)} strobe FS REF RT BIT dulfuse_core",
-              f"xcolumn FS PL VDD VQPS VSS VREF en {words('sel', KEPT)} pre dulfuse_column_bench rblown={{rblown}}",
-              "xrefcolumn REF RT VDD VQPS VSS pre dulfuse_refcolumn_bench",
+    lines += ["", "* CORE AND COLUMNS", core(),
+              f"xcolumn FS PL VDD VQPS VSS VREF {inner('BIAS_EN')} {inners('SEL', KEPT)} {inner('PRE')} dulfuse_column_bench rblown={{rblown}}",
+              f"xrefcolumn REF RT VDD VQPS VSS {inner('PRE')} dulfuse_refcolumn_bench",
               "xwfs FS VSS cparasitic c=5f",
               "xwref REF VSS cparasitic c=5f",
               "", "* WIRE LOADS", *read_wires(KEPT)]
