@@ -169,6 +169,10 @@ The analog block (dulfuse_analog: core, column, reference column, program driver
      - output
      - 1 for a blown fuse; drives 200 fF of wire and the shadow flip-flop
 
+Each logic input enters through one kit buffer, so that buffer's input is the port's whole load
+inside the block, and a kit sg13g2_buf_1 drives it to the rails. The row read_cell_driven reads
+the whole pattern at tt with every logic input driven that way.
+
 The sequencer (dulfuse_seq):
 
 .. list-table::
@@ -332,14 +336,13 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-691301b, with an empty HOME, on 8 cores (31 minutes), unless a line says otherwise. Both
+71e52a7, with an empty HOME, on 8 cores (35 minutes), unless a line says otherwise. Both
 configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
-runs of fdf5e35 and 6fe0827, with the same circuits and benches, gave every row and fault the
-same figure (29 minutes each). The
 plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
-RUN=...`). Against the earlier runs of 3ca06c5 and 12d7397, the program driver's VB hold-down
-moved the mismatch draws and the power-up figures a little, and the 1 Tohm shunts of the search
-decks moved a few searches by one step; the figures below are this run's.
+RUN=...`). Against a run of the tree before the input buffers were mended (commit 24bf7f3, the
+same day), the buffers' own output nets moved the trip searches and mismatch samples by about
+one step of their searches, the supply current by 0.4 uA and the highest lv terminal of the
+program path by up to 15 mV; the benches that hold no generated top gave the same figures.
 
 The netlist column says what was simulated. "Extracted core" is Magic's extraction of the drawn
 core with its wire capacitances; the column, the kit buffers and the shadow flip-flop beside it
@@ -372,22 +375,22 @@ Rows of the specification:
      - extracted core, sequencer in d_cosim
    * - trip_resistance
      - 650 to 1500 ohm
-     - 917.7 to 1087.7
+     - 913.7 to 1087.7
      - ff_hot to ss_cold
      - extracted core
    * - trip_resistance_stretch
      - 800 to 1250 ohm
-     - 917.7 to 1087.7
+     - 913.7 to 1087.7
      - ff_hot to ss_cold
      - extracted core
    * - latch_offset_sigma
      - at most 4 mV
-     - 0.889
+     - 0.891
      - tt, 40 samples
      - extracted core
    * - latch_offset_sigma_stretch
      - at most 2.5 mV
-     - 0.889
+     - 0.891
      - tt, 40 samples
      - extracted core
    * - strobe_to_valid
@@ -397,7 +400,7 @@ Rows of the specification:
      - extracted core
    * - supply_current
      - at most 320 uA
-     - 215.2
+     - 214.8
      - tt
      - extracted core
    * - bias_phase_margin
@@ -412,7 +415,7 @@ Rows of the specification:
      - extracted core
    * - model_trip_agreement
      - at most 10 %
-     - 1.158 to 3.301
+     - 0.752 to 3.421
      - worst sf_hot
      - model against extracted core
    * - logic_bench_failures
@@ -478,27 +481,27 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, kit devices as the column's load
    * - trip_spread
      - 650 to 1500 ohm
-     - 862.5 to 1163.4
+     - 861.9 to 1163.6
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_low
      - 300 to 650 ohm
-     - 461.8 to 545.6
+     - 458.1 to 545.6
      - ff_hot to ss_cold
      - extracted core
    * - trip_margin_high
      - 1500 to 2800 ohm
-     - 1827.1 to 2168.3
+     - 1823.4 to 2168.3
      - ff_hot to ss_cold
      - extracted core
    * - trip_margin_low_spread
      - 300 to 650 ohm
-     - 405.0 to 612.8
+     - 404.5 to 612.8
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - trip_margin_high_spread
      - 1500 to 2800 ohm
-     - 1768.7 to 2270.2
+     - 1769.0 to 2270.7
      - mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples
      - extracted core
    * - leg_capacitance_match
@@ -511,14 +514,19 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - 0 in each mode
      - tt, one run a mode
      - extracted core, sequencer in d_cosim
+   * - read_cell_driven
+     - 0 bits
+     - 0
+     - tt, every logic input from a kit sg13g2_buf_1
+     - extracted core, sequencer in d_cosim
    * - model_margin_agreement
      - at most 10 %
-     - 2.034 to 6.562
+     - 1.500 to 6.562
      - worst sf_hot
      - model against extracted core
    * - bench_top_agreement
      - at most 1 ohm
-     - 0.110 to 0.228
+     - 0.119 to 0.239
      - worst sf_hot, MR1; every corner, worst of the three modes
      - extracted core, whole block against bench top
    * - read_time
@@ -538,12 +546,12 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, schematic column and driver
    * - prog_lv_stress
      - at most 1.452 V
-     - 1.331 worst
+     - 1.346 worst
      - ff_hot temp=-40 vqps=3.15; the same 20 runs
      - extracted core, schematic column and driver
    * - prog_powerup
      - at most 10 uA
-     - 1.799 worst
+     - 1.780 worst
      - fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled
      - extracted core, schematic column and driver
    * - model_prog_agreement
@@ -558,8 +566,8 @@ Project rows, from the design reviews, the margin-read modes and the program pat
      - extracted core, schematic column and driver, sequencer in d_cosim with pulses of 1, 2 and 4 us
    * - program_verify_lv_stress
      - at most 1.452 V
-     - 1.217 worst
-     - tt, both runs (BP in the driver's OTA)
+     - 1.228 worst
+     - tt, both runs (PENB in the driver)
      - the same two runs
 
 Figures at each corner (extracted core, model for the model lines):
@@ -576,8 +584,8 @@ Figures at each corner (extracted core, model for the model lines):
    * - trip resistance (ohm)
      - 1000.7
      - 1087.7
-     - 917.7
-     - 1003.3
+     - 913.7
+     - 1004.7
      - 1000.7
    * - trip, other fifteen fuses open (ohm)
      - 973.0
@@ -623,32 +631,33 @@ Figures at each corner (extracted core, model for the model lines):
      - 988.1
    * - model against transistors (%)
      - 1.187
-     - 2.817
-     - 1.158
-     - 3.301
+     - 2.931
+     - 0.752
+     - 3.421
      - 1.311
    * - model MR0 trip (ohm)
      - 491.2
-     - 515.8
+     - 515.3
      - 451.6
      - 471.7
      - 490.0
    * - model MR1 trip (ohm)
      - 1984.5
-     - 2137.2
+     - 2136.6
      - 1817.5
      - 1967.7
      - 1984.2
    * - model against transistors, MR0 / MR1 (%)
-     - 2.117 / 0.595
-     - 5.388 / 1.469
-     - 2.034 / 0.581
-     - 6.562 / 1.656
-     - 2.366 / 0.657
+     - 2.360 / 0.595
+     - 5.610 / 1.470
+     - 1.500 / 0.377
+     - 6.562 / 1.717
+     - 2.609 / 0.657
 
 The trip follows R_REF, whose rppd sheet is 10 % low at ff_hot (bcs) and 10 % high at ss_cold
-(wcs); sf_hot and fs_cold use typical resistors and stay within 3 ohm of tt. The other fifteen
-fuses move the trip by at most 12 ohm.
+(wcs); sf_hot and fs_cold use typical resistors and stay within 4 ohm of tt. With the other
+fifteen fuses all open the trip lies 18 to 32 ohm below the pattern column's, and with all of
+them intact within 4 ohm of it.
 
 .. image:: plots/trip_corners.png
 
@@ -670,21 +679,21 @@ normal mode at every corner, and one that reads 0 in MR0 reads 0 in normal mode 
      - sf_hot
      - fs_cold
    * - MR0, 2 units (300 to 650)
-     - 502.1
+     - 503.3
      - 545.6
-     - 461.8
+     - 458.1
      - 504.2
      - 502.4
    * - normal, 4 units (650 to 1500)
      - 1000.7
      - 1087.7
-     - 917.7
-     - 1003.3
+     - 913.7
+     - 1004.7
      - 1000.7
    * - MR1, 8 units (1500 to 2800)
      - 1996.3
      - 2168.3
-     - 1827.1
+     - 1823.4
      - 2001.1
      - 1997.6
 
@@ -755,38 +764,38 @@ point, the fuse link's current standing for both legs' equal currents):
    * - normal trip, VQPS at the corner's level (ohm)
      - 1000.7
      - 1087.7
-     - 917.7
-     - 1003.3
+     - 913.7
+     - 1004.7
      - 1000.7
    * - normal trip, VQPS at 0 V (ohm)
-     - 1000.1
+     - 1001.3
      - 1087.1
-     - 917.0
+     - 914.3
      - 1004.0
      - 1001.3
    * - R_on, isolation switch / replica, MR0 (ohm)
      - 126.7 / 126.6
      - 198.2 / 198.0
-     - 107.4 / 107.3
+     - 107.3 / 107.3
      - 232.4 / 232.1
      - 123.5 / 123.4
    * - R_on, isolation switch / replica, normal (ohm)
      - 135.9 / 135.8
      - 229.0 / 228.6
      - 112.3 / 112.2
-     - 256.8 / 256.5
+     - 256.9 / 256.5
      - 136.4 / 136.3
    * - R_on, isolation switch / replica, MR1 (ohm)
      - 159.0 / 158.8
      - 324.8 / 324.0
-     - 123.8 / 123.7
+     - 123.7 / 123.7
      - 324.0 / 323.5
      - 172.1 / 171.8
 
-The table is from the CI run of commit 691301b, as in that of 12d7397. With VQPS at 0 V the
-trip moves by at most 0.7 ohm, within the 1.25 ohm step of its search, so the off driver's
-leakage and PL's junctions do not show at this resolution. Up to commit b42195e the "VQPS at 0 V" row was, by a bench error,
-a second search at the corner's VQPS (design failures, "Benches").
+With VQPS at 0 V the trip moves by at most 0.7 ohm, within the 1.25 ohm step of its search, so
+the off driver's leakage and PL's junctions do not show at this resolution. Up to commit
+b42195e the "VQPS at 0 V" row was, by a bench error, a second search at the corner's VQPS
+(design failures, "Benches").
 
 Bench top
 ~~~~~~~~~
@@ -809,26 +818,26 @@ top's own link current (bench_top_agreement, at most 1 ohm apart):
      - sf_hot
      - fs_cold
    * - normal: fuse, whole block / bench top / difference
-     - 1001.0: 3.68 / 3.73 / 0.049
-     - 1087.9: 4.11 / 4.21 / 0.094
-     - 916.7: 4.64 / 4.68 / 0.034
-     - 1002.8: 2.88 / 2.99 / 0.115
-     - 1000.4: 2.65 / 2.69 / 0.046
+     - 1001.0: 3.63 / 3.68 / 0.053
+     - 1087.9: 3.99 / 4.10 / 0.102
+     - 914.2: 2.22 / 2.26 / 0.037
+     - 1004.1: 3.99 / 4.11 / 0.123
+     - 1001.7: 3.79 / 3.84 / 0.050
    * - MR0: fuse, whole block / bench top / difference
-     - 502.7: 4.82 / 4.83 / 0.007
-     - 545.3: 4.53 / 4.55 / 0.023
-     - 461.6: 6.15 / 6.16 / 0.004
-     - 504.8: 5.76 / 5.79 / 0.035
-     - 501.8: 3.61 / 3.62 / 0.006
+     - 502.7: 4.81 / 4.82 / 0.008
+     - 546.5: 5.78 / 5.80 / 0.025
+     - 457.9: 2.40 / 2.40 / 0.005
+     - 504.8: 5.70 / 5.73 / 0.038
+     - 503.0: 4.85 / 4.86 / 0.007
    * - MR1: fuse, whole block / bench top / difference
-     - 1996.9: 4.03 / 4.16 / 0.133
-     - 2168.9: 5.18 / 5.38 / 0.196
-     - 1827.4: 4.66 / 4.76 / 0.110
-     - 2001.2: 5.31 / 5.53 / 0.228
-     - 1997.0: 3.35 / 3.48 / 0.129
+     - 1996.9: 4.06 / 4.20 / 0.141
+     - 2168.9: 5.26 / 5.47 / 0.208
+     - 1823.7: 1.69 / 1.81 / 0.119
+     - 2002.3: 6.15 / 6.39 / 0.239
+     - 1998.1: 4.30 / 4.43 / 0.139
 
 The bench top's legs sit a little higher than the whole block's in every mode, by at most
-0.23 ohm (11 uV at 50 uA), most in MR1, where the fuse and so the legs' time constant are
+0.24 ohm (12 uV at 50 uA), most in MR1, where the fuse and so the legs' time constant are
 largest. Folding by width, one drain for intact and blown bits, and the driver cut to its
 output device each moved this by 1.8 to 6.6 ohm (design failures, "Bench top").
 
@@ -949,15 +958,15 @@ is extracted and the column and driver are schematics:
      - 0.0007 to 0.0197
      - 0.0008 to 0.1245
    * - highest lv terminal (V, at most 1.452)
-     - 1.213 to 1.220
-     - 1.109 to 1.115
-     - 1.328 to 1.331
-     - 1.096 to 1.104
-     - 1.094 to 1.107
+     - 1.224 to 1.231
+     - 1.106 to 1.120
+     - 1.342 to 1.346
+     - 1.106 to 1.116
+     - 1.102 to 1.109
    * - node of the highest
-     - xdut.xdriver.bp
      - xdut.xdriver.penb
-     - xdut.xdriver.bp
+     - xdut.xdriver.penb
+     - xdut.xdriver.penb
      - xdut.xdriver.penb
      - xdut.xdriver.penb
 
@@ -979,24 +988,24 @@ runs by hand at all five corners gave the largest link currents:
      - ff_hot
      - fs_cold
    * - largest link current of a run, 10 samples (uA, at most 10)
-     - 0.618 to 1.302
-     - 0.640 to 1.392
-     - 0.868 to 1.799
+     - 0.618 to 1.300
+     - 0.640 to 1.389
+     - 0.873 to 1.780
    * - supply orders and forced states, 40 cases (uA)
-     - 0.058 to 1.302
-     - 0.066 to 1.392
-     - 0.061 to 1.799
+     - 0.058 to 1.300
+     - 0.066 to 1.389
+     - 0.061 to 1.780
    * - VQPS in 100 ns, VDD at 0 V, 10 cases (uA)
      - 0.521 to 0.523
-     - 0.541 to 0.542
-     - 0.548 to 0.549
+     - 0.540 to 0.542
+     - 0.547 to 0.549
    * - VQPS in 100 ns, VDD settled, 10 cases (uA)
      - 0.617 to 0.620
      - 0.638 to 0.640
      - 0.653 to 0.656
 
 Without the two couplings (the planted fault ramp_coupling_removed) the fast ramp with VDD at
-0 V let 81.3 to 110.7 uA through a link at tt, 373.6 to 427.4 uA at ff_hot and 30.6 to 53.1 uA at
+0 V let 79.3 to 109.5 uA through a link at tt, 366.0 to 424.8 uA at ff_hot and 30.0 to 52.4 uA at
 fs_cold.
 
 Program sequence
@@ -1072,7 +1081,7 @@ PULSE_CYCLES = 40 (pulses of 1, 2 and 4 us), and programs bit 7 (word 0x0080, co
   blowing law with a tenth of its charge, for pulses a tenth as long.
 - link_blows = 0: the kit's link with self-heating, which never blows.
 
-In the CI run of commit 691301b (tt, whole circuit, extracted core, sequencer in d_cosim), from
+In the CI run of the results (tt, whole circuit, extracted core, sequencer in d_cosim), from
 the prog_start edge at 87.5 ns:
 
 .. list-table::
@@ -1106,11 +1115,11 @@ the prog_start edge at 87.5 ns:
      - 0
      - 0
    * - program_verify_lv_stress (at most 1.452 V)
-     - 1.217 V, BP in the driver's OTA
-     - 1.217 V, BP in the driver's OTA
+     - 1.228 V, PENB in the driver
+     - 1.228 V, PENB in the driver
    * - highest V(FS) over the run
-     - 1.202 V
-     - 1.202 V
+     - 1.203 V
+     - 1.203 V
 
 The measure script (benches/measure.py verify) counts every departure from that sequence as
 one error: the number and length of the pulses (within half a cycle), PSEL's lead and lag of
@@ -1138,7 +1147,7 @@ pulse on the same block with the kit's self-heating link at -40 and 85 C and VQP
 3.45 V, and gives the model the hot link's resistance at the end of each pulse
 (model_prog_agreement: the model's current within 5 % of the transistors').
 
-In the CI run of commit 691301b, on the driver block (schematic driver and VDD-good detector,
+In the CI run of the results, on the driver block (schematic driver and VDD-good detector,
 one bit with the kit's self-heating link); the tt column gives the model's defaults:
 
 .. list-table::
@@ -1246,28 +1255,28 @@ below differ from earlier runs by more than their searches' resolution.
      - MR1 -3 to +3 sigma (ohm)
      - Offset mean, sigma (mV)
    * - tt (offset bench)
-     - 1010.8, 20.8
-     - 948.3 to 1073.3
+     - 1011.4, 20.9
+     - 948.7 to 1074.1
      - not searched
      - 
      - not searched
      - 
-     - +0.27, 0.89
+     - +0.29, 0.89
    * - ss_cold (spread bench)
-     - 1097.8, 21.9
-     - 1032.2 to 1163.4
-     - 551.3, 20.5
-     - 489.9 to 612.8
-     - 2188.0, 27.4
-     - 2105.7 to 2270.2
+     - 1098.0, 21.9
+     - 1032.4 to 1163.6
+     - 551.6, 20.4
+     - 490.4 to 612.8
+     - 2188.5, 27.4
+     - 2106.2 to 2270.7
      - not taken
    * - ff_hot (spread bench)
-     - 924.5, 20.7
-     - 862.5 to 986.4
-     - 464.9, 19.9
-     - 405.0 to 524.7
-     - 1842.6, 24.6
-     - 1768.7 to 1916.4
+     - 924.8, 20.9
+     - 861.9 to 987.6
+     - 465.3, 20.3
+     - 404.5 to 526.2
+     - 1843.0, 24.7
+     - 1769.0 to 1917.1
      - not taken
 
 The project rows trip_spread, trip_margin_low_spread and trip_margin_high_spread hold mean -/+
@@ -1321,7 +1330,7 @@ Bias start-up and supply current
 
 The leg current is within 1 % of its final value 0.26 us after EN at worst (sf_hot), and from
 power-up with EN high alike. The sequencer waits 525 ns, twice that and the rest of a cycle.
-Reading continuously at 10 MHz, the analog block draws 215.2 uA at tt (four 50 uA branches, the
+Reading continuously at 10 MHz, the analog block draws 214.8 uA at tt (four 50 uA branches, the
 OTA and the switching), against 320 uA. With EN low every core net sits within 10 % of a rail.
 A read takes 2.1587 us from start to done at every corner and temperature (read_time), the
 same everywhere because the sequencer counts clock cycles.
@@ -1383,7 +1392,7 @@ Planted faults
        ff_hot, sf_hot and fs_cold, every one outside
    * - ref_half_width
      - the reference string's units at half width (SPICE and core.py, GDS rebuilt)
-     - trip_resistance: 1824.7 to 2166.1 ohm at the five corners, every one outside
+     - trip_resistance: 1820.7 to 2167.5 ohm at the five corners, every one outside
    * - ref_missing_contact
      - the via between RT's track and the first R_REF unit left out of core.py
      - LVS in core.toml
@@ -1405,18 +1414,18 @@ Planted faults
      - logic_bench_failures: 38 failed checks
    * - cascode_gate_vqps
      - every bit's cascode gate on VQPS instead of VDD (column netlists and their generator)
-     - prog_lv_stress: 1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit0.s, at ff_hot)
+     - prog_lv_stress: 1.11 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit0.s, at ff_hot)
    * - shifter_no_default
      - the VBAD clamp taken out of the level shifter, the cell of every sink's and the driver
        enable's shifter
-     - prog_powerup: 205.7 to 428.1 uA in all 30 runs, every one outside
+     - prog_powerup: 204.7 to 426.4 uA in all 30 runs, every one outside
    * - sink_shifter_vdd
      - the sixteen sink shifters supplied from VDD instead of VQPS (column netlists and their
        generator)
      - prog_current: 1.46 to 6.61 mA, below 6.8 mA in all 20 runs
    * - ramp_coupling_removed
      - the cmim couplings of the driver's gate PG and of the detector's DET to VQPS left out
-     - prog_powerup: 30.6 to 427.4 uA in all 30 runs, every one outside
+     - prog_powerup: 30.0 to 424.8 uA in all 30 runs, every one outside
 
 A model trip below zero means that every fuse, even 0 ohm, reads blown: the select switch then
 drops more than R_REF's whole leg. The model's own trip search runs below zero to find it. The
@@ -1570,11 +1579,11 @@ its planted fault read it.
      - 5.136
      - 4.932
    * - transistors' trip, normal / MR0 / MR1 (ohm)
-     - 1000.9 / 501.9 / 1996.3
+     - 1000.9 / 503.1 / 1996.3
      - 1087.6 / 545.9 / 2168.5
-     - 917.6 / 461.0 / 1826.9
-     - 1003.5 / 504.8 / 2000.8
-     - 1001.2 / 501.9 / 1997.4
+     - 913.8 / 458.5 / 1824.4
+     - 1004.7 / 504.8 / 2002.0
+     - 1001.2 / 503.1 / 1997.4
    * - model's trip, normal / MR0 / MR1 (ohm)
      - 989.0 / 491.2 / 1984.5
      - 1055.7 / 515.3 / 2136.6
@@ -1582,11 +1591,11 @@ its planted fault read it.
      - 970.3 / 471.7 / 1967.7
      - 988.1 / 490.0 / 1984.2
    * - model against transistors, normal / MR0 / MR1 (%)
-     - 1.187 / 2.117 / 0.595
+     - 1.187 / 2.360 / 0.595
      - 2.931 / 5.610 / 1.470
-     - 1.158 / 2.034 / 0.513
-     - 3.301 / 6.562 / 1.656
-     - 1.311 / 2.366 / 0.657
+     - 0.752 / 1.500 / 0.377
+     - 3.421 / 6.562 / 1.717
+     - 1.311 / 2.609 / 0.657
 
 - The model's default parameters were typed in from the model bench at tt in the CI run of
   commit 1ca0154, on the whole block. The tt column above, on the bench top, is within 0.01 %

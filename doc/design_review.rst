@@ -352,7 +352,7 @@ them are open and name the work that will close them.
      - Closed by this work. The driver's reference is made in the VDD domain, its gate is held
        at VQPS by the enable shifter, and every shifter's output is clamped low by VBAD from a
        VDD-good detector in the VQPS domain.
-     - prog_powerup in both supply orders, latches forced both ways, 10 samples (at most 1.80 uA); the
+     - prog_powerup in both supply orders, latches forced both ways, 10 samples (at most 1.78 uA); the
        fault shifter_no_default.
    * - 24: the CI budget is spent before the program path.
      - Serious
@@ -375,7 +375,7 @@ them are open and name the work that will close them.
      - Closed by this work. The reference column carries PL's load on RT, with an off copy of
        the driver's output device for its leakage, and REF is precharged with FS. No bleed was
        needed.
-     - leg_capacitance_match (2.12 % worst, ff_hot); the trip at VQPS 0 V (within 0.6 ohm of the trip at the corner's VQPS at every corner, 917.0 against 917.7 ohm at ff_hot).
+     - leg_capacitance_match (2.12 % worst, ff_hot); the trip at VQPS 0 V (within 0.7 ohm of the trip at the corner's VQPS at every corner, 914.3 against 913.7 ohm at ff_hot).
 
 The margin modes themselves (plan, "Margin-read modes for the tester") are covered by these
 rows and runs:
@@ -454,7 +454,7 @@ open and name the work that will close them.
        shifter output stays clamped. The coupling of PG alone was not enough: the enable
        shifter's output rose with VQPS, turned the hold off and let the reference path drain PG
        (122 uA at ff_hot, design failures).
-     - prog_powerup with ramps of VQPS from 0 V in 100 ns, VDD at 0 V and settled (0.52 to 0.66 uA; the row 1.80 uA worst);
+     - prog_powerup with ramps of VQPS from 0 V in 100 ns, VDD at 0 V and settled (0.52 to 0.66 uA; the row 1.78 uA worst);
        the fault ramp_coupling_removed.
    * - 27: the bench top as first planned can't bring CI near its aim.
      - Serious
@@ -467,7 +467,7 @@ open and name the work that will close them.
        only the saved nodes that their figures need, and a step limit. The program-and-verify
        runs are one deck a case, the link that blows and the kit's link, run side by side with
        pulses a tenth as long.
-     - The wall time of .ci/run (29 minutes with program-and-verify, commits fdf5e35 and 6fe0827) and the
+     - The wall time of .ci/run (29 minutes with program-and-verify, commits fdf5e35 and 6fe0827; 35 minutes with read_cells on a slower day, commit 71e52a7) and the
        time table in the README.
    * - 28: a drawn column cell with the shifters inside takes the bench top away.
      - Serious
@@ -478,7 +478,7 @@ open and name the work that will close them.
      - Serious
      - Closed by this work. Both tops run in one deck at the whole block's trip in each mode,
        and V(FS) - V(REF) just before the strobe over each top's own link current is compared.
-     - bench_top_agreement, at most 1 ohm (0.110 to 0.228 ohm at the five corners).
+     - bench_top_agreement, at most 1 ohm (0.119 to 0.239 ohm at the five corners).
    * - 30: an extracted link loses its self-heating.
      - Serious
      - Open: the drawn macro. The link stays a schematic cell with sw_et, drawn and checked as a
@@ -489,3 +489,8 @@ open and name the work that will close them.
      - Open: the drawn macro. The link cell's heads widen to contact arrays, and layout/rules.py
        counts cuts on the program path.
      - The rules script's program-path check and its planted fault, once drawn.
+   * - 32: a kit buf_1 can't move most logic inputs of the generated tops.
+     - Serious
+     - Closed. Each input buffer drives a net of its own; its port's name in lower case
+       folded onto the port.
+     - read_cell_driven; a netlist unit test.

@@ -377,6 +377,22 @@ alone, whole against folded, taking a 50 uA step through 2 kohm (tt, schematic c
   ss_cold and ff_hot and the 40 offset samples at tt (`signoff sim`, the deck of commit
   3ca06c5), with the spread rows within 0.5 ohm of the fixed-window search's.
 
+Top level
+---------
+
+- **Input buffers latched onto their own ports.** circuits/gen_netlists.py named each input
+  buffer's output after its port in lower case (``xbufstrobe strobe STROBE``). ngspice and
+  netgen fold case, so that net was the port itself, and 38 of the 39 buffers of dulfuse_analog
+  and its margin, program and verify copies (7 of the 8 of the bench top) had their output on
+  their own input. Every such port was a two-inverter latch that its driver had to overpower.
+  The whole-circuit decks drove the ports from ideal sources through 1 kohm, which wins that
+  fight, so no row saw it. With every logic input driven by a kit sg13g2_buf_1 (read_cells
+  bench at tt, extracted core, signoff sim) the read gave every bit as 1, 8 errors, and SEL0
+  rose to 0.370 V at most, so the read window could not be measured. Fix: each buffer drives a
+  net of its own (strobe_buf and so on; BIAS_EN's was already en), and a unit test fails on any
+  inner net that equals a port of its subcircuit with case folded. The same bench then read
+  0xAAAA with no error.
+
 CI time
 -------
 
@@ -444,3 +460,12 @@ model's program bench, a larger sequencer through the flow and two faults:
 
 At 29 minutes the row ci-wall-time left signoff/pending again; a run near 31 minutes stays
 possible on this tree.
+
+- **35 minutes, SIGNOFF PASS (commit 71e52a7).** The input buffers on nets of their own and
+  the read_cells row: spec 1637 s, faults 453 s, 262 CPU-minutes of user time. The tree of
+  24bf7f3 (the circuits and benches of 6fe0827) took 34 minutes 32 seconds on the same machine
+  the same day (spec 1589 s, faults 439 s, 252 CPU-minutes), so read_cells cost about a minute
+  and the machine the rest. The kit's-link program-and-verify run ended last: it started 198 s
+  into the spec phase and ran 1437 s (its run folder's file times).
+
+The row ci-wall-time is back in signoff/pending.

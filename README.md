@@ -165,7 +165,7 @@ that a whole-circuit run stays within about five CPU-minutes (250 s at tt alone 
   (6.6 ohm), and the driver cut to its output device (1.8 ohm). dulfuse_bench therefore folds
   with the kit devices' own multiplier m, one equivalent bit for each kind of link, and holds
   the whole idle driver with the VDD-good detector: 181 schematic MOS against 517 for
-  dulfuse_analog, and bench_top_agreement 0.110 to 0.228 ohm at the five corners (the CI run of commit 3ca06c5).
+  dulfuse_analog, and bench_top_agreement 0.119 to 0.239 ohm at the five corners (the CI run of commit 71e52a7).
 - **The fast VQPS ramp needs a second coupling.** The plan couples the driver's gate PG to
   VQPS. That alone left 122 uA in a link at ff_hot, because VBAD lagged the ramp, the enable
   shifter's output rose with VQPS and turned the hold off, and the reference path then drained
@@ -180,9 +180,10 @@ that a whole-circuit run stays within about five CPU-minutes (250 s at tt alone 
 ## Benches and bench tops
 
 Every row runs on the smallest top that decides it. The whole dulfuse_analog (517 schematic MOS
-beside the extracted core) stays in the benches that judge the whole circuit: read,
-margin_read, program, powerup and program_verify. The program-and-verify runs use
-dulfuse_analog_verify, the same block with bit 7 left to the bench: in one run a bench-only
+beside the extracted core) stays in the benches that judge the whole circuit: read, read_cells,
+margin_read, program, powerup and program_verify. read_cells is the read bench with every logic
+input of the block driven by a kit sg13g2_buf_1 in place of an ideal source through 1 kohm.
+The program-and-verify runs use dulfuse_analog_verify, the same block with bit 7 left to the bench: in one run a bench-only
 cell (benches/dulfuse_fuse_blowing.spice) that is the kit's rsil with self-heating until the
 charge above 5 mA reaches 1.5 nC and a plain 3.0 kohm after it, in the other the kit's link,
 which never blows. The model_prog bench fits and checks the model's program current on the
@@ -219,14 +220,21 @@ some failed (design failures, "Benches"). The benches that judge an off state ha
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 6fe0827, with an
-empty HOME, on 8 cores: 28 minutes 38 seconds in all (`signoff run -j 36
-signoff/dulfuse.toml`: spec 1327 s, faults 354 s; `signoff run signoff/core.toml`: under a
-minute; 210 CPU-minutes of user time). Both configurations ended in SIGNOFF PASS: every row
-met, all twelve faults of signoff/dulfuse.toml and the one of signoff/core.toml caught, and 74
-unit tests passed. The runs of 691301b and fdf5e35, the same circuits and benches, gave every
-row and fault the same figure in 31 minutes 16 seconds and 29 minutes 22 seconds. `make read`
-on another fresh clone, with nothing run first, read every bit right in 2 minutes.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 71e52a7, with an
+empty HOME, on 8 cores: 35 minutes 30 seconds in all (`signoff run -j 36
+signoff/dulfuse.toml`: spec 1637 s, faults 453 s; `signoff run signoff/core.toml`: under a
+minute; 262 CPU-minutes of user time). Both configurations ended in SIGNOFF PASS: every row
+met, all twelve faults of signoff/dulfuse.toml and the one of signoff/core.toml caught, and 103
+unit tests passed.
+
+The tree before the input buffers were mended (commit 24bf7f3), run the same way on the same
+machine the same day, took 34 minutes 32 seconds (spec 1589 s, faults 439 s, 252 CPU-minutes),
+against 28 minutes 38 seconds on the day of its own run. So the read_cells row costs about a
+minute and 10 CPU-minutes, and the machine the rest. Against that run the trip searches and
+mismatch samples moved by about one step of their searches, the supply current by 0.4 uA and
+the highest lv terminal of the program path by up to 15 mV; the benches that hold no generated
+top gave the same figures. CI's wall time misses the specification's aim of 30 minutes, which
+signoff/pending lists.
 
 CI took 90 minutes at the program path's landing, 29 minutes before program-and-verify (commit
 12d7397), and 29 to 31 minutes with it in three runs, within the plan's budget of 40 and, in
@@ -253,15 +261,15 @@ signoff's own table marks these rows "met on the schematic".
 |---|---|---|---|---|
 | read_typical | 0 bits | 0 | tt | extracted core, sequencer in d_cosim |
 | read_every_corner | 0 bits | 0 in all 10 runs | 5 corners at -40 C and 85 C | extracted core, sequencer in d_cosim |
-| trip_resistance | 650 to 1500 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
-| trip_resistance_stretch | 800 to 1250 ohm | 917.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
-| latch_offset_sigma | at most 4 mV | 0.889 | tt, 40 samples | extracted core, bench top |
-| latch_offset_sigma_stretch | at most 2.5 mV | 0.889 | tt, 40 samples | extracted core, bench top |
+| trip_resistance | 650 to 1500 ohm | 913.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
+| trip_resistance_stretch | 800 to 1250 ohm | 913.7 to 1087.7 | ff_hot to ss_cold | extracted core, bench top |
+| latch_offset_sigma | at most 4 mV | 0.891 | tt, 40 samples | extracted core, bench top |
+| latch_offset_sigma_stretch | at most 2.5 mV | 0.891 | tt, 40 samples | extracted core, bench top |
 | strobe_to_valid | at most 20 ns | 6.73 | ss_cold | extracted core, bench columns |
-| supply_current | at most 320 uA | 215.2 | tt | extracted core |
+| supply_current | at most 320 uA | 214.8 | tt | extracted core |
 | bias_phase_margin | at least 60 deg | 70.4 to 76.9 | worst fs_cold | schematic bias and mirror |
 | bias_startup | at most 1 us | 0.18 to 0.26 | worst sf_hot | extracted core, bench columns |
-| model_trip_agreement | at most 10 % | 1.158 to 3.301 | worst sf_hot | model against extracted core, bench top |
+| model_trip_agreement | at most 10 % | 0.752 to 3.421 | worst sf_hot | model against extracted core, bench top |
 | logic_bench_failures | 0 checks | 0 | 115 reads, 15 programs with 74 pulses, 15 refused starts, Icarus | RTL and model |
 | logic_reset_unknowns | 0 outputs | 0 | Icarus | RTL |
 | flow_route_violations | 0 | 0 | ORFS, ihp-sg13g2 | routed sequencer |
@@ -272,23 +280,24 @@ signoff's own table marks these rows "met on the schematic".
 | trip_others_intact (project) | 650 to 1500 ohm | 917.7 to 1086.4 | ff_hot to ss_cold | extracted core, bench columns |
 | decision_level (project) | at most 10 % | 0.075 worst | ff_hot vdd=1.32; every corner at 1.08 and 1.32 V | extracted core, bench columns |
 | off_state_defined (project) | 0 nets | 0 | every corner at 1.08 and 1.32 V | extracted core, kit devices as the column's load |
-| trip_spread (project) | 650 to 1500 ohm | 862.5 to 1163.4 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
-| trip_margin_low (project) | 300 to 650 ohm | 461.8 to 545.6 | ff_hot to ss_cold | extracted core, bench top |
-| trip_margin_high (project) | 1500 to 2800 ohm | 1827.1 to 2168.3 | ff_hot to ss_cold | extracted core, bench top |
-| trip_margin_low_spread (project) | 300 to 650 ohm | 405.0 to 612.8 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
-| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1768.7 to 2270.2 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_spread (project) | 650 to 1500 ohm | 861.9 to 1163.6 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_margin_low (project) | 300 to 650 ohm | 458.1 to 545.6 | ff_hot to ss_cold | extracted core, bench top |
+| trip_margin_high (project) | 1500 to 2800 ohm | 1823.4 to 2168.3 | ff_hot to ss_cold | extracted core, bench top |
+| trip_margin_low_spread (project) | 300 to 650 ohm | 404.5 to 612.8 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
+| trip_margin_high_spread (project) | 1500 to 2800 ohm | 1769.0 to 2270.7 | mean -3 sigma ff_hot, +3 sigma ss_cold, 40 samples | extracted core, bench top |
 | leg_capacitance_match (project) | at most 4 % | 2.12 worst | ff_hot; every corner, worst of the three modes | extracted core, bench columns |
 | margin_read_errors (project) | 0 bits | 0 in each mode | tt, one run a mode | extracted core, sequencer in d_cosim |
-| model_margin_agreement (project) | at most 10 % | 2.034 to 6.562 | worst sf_hot | model against extracted core, bench top |
-| bench_top_agreement (project) | at most 1 ohm | 0.110 to 0.228 | worst sf_hot, MR1; every corner, worst of the three modes | extracted core, whole block against bench top |
+| read_cell_driven (project) | 0 bits | 0 | tt, every logic input from a kit sg13g2_buf_1 | extracted core, sequencer in d_cosim |
+| model_margin_agreement (project) | at most 10 % | 1.500 to 6.562 | worst sf_hot | model against extracted core, bench top |
+| bench_top_agreement (project) | at most 1 ohm | 0.119 to 0.239 | worst sf_hot, MR1; every corner, worst of the three modes | extracted core, whole block against bench top |
 | read_time (project) | at most 2.3 us | 2.1587 in all 10 runs | 5 corners at -40 C and 85 C | sequencer in d_cosim, extracted core |
 | prog_current (project) | 6.8 to 9.2 mA | 7.025 to 8.893 | ss_cold temp=-40 vqps=3.15 to ff_hot temp=85 vqps=3.45; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | extracted core, schematic column and driver |
 | prog_unselected (project) | at most 10 uA | 0.311 worst | ff_hot temp=85 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
-| prog_lv_stress (project) | at most 1.452 V | 1.331 worst | ff_hot temp=-40 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
-| prog_powerup (project) | at most 10 uA | 1.799 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled | extracted core, schematic column and driver |
+| prog_lv_stress (project) | at most 1.452 V | 1.346 worst | ff_hot temp=-40 vqps=3.15; the same 20 runs | extracted core, schematic column and driver |
+| prog_powerup (project) | at most 10 uA | 1.780 worst | fs_cold sample 8; 10 samples at tt, ff_hot and fs_cold, two supply orders, latches forced both ways, and VQPS from 0 V in 100 ns with VDD at 0 V and settled | extracted core, schematic column and driver |
 | model_prog_agreement (project) | at most 5 % | 0.449 to 1.733 | worst ff_hot; every corner at -40 and 85 C, VQPS 3.15 and 3.45 V | model against the driver, the VDD-good detector and one bit |
 | program_verify_errors (project) | 0 errors | 0 in both runs | tt: the link that blows takes one pulse, the kit's link three and sets bit 7 of the fail mask | whole circuit, extracted core, sequencer in d_cosim with pulses of 1, 2 and 4 us |
-| program_verify_lv_stress (project) | at most 1.452 V | 1.217 | tt, both runs: BP in the driver's OTA, 17 mV above VDD | the same two runs |
+| program_verify_lv_stress (project) | at most 1.452 V | 1.228 | tt, both runs: PENB in the driver, 28 mV above VDD | the same two runs |
 | core_off_state_defined (core.toml) | 0 nets | 0 | tt, ss_cold, ff_hot | extracted core alone |
 
 | check | result |
@@ -299,15 +308,15 @@ signoff's own table marks these rows "met on the schematic".
 | area of the sequencer | 13194 um2 of cells (832, 122 flip-flops), reported and not bound |
 | fault select_tenth_width | caught by trip_resistance (300.7 ohm, the bottom of the trip bench's search, at every corner) |
 | fault select_tenth_width_model (same patch) | caught by model_trip in the model_params bench (-276.5, 85.8, 56.4, -458.2 and -30.5 ohm at ss_cold, tt, ff_hot, sf_hot and fs_cold, every one outside) |
-| fault ref_half_width | caught by trip_resistance (1824.7 to 2166.1 ohm at the five corners, every one outside) |
+| fault ref_half_width | caught by trip_resistance (1820.7 to 2167.5 ohm at the five corners, every one outside) |
 | fault capture_on_strobe | caught by logic_bench_failures (9068 failed checks) |
 | fault mr1_tap_at_six | caught by trip_margin_high in the trip_margin bench (800.4 ohm, the bottom of the MR1 search's whole range, at every corner) |
 | fault mode_swapped | caught by logic_bench_failures (8393 failed checks) |
 | fault key_not_compared | caught by logic_bench_failures (20166 failed checks) |
 | fault retries_not_doubled | caught by logic_bench_failures (38 failed checks) |
-| fault cascode_gate_vqps | caught by prog_lv_stress (1.10 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit0.s, at ff_hot)) |
-| fault shifter_no_default | caught by prog_powerup (205.7 to 428.1 uA in all 30 runs, every one outside) |
-| fault ramp_coupling_removed | caught by prog_powerup (30.6 to 427.4 uA in all 30 runs, every one outside: 81.3 to 110.7 at tt, 373.6 to 427.4 at ff_hot, 30.6 to 53.1 at fs_cold) |
+| fault cascode_gate_vqps | caught by prog_lv_stress (1.11 to 1.90 V, above 1.452 V in the 10 runs at 85 C (an unselected bit's select drain, xbit0.s, at ff_hot)) |
+| fault shifter_no_default | caught by prog_powerup (204.7 to 426.4 uA in all 30 runs, every one outside) |
+| fault ramp_coupling_removed | caught by prog_powerup (30.0 to 424.8 uA in all 30 runs, every one outside: 79.3 to 109.5 at tt, 366.0 to 424.8 at ff_hot, 30.0 to 52.4 at fs_cold) |
 | fault sink_shifter_vdd | caught by prog_current (1.46 to 6.61 mA, below 6.8 mA in all 20 runs) |
 | fault ref_missing_contact (core.toml) | caught by LVS |
 | layout/rules.py on the core | LU.b worst 11.35 um (at most 20); no wide-metal spacing violation |
@@ -345,6 +354,10 @@ flow's own folders, were not read.
 | fault stage: the two power-up faults, 30 runs each | 60 | | | 1601 s |
 | fault stage: the other ten | | | | 1188 s |
 
+read_cells, added since, took 223 CPU-seconds at tt alone (ngspice on signoff's deck of the
+bench, run by hand), against 146 for each of the read bench's three runs at tt (`signoff sim`,
+timed with the same tree), whose ports are driven from ideal sources through 1 kohm.
+
 The wall time of the CI runs of this work:
 
 | run | signoff -j | spec phase | fault stage | .ci/run |
@@ -360,6 +373,8 @@ The wall time of the CI runs of this work:
 | commit a4ef53e: six runs a core | 48 | 1623 s | 359 s | 34 minutes (33 min 47 s), SIGNOFF PASS; JOBS back to four and a half runs a core |
 | commit fdf5e35: four and a half runs a core again, the tree of 691301b | 36 | 1342 s | 386 s | 29 minutes (29 min 22 s), SIGNOFF PASS, 73 unit tests |
 | commit 6fe0827: the model program bench compiles the model at each call | 36 | 1327 s | 354 s | 29 minutes (28 min 38 s), SIGNOFF PASS, 74 unit tests |
+| commit 24bf7f3: the tree of 6fe0827 again, on another day | 36 | 1589 s | 439 s | 35 minutes (34 min 32 s), SIGNOFF PASS, 74 unit tests |
+| commit 71e52a7: input buffers on nets of their own, read_cells | 36 | 1637 s | 453 s | 35 minutes (35 min 30 s), SIGNOFF PASS, 103 unit tests |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
@@ -413,9 +428,8 @@ The project needs the `signoff` command of this machine; it is the project's sig
 is never edited or worked round. Only a run whose last line reads SIGNOFF PASS is signed off.
 An item not met or not built stands in signoff/pending, which `make test` prints; with a row of
 the sign-off there (NAME:CHECK) a run ends in SIGNOFF OPEN or SIGNOFF FAIL. The list holds no
-such row now, and no row of the project's own: CI's wall time, 29 minutes in the runs of
-fdf5e35 and 6fe0827, meets the specification's aim of 30, though a run of the same circuits and
-benches (691301b) took 31 (see Results).
+such row now. It holds one row of the project's own, ci-wall-time: CI took 35 minutes in the
+run of the results, against the specification's aim of 30 (see Results).
 
 `make test` runs signoff with four and a half runs a core (-j 36 on 8 cores, JOBS in the
 Makefile). signoff splits -j evenly among the planted faults of a configuration and does not
