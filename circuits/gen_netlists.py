@@ -82,6 +82,10 @@ def inner(port):
     return "en" if port == "BIAS_EN" else f"{port.lower()}_buf"
 
 
+def inners(prefix, count=BITS):
+    return " ".join(inner(f"{prefix}{k}") for k in range(count))
+
+
 def read_buffers(selects):
     """Kit buffers on the read path's logic inputs, with the first `selects` select lines."""
     return ["* INPUT BUFFERS",
@@ -97,10 +101,6 @@ def read_wires(selects):
             f"xwpre {inner('PRE')} VSS cparasitic c=10f",
             *[f"xw{tap.lower()} {inner(tap)} VSS cparasitic c=5f" for tap in TAPS],
             *[f"xwsel{k} {inner(f'SEL{k}')} VSS cparasitic c=5f" for k in range(selects)]]
-
-
-def inners(prefix, count=BITS):
-    return " ".join(inner(f"{prefix}{k}") for k in range(count))
 
 
 def core():

@@ -170,8 +170,9 @@ The analog block (dulfuse_analog: core, column, reference column, program driver
      - 1 for a blown fuse; drives 200 fF of wire and the shadow flip-flop
 
 Each logic input enters through one kit buffer, so that buffer's input is the port's whole load
-inside the block, and a kit sg13g2_buf_1 drives it to the rails. The row read_cell_driven reads
-the whole pattern at tt with every logic input driven that way.
+inside the block, and a kit sg13g2_buf_1 drives it to the rails (SEL0 from -0.025 to 1.231 V in
+the read_cells run at tt of the CI run in the results). The row read_cell_driven reads the whole
+pattern at tt with every logic input driven that way.
 
 The sequencer (dulfuse_seq):
 

@@ -493,4 +493,4 @@ open and name the work that will close them.
      - Serious
      - Closed. Each input buffer drives a net of its own; its port's name in lower case
        folded onto the port.
-     - read_cell_driven; a netlist unit test.
+     - read_cell_driven; test_no_inner_net_folds_onto_a_port.
