@@ -171,7 +171,7 @@ The analog block (dulfuse_analog: core, column, reference column, program driver
 
 Each logic input enters through one kit buffer, so that buffer's input is the port's whole load
 inside the block, and a kit sg13g2_buf_1 drives it to the rails (SEL0 from -0.025 to 1.231 V in
-the read_cells run at tt of the CI run in the results). The row read_cell_driven reads the whole
+the read_cells run at tt of the CI run of the results). The row read_cell_driven reads the whole
 pattern at tt with every logic input driven that way.
 
 The sequencer (dulfuse_seq):
@@ -337,10 +337,11 @@ Results
 -------
 
 Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit
-71e52a7, with an empty HOME, on 8 cores (35 minutes), unless a line says otherwise. Both
+56c5b3f, with an empty HOME, on 8 cores (35 minutes), unless a line says otherwise. Both
 configurations ended in SIGNOFF PASS there: every row met and every planted fault caught. The
-plots below are drawn from that run's spec folder by doc/plots/plot_results.py (`make plots
-RUN=...`). Against a run of the tree before the input buffers were mended (commit 24bf7f3, the
+run of 71e52a7, with the same circuits and benches, gave every figure the same. The plots
+below are drawn from the spec folder of the run of 71e52a7 by doc/plots/plot_results.py
+(`make plots RUN=...`). Against a run of the tree before the input buffers were mended (commit 24bf7f3, the
 same day), the buffers' own output nets moved the trip searches and mismatch samples by about
 one step of their searches, the supply current by 0.4 uA and the highest lv terminal of the
 program path by up to 15 mV; the benches that hold no generated top gave the same figures.

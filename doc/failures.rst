@@ -467,5 +467,7 @@ possible on this tree.
   the same day (spec 1589 s, faults 439 s, 252 CPU-minutes), so read_cells cost about a minute
   and the machine the rest. The kit's-link program-and-verify run ended last: it started 198 s
   into the spec phase and ran 1437 s (its run folder's file times).
+- **35 minutes, SIGNOFF PASS (commit 56c5b3f).** The same circuits and benches: spec 1630 s,
+  faults 453 s, 262 CPU-minutes of user plus system time, every figure as in the run of 71e52a7.
 
 The row ci-wall-time is back in signoff/pending.

@@ -165,7 +165,7 @@ that a whole-circuit run stays within about five CPU-minutes (250 s at tt alone 
   (6.6 ohm), and the driver cut to its output device (1.8 ohm). dulfuse_bench therefore folds
   with the kit devices' own multiplier m, one equivalent bit for each kind of link, and holds
   the whole idle driver with the VDD-good detector: 181 schematic MOS against 517 for
-  dulfuse_analog, and bench_top_agreement 0.119 to 0.239 ohm at the five corners (the CI run of commit 71e52a7).
+  dulfuse_analog, and bench_top_agreement 0.119 to 0.239 ohm at the five corners (the CI run of commit 56c5b3f).
 - **The fast VQPS ramp needs a second coupling.** The plan couples the driver's gate PG to
   VQPS. That alone left 122 uA in a link at ff_hot, because VBAD lagged the ramp, the enable
   shifter's output rose with VQPS and turned the hold off, and the reference path then drained
@@ -220,15 +220,18 @@ some failed (design failures, "Benches"). The benches that judge an off state ha
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 71e52a7, with an
-empty HOME, on 8 cores: 35 minutes 30 seconds in all (`signoff run -j 36
-signoff/dulfuse.toml`: spec 1637 s, faults 453 s; `signoff run signoff/core.toml`: under a
-minute; 262 CPU-minutes of user time). Both configurations ended in SIGNOFF PASS: every row
-met, all twelve faults of signoff/dulfuse.toml and the one of signoff/core.toml caught, and 103
-unit tests passed.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 56c5b3f, with an
+empty HOME, on 8 cores: 35 minutes 26 seconds in all (`signoff run -j 36
+signoff/dulfuse.toml`: spec 1630 s, faults 453 s; `signoff run signoff/core.toml`: under a
+minute; 262 CPU-minutes of user plus system time, 260 and 2). Both configurations ended in
+SIGNOFF PASS: every row met, all twelve faults of signoff/dulfuse.toml and the one of
+signoff/core.toml caught, and 103 unit tests passed. The run of 71e52a7, the same circuits and
+benches, gave every row, printed figure and fault the same in 35 minutes 30 seconds (264
+CPU-minutes). `make read` on another fresh clone of 56c5b3f, with nothing run first, read every
+bit right in 2 minutes 44 seconds.
 
 The tree before the input buffers were mended (commit 24bf7f3), run the same way on the same
-machine the same day, took 34 minutes 32 seconds (spec 1589 s, faults 439 s, 252 CPU-minutes),
+machine the same day, took 34 minutes 32 seconds (spec 1589 s, faults 439 s, 254 CPU-minutes),
 against 28 minutes 38 seconds on the day of its own run. So the read_cells row costs about a
 minute and 10 CPU-minutes, and the machine the rest. Against that run the trip searches and
 mismatch samples moved by about one step of their searches, the supply current by 0.4 uA and
@@ -375,6 +378,7 @@ The wall time of the CI runs of this work:
 | commit 6fe0827: the model program bench compiles the model at each call | 36 | 1327 s | 354 s | 29 minutes (28 min 38 s), SIGNOFF PASS, 74 unit tests |
 | commit 24bf7f3: the tree of 6fe0827 again, on another day | 36 | 1589 s | 439 s | 35 minutes (34 min 32 s), SIGNOFF PASS, 74 unit tests |
 | commit 71e52a7: input buffers on nets of their own, read_cells | 36 | 1637 s | 453 s | 35 minutes (35 min 30 s), SIGNOFF PASS, 103 unit tests |
+| commit 56c5b3f: the same circuits and benches | 36 | 1630 s | 453 s | 35 minutes (35 min 26 s), SIGNOFF PASS, 103 unit tests |
 
 At four runs a core the fault stage fell by 388 s, but the spec phase rose by 317 s: the runs
 listed last (the agreement bench's five whole-block searches) shared the cores with 27 others
